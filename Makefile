@@ -3,9 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/aro_puf.toml
+ARRAY_CONFIG = signoff/aro_array.toml
 LOGIC = logic/aro_counter.sv logic/aro_seq.sv logic/aro_seq_cosim.sv
 
-.PHONY: all logic results signoff test pytest tables plots clean
+.PHONY: all logic layout layout-plot results signoff test pytest tables plots flips crossings clean
 
 all: results
 
@@ -16,28 +17,53 @@ build/logic/aro_seq_w%: $(LOGIC)
 	@mkdir -p build/logic
 	iverilog -g2012 -s aro_seq_cosim -Paro_seq_cosim.WINDOW_LOG2=$* -o $@ $(LOGIC)
 
-# typical-corner results, and idle current at its own corner
-TYPICAL_BENCHES = powerdown wakeup mismatch active offset system response
+# drawn ring array, built and never committed
+layout: build/layout/aro_array.gds
 
-results: logic
+build/layout/aro_array.gds: layout/aro_array.py
+	$(PYTHON) layout/aro_array.py --out $@
+
+# typical-corner results, and idle current at its own corner
+TYPICAL_BENCHES = powerdown wakeup mismatch active offset swap system response
+
+results: logic layout
 	for bench in $(TYPICAL_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) idle --corner ff_hot
 
 # whole sign-off, every corner and sample
-signoff: logic
+signoff: logic layout
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: logic
 	$(PYTHON) -m pytest -v tests
 
 # the CI entry point
-test: pytest
+test: pytest layout
 	@echo "--- open items (signoff/pending)"
 	@cat signoff/pending
+	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
+
+# response flips on transistors at tt process, outside CI
+FLIPS_SAMPLES ?= 60
+FLIPS_SEED ?= 11
+flips:
+	$(PYTHON) tools/flips.py --samples $(FLIPS_SAMPLES) --seed $(FLIPS_SEED) --out build/flips
+
+# corners crossed with the passives' own corners, outside CI
+crossings: logic
+	$(SIGNOFF) sim benches/crossings.toml wakeup powerdown mismatch --out build/crossings
 
 tables:
 	$(PYTHON) sizing/make_tables.py
+
+# picture of the drawn array, with klayout's Python module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-plot: doc/aro_array.png
+
+doc/aro_array.png: build/layout/aro_array.gds layout/plot_array.py
+	$(LAYOUT_PYTHON) layout/plot_array.py $< $@
 
 # datasheet plot from the typical-corner wakeup run
 plots:

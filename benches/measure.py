@@ -13,12 +13,27 @@ class TravellingEdges(NamedTuple):
     maximum: int
 
 
+def extracted_name(name):
+    """The name of a probe below a drawn cell in its flat extracted netlist.
+
+    v(xarray.xring3.in5) becomes v(xarray.xring3_in5), because the extraction
+    joins the hierarchy inside the cell with underscores.
+    """
+    head, bracket, rest = name.partition("(")
+    node = rest[:-1] if bracket and rest.endswith(")") else None
+    if node is None or node.count(".") < 2:
+        return name
+    instance, inner = node.split(".", 1)
+    return f"{head}({instance}.{inner.replace('.', '_')})"
+
+
 def read_wrdata(path, names):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns the scale column under its header name (normally "time") and each
     requested column under the name asked for. Names match case-insensitively,
-    because ngspice lowercases vector names.
+    because ngspice lowercases vector names, and a probe below a drawn cell
+    also matches its extracted name.
     """
     path = Path(path)
     if not path.is_file():
@@ -41,9 +56,12 @@ def read_wrdata(path, names):
 
     columns = {}
     for name in names:
-        if name.lower() not in lowered:
+        for candidate in (name.lower(), extracted_name(name).lower()):
+            if candidate in lowered:
+                columns[name] = lowered.index(candidate)
+                break
+        else:
             raise ValueError(f"{path}: no column {name!r}, header has {header}")
-        columns[name] = lowered.index(name.lower())
 
     # numeric rows, every one complete
     rows = lines[1:]
@@ -219,3 +237,52 @@ def window_count_error(t, clk, win, vdd, count):
     enabled = win[indices - 1] > 0.5 * vdd
     return abs(int(count) - int(np.count_nonzero(enabled)))
 
+
+def _interval(t, v, t_from, t_to):
+    """Samples within [t_from, t_to], with the waveform interpolated at both ends."""
+    t, v = _waveform(t, v)
+    if t_to <= t_from:
+        raise ValueError("t_to must lie after t_from")
+    if t_from < t[0] or t_to > t[-1]:
+        raise ValueError("interval reaches outside the waveform")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    values = np.concatenate(([np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]))
+    return times, values
+
+
+def peak(t, v, t_from, t_to):
+    """Largest value of v within [t_from, t_to]."""
+    _, values = _interval(t, v, t_from, t_to)
+    return float(np.max(values))
+
+
+def time_average(t, v, t_from, t_to):
+    """Mean of v over [t_from, t_to], weighted by time between the uneven samples."""
+    times, values = _interval(t, v, t_from, t_to)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t_to - t_from))
+
+
+def settling_time(t, v, target, band, t_from, t_to):
+    """Time from which v stays within target +- band up to t_to.
+
+    Returns t_from when v is inside the band over the whole interval, and None
+    when v is still outside it at t_to. Otherwise the result is the last entry
+    into the band, interpolated at the band edge that v crossed.
+    """
+    if band <= 0:
+        raise ValueError("band must be positive")
+    times, values = _interval(t, v, t_from, t_to)
+    outside = np.flatnonzero(np.abs(values - target) > band)
+    if outside.size == 0:
+        return float(t_from)
+    last = outside[-1]
+    if last == values.size - 1:
+        return None
+
+    # interpolate where v crossed into the band
+    edge = target + band if values[last] > target else target - band
+    v0, v1 = values[last], values[last + 1]
+    t0, t1 = times[last], times[last + 1]
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0))

@@ -5,6 +5,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 import measure
 import runstats
 
@@ -35,14 +37,21 @@ def need(events, *names):
 
 
 def stage_names(ring):
-    return [f"v(xcore.xarray.xring{ring}.out{stage})" for stage in range(RING_STAGES)]
+    return [f"v(xarray.xring{ring}.out{stage})" for stage in range(RING_STAGES)]
+
+
+def running_windows(events, time):
+    """Spans of the wakeup bench's two enables in which both selected rings oscillate, in seconds."""
+    sleep, first1_a, first1_b, first2_a, first2_b = need(
+        events, "sleep", "first1_a", "first1_b", "first2_a", "first2_b")
+    ns = 1e-9
+    return [(max(first1_a, first1_b) * ns, sleep * ns), (max(first2_a, first2_b) * ns, time[-1])]
 
 
 def wakeup_figures(events, data, rings):
     """Wake time, travelling edges and ring frequency over the two enables of the wakeup bench."""
-    vdd, wake1, sleep, wake2 = need(events, "vdd", "wake1", "sleep", "wake2")
+    vdd, wake1, wake2 = need(events, "vdd", "wake1", "wake2")
     first1_a, first1_b, first2_a, first2_b = need(events, "first1_a", "first1_b", "first2_a", "first2_b")
-    ns = 1e-9
     time = data["time"]
 
     # take the later ring of each enable, then the slower enable
@@ -51,7 +60,7 @@ def wakeup_figures(events, data, rings):
     first_edge_ns = max(settled1 - wake1, settled2 - wake2)
 
     # count edges in flight once both rings oscillate
-    windows = [(settled1 * ns, sleep * ns), (settled2 * ns, time[-1])]
+    windows = running_windows(events, time)
     edges = 0
     for ring in rings:
         outputs = [data[name] for name in stage_names(ring)]
@@ -63,6 +72,51 @@ def wakeup_figures(events, data, rings):
     ring_mhz = max(measure.frequency(time, data["v(clk_a)"], vdd, start, stop),
                    measure.frequency(time, data["v(clk_b)"], vdd, start, stop)) / 1e6
     return {"first_edge_ns": first_edge_ns, "edges": edges, "ring_mhz": ring_mhz}
+
+
+def settle_figures(events, data, rings, chain, close, enables=2):
+    """Chain settling of the selected rings against T_settle, over every enable of the wakeup bench.
+
+    A stage output has settled once it stays within 10% of VDD of the rail that
+    the open chain gives it, low for even stages because stage 0's input is held
+    high. A stage still outside that band when CLOSE_EN rises counts as settling
+    at CLOSE_EN, which gives a ratio of at most 1.
+    """
+    (vdd,) = need(events, "vdd")
+    ns = 1e-9
+    time = data["time"]
+    chain_rises = measure.crossings(time, data[chain], 0.5 * vdd, "rise")
+    close_rises = measure.crossings(time, data[close], 0.5 * vdd, "rise")
+    if chain_rises.size != enables or close_rises.size != enables:
+        raise ValueError(f"expected {enables} enables, found {chain_rises.size} chain "
+                         f"and {close_rises.size} close phases")
+    following = np.append(chain_rises[1:], np.inf)
+    if np.any(close_rises <= chain_rises) or np.any(close_rises >= following):
+        raise ValueError("CLOSE_EN does not rise inside each chain phase")
+
+    # take the last stage to settle, and the shortest chain phase
+    chain_settle = 0.0
+    t_settle = np.inf
+    for opens, closes in zip(chain_rises, close_rises):
+        t_settle = min(t_settle, closes - opens)
+        for ring in rings:
+            for stage, name in enumerate(stage_names(ring)):
+                rail = 0.0 if stage % 2 == 0 else vdd
+                settled = measure.settling_time(time, data[name], rail, 0.1 * vdd, opens, closes)
+                chain_settle = max(chain_settle, (closes if settled is None else settled) - opens)
+    if chain_settle <= 0:
+        raise ValueError("no chain stage moved after CHAIN_EN rose")
+    return {"chain_settle_ns": chain_settle / ns, "t_settle_ns": t_settle / ns,
+            "settle_ratio": t_settle / chain_settle}
+
+
+def footer_figures(events, data, footer):
+    """Peak and larger mean of a ring's footer voltage while both selected rings oscillate."""
+    time = data["time"]
+    windows = running_windows(events, time)
+    peak = max(measure.peak(time, data[footer], start, stop) for start, stop in windows)
+    mean = max(measure.time_average(time, data[footer], start, stop) for start, stop in windows)
+    return {"footer_peak_mv": 1e3 * peak, "footer_mean_mv": 1e3 * mean}
 
 
 def offset_figures(events, pairs=8):
@@ -96,7 +150,7 @@ def system_figures(events, data):
         count_error = max(count_error, measure.window_count_error(time, clock, window, vdd, count))
 
         # check that the clock came from the selected ring's own tap
-        tap = data[f"v(xcore.tap{ring})"]
+        tap = data[f"v(tap{ring})"]
         route_error = max(route_error, abs(edges_in_window(time, clock, window, vdd)
                                            - edges_in_window(time, tap, window, vdd)))
     return {"count_error": count_error, "route_error": route_error, "pair": pair,
@@ -116,9 +170,59 @@ def response_figures(events, data):
     return figures
 
 
+# swap bench: window tail after EN falls, and the least spread that shows a swap
+SWAP_TAIL = 2e-9
+SWAP_MIN_SPREAD = 3
+
+
+def swap_edges(time, wave, vdd, opens, closes):
+    """Rising and falling full-swing edges of a waveform within [opens, closes]."""
+    return sum(measure.count_edges(time, wave, vdd, opens, closes, edge) for edge in measure.EDGES)
+
+
+def swap_figures(events, data, pairs=8, tail=SWAP_TAIL):
+    """Counter clock edges against the intended ring's tap in each enable of the swap bench.
+
+    Both edges of every pulse count, which doubles the separation that the
+    bench loads give between the two rings of a pair.
+    """
+    (vdd,) = need(events, "vdd")
+    time = data["time"]
+    rises = measure.crossings(time, data["v(en)"], 0.5 * vdd, "rise")
+    falls = measure.crossings(time, data["v(en)"], 0.5 * vdd, "fall")
+    if rises.size != pairs or falls.size != pairs:
+        raise ValueError(f"expected {pairs} enables, found {rises.size} rising and {falls.size} falling edges")
+    if np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1] + tail):
+        raise ValueError("the enables do not alternate with room for the window tail")
+
+    # compare each counter clock with its own ring's tap
+    route_error = 0
+    spread = None
+    for pair, (opens, closes) in enumerate(zip(rises, falls + tail)):
+        taps = []
+        for side, ring in (("a", 2 * pair), ("b", 2 * pair + 1)):
+            clock = swap_edges(time, data[f"v(clk_{side})"], vdd, opens, closes)
+            tap = swap_edges(time, data[f"v(tap{ring})"], vdd, opens, closes)
+            route_error = max(route_error, abs(clock - tap))
+            taps.append(tap)
+        difference = abs(taps[0] - taps[1])
+        spread = difference if spread is None else min(spread, difference)
+
+    # A swap moves the figure by the spread less a boundary edge, so the loads
+    # must keep the two rings of every pair further apart than that.
+    if spread < SWAP_MIN_SPREAD:
+        raise ValueError(f"the rings of a pair differ by only {spread} edges, "
+                         f"at least {SWAP_MIN_SPREAD} needed to see a swap")
+    return {"route_error": route_error, "spread_edges": spread}
+
+
 def system_names():
     return (["v(clk_a)", "v(clk_b)", "v(win_a_v)", "v(win_b_v)"]
-            + [f"v(xcore.tap{ring})" for ring in range(16)])
+            + [f"v(tap{ring})" for ring in range(16)])
+
+
+def swap_names():
+    return ["v(en)", "v(clk_a)", "v(clk_b)"] + [f"v(tap{ring})" for ring in range(16)]
 
 
 def main(bench):
@@ -130,13 +234,22 @@ def main(bench):
     # add the bench's own figures
     if bench == "wakeup":
         rings = (12, 13)
-        names = ["v(clk_a)", "v(clk_b)"] + stage_names(rings[0]) + stage_names(rings[1])
+        enables = ["v(chain_en_6)", "v(close_en_6)"]
+        footer = "v(xarray.xring12.vfoot)"
+        names = (["v(clk_a)", "v(clk_b)"] + enables + [footer]
+                 + stage_names(rings[0]) + stage_names(rings[1]))
         data = measure.read_wrdata(os.path.join(folder, "wakeup.dat"), names)
-        figures.update(wakeup_figures(read_events(log), data, rings))
+        events = read_events(log)
+        figures.update(wakeup_figures(events, data, rings))
+        figures.update(settle_figures(events, data, rings, *enables))
+        figures.update(footer_figures(events, data, footer))
     elif bench in ("system", "response"):
         data = measure.read_wrdata(os.path.join(folder, "system.dat"), system_names())
         pick = system_figures if bench == "system" else response_figures
         figures.update(pick(read_events(log), data))
+    elif bench == "swap":
+        data = measure.read_wrdata(os.path.join(folder, "swap.dat"), swap_names())
+        figures.update(swap_figures(read_events(log), data))
     elif bench == "offset":
         figures.update(offset_figures(read_events(log)))
     elif bench not in ("powerdown", "mismatch", "active", "idle"):

@@ -5,9 +5,9 @@
 
 * save the clocks, windows, taps and results
 .save v(vdd) v(clk_a) v(clk_b) v(en) v(win_a_v) v(win_b_v)
-.save v(done_v) v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4)
-.save v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.tap8) v(xcore.tap9) v(xcore.tap10)
-.save v(xcore.tap11) v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15) v(rv0)
+.save v(done_v) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4)
+.save v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10)
+.save v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(rv0)
 .save v(rv1) v(rv2) v(rv3) v(rv4) v(rv5) v(rv6)
 .save v(rv7) v(iv0) v(iv1) v(iv2) v(iv3) v(iv4)
 .save v(iv5) v(iv6) v(iv7) v(cav0) v(cav1) v(cav2)
@@ -41,14 +41,18 @@ alter vpair0 dc = $&level0
 alter vpair1 dc = $&level1
 alter vpair2 dc = $&level2
 
+* stop once DONE has risen, since the counts and flags are final by then
+* 1.25u only bounds a run in which the sequencer never finishes
+let done_level = 0.9 * @vsupply[dc]
+stop when v(done_v) > $&done_level
 tran 100p 1.25u
 
 * write the waveforms for the edge counts
 wrdata system.dat v(clk_a) v(clk_b) v(win_a_v) v(win_b_v)
-+ v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3)
-+ v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7)
-+ v(xcore.tap8) v(xcore.tap9) v(xcore.tap10) v(xcore.tap11)
-+ v(xcore.tap12) v(xcore.tap13) v(xcore.tap14) v(xcore.tap15)
++ v(tap0) v(tap1) v(tap2) v(tap3)
++ v(tap4) v(tap5) v(tap6) v(tap7)
++ v(tap8) v(tap9) v(tap10) v(tap11)
++ v(tap12) v(tap13) v(tap14) v(tap15)
 
 * read the results at the end of the run
 let last = length(time) - 1
@@ -62,10 +66,12 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let weight = weight * 2
 end
 let finished = v(done_v)[last] gt half
+let end_ns = time[last] * 1e9
 let vsupply = v(vdd)[0]
 echo "event vdd $&vsupply"
 echo "event pair $&pair"
 echo "event done $&finished"
+echo "event end $&end_ns"
 echo "event count_a $&count_a"
 echo "event count_b $&count_b"
 foreach bit 0 1 2 3 4 5 6 7

@@ -7,12 +7,13 @@ vpair0 pair0_drive 0 0
 vpair1 pair1_drive 0 {vdd}
 vpair2 pair2_drive 0 {vdd}
 
-* save the clocks and the stage outputs of rings 12 and 13
-.save v(en) v(vdd) v(clk_a) v(clk_b) v(xcore.xarray.xring12.out0) v(xcore.xarray.xring12.out1)
-.save v(xcore.xarray.xring12.out2) v(xcore.xarray.xring12.out3) v(xcore.xarray.xring12.out4) v(xcore.xarray.xring12.out5) v(xcore.xarray.xring12.out6) v(xcore.xarray.xring12.out7)
-.save v(xcore.xarray.xring12.out8) v(xcore.xarray.xring12.out9) v(xcore.xarray.xring12.out10) v(xcore.xarray.xring12.out11) v(xcore.xarray.xring12.out12) v(xcore.xarray.xring13.out0)
-.save v(xcore.xarray.xring13.out1) v(xcore.xarray.xring13.out2) v(xcore.xarray.xring13.out3) v(xcore.xarray.xring13.out4) v(xcore.xarray.xring13.out5) v(xcore.xarray.xring13.out6)
-.save v(xcore.xarray.xring13.out7) v(xcore.xarray.xring13.out8) v(xcore.xarray.xring13.out9) v(xcore.xarray.xring13.out10) v(xcore.xarray.xring13.out11) v(xcore.xarray.xring13.out12)
+* save the clocks, the pair's enables, the footer of ring 12 and the stage outputs of rings 12 and 13
+.save v(chain_en_6) v(close_en_6) v(xarray.xring12.vfoot)
+.save v(en) v(vdd) v(clk_a) v(clk_b) v(xarray.xring12.out0) v(xarray.xring12.out1)
+.save v(xarray.xring12.out2) v(xarray.xring12.out3) v(xarray.xring12.out4) v(xarray.xring12.out5) v(xarray.xring12.out6) v(xarray.xring12.out7)
+.save v(xarray.xring12.out8) v(xarray.xring12.out9) v(xarray.xring12.out10) v(xarray.xring12.out11) v(xarray.xring12.out12) v(xarray.xring13.out0)
+.save v(xarray.xring13.out1) v(xarray.xring13.out2) v(xarray.xring13.out3) v(xarray.xring13.out4) v(xarray.xring13.out5) v(xarray.xring13.out6)
+.save v(xarray.xring13.out7) v(xarray.xring13.out8) v(xarray.xring13.out9) v(xarray.xring13.out10) v(xarray.xring13.out11) v(xarray.xring13.out12)
 
 .control
 set num_threads=1
@@ -34,18 +35,19 @@ meas tran first1_b_ns when v(clk_b)=$&high rise=1 from=$&wake1_ns
 meas tran first2_a_ns when v(clk_a)=$&high rise=1 from=$&wake2_ns
 meas tran first2_b_ns when v(clk_b)=$&high rise=1 from=$&wake2_ns
 
-* write the waveforms for the edge count
+* write the waveforms for the edge count, the chain settling and the footer
 wrdata wakeup.dat v(clk_a) v(clk_b)
-+ v(xcore.xarray.xring12.out0) v(xcore.xarray.xring12.out1) v(xcore.xarray.xring12.out2)
-+ v(xcore.xarray.xring12.out3) v(xcore.xarray.xring12.out4) v(xcore.xarray.xring12.out5)
-+ v(xcore.xarray.xring12.out6) v(xcore.xarray.xring12.out7) v(xcore.xarray.xring12.out8)
-+ v(xcore.xarray.xring12.out9) v(xcore.xarray.xring12.out10) v(xcore.xarray.xring12.out11)
-+ v(xcore.xarray.xring12.out12)
-+ v(xcore.xarray.xring13.out0) v(xcore.xarray.xring13.out1) v(xcore.xarray.xring13.out2)
-+ v(xcore.xarray.xring13.out3) v(xcore.xarray.xring13.out4) v(xcore.xarray.xring13.out5)
-+ v(xcore.xarray.xring13.out6) v(xcore.xarray.xring13.out7) v(xcore.xarray.xring13.out8)
-+ v(xcore.xarray.xring13.out9) v(xcore.xarray.xring13.out10) v(xcore.xarray.xring13.out11)
-+ v(xcore.xarray.xring13.out12)
++ v(chain_en_6) v(close_en_6) v(xarray.xring12.vfoot)
++ v(xarray.xring12.out0) v(xarray.xring12.out1) v(xarray.xring12.out2)
++ v(xarray.xring12.out3) v(xarray.xring12.out4) v(xarray.xring12.out5)
++ v(xarray.xring12.out6) v(xarray.xring12.out7) v(xarray.xring12.out8)
++ v(xarray.xring12.out9) v(xarray.xring12.out10) v(xarray.xring12.out11)
++ v(xarray.xring12.out12)
++ v(xarray.xring13.out0) v(xarray.xring13.out1) v(xarray.xring13.out2)
++ v(xarray.xring13.out3) v(xarray.xring13.out4) v(xarray.xring13.out5)
++ v(xarray.xring13.out6) v(xarray.xring13.out7) v(xarray.xring13.out8)
++ v(xarray.xring13.out9) v(xarray.xring13.out10) v(xarray.xring13.out11)
++ v(xarray.xring13.out12)
 
 * print the event times in ns for the post script
 let vsupply = v(vdd)[0]

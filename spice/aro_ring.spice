@@ -3,117 +3,119 @@
 .subckt aro_ring CHAIN_EN CHAIN_EN_B CLOSE_EN CLOSE_EN_B TAP VDD VSS
 
 * footer, shared by all 13 inverter sources
-* W=1.5 is narrow on purpose: every falling edge passes through it, so its threshold
-* offset moves the whole ring and sets most of the pair mismatch (1.8% sigma at tt)
-xfoot vfoot CHAIN_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* 3 um: its own threshold draw moves the pair difference by 0.02% RMS
+xfoot vfoot CHAIN_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * stage 0, input held by its own pull-up until the close phase
-* inverters at minimum L: short devices carry the largest threshold mismatch per stage
-xp0 out0 in0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xn0 out0 in0 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* transmission gate at minimum size: it adds little of the stage delay
-xtn0 out0 CHAIN_EN in1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp0 out0 CHAIN_EN_B in1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* The nfet is 1.26 um here and 0.42 um elsewhere. The held input is only VDD less an lvt
+* threshold, and a minimum nfet against the wide pfet left stage 0 slowest to settle at ss_cold.
+* pfet 3.78 um: a narrower pfet's threshold draw drifts the pair difference at cold and low supply
+xp0 out0 in0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
+xn0 out0 in0 vfoot VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+* transmission gate 1.26/2.52 um: a minimum pass nfet drifted the pair difference at 1.98 V and 125 C
+xtn0 out0 CHAIN_EN in1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp0 out0 CHAIN_EN_B in1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 * lvt pull-up: 0.42 um is the narrowest lvt bin
 xu0 VDD CLOSE_EN_B in0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 3 x 3 um MIM load sets about 140 MHz at tt; a load slows the ring without diluting mismatch
-xc0 out0 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 4 x 4 um MIM sets about 128 MHz at tt and keeps ff_cold under 250 MHz
+xc0 out0 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 1
-xp1 out1 in1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* minimum stage nfets: their threshold draw sets the pair mismatch
+xp1 out1 in1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn1 out1 in1 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn1 out1 CHAIN_EN in2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp1 out1 CHAIN_EN_B in2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn1 out1 CHAIN_EN in2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp1 out1 CHAIN_EN_B in2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu1 VDD CHAIN_EN_B in1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc1 out1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc1 out1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 2
-xp2 out2 in2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp2 out2 in2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn2 out2 in2 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn2 out2 CHAIN_EN in3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp2 out2 CHAIN_EN_B in3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn2 out2 CHAIN_EN in3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp2 out2 CHAIN_EN_B in3 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu2 VDD CHAIN_EN_B in2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc2 out2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc2 out2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 3
-xp3 out3 in3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp3 out3 in3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn3 out3 in3 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn3 out3 CHAIN_EN in4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp3 out3 CHAIN_EN_B in4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn3 out3 CHAIN_EN in4 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp3 out3 CHAIN_EN_B in4 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu3 VDD CHAIN_EN_B in3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc3 out3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc3 out3 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 4
-xp4 out4 in4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp4 out4 in4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn4 out4 in4 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn4 out4 CHAIN_EN in5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp4 out4 CHAIN_EN_B in5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn4 out4 CHAIN_EN in5 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp4 out4 CHAIN_EN_B in5 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu4 VDD CHAIN_EN_B in4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc4 out4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc4 out4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 5
-xp5 out5 in5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp5 out5 in5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn5 out5 in5 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn5 out5 CHAIN_EN in6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp5 out5 CHAIN_EN_B in6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn5 out5 CHAIN_EN in6 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp5 out5 CHAIN_EN_B in6 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu5 VDD CHAIN_EN_B in5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc5 out5 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc5 out5 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 6
-xp6 out6 in6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp6 out6 in6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn6 out6 in6 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn6 out6 CHAIN_EN in7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp6 out6 CHAIN_EN_B in7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn6 out6 CHAIN_EN in7 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp6 out6 CHAIN_EN_B in7 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu6 VDD CHAIN_EN_B in6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc6 out6 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc6 out6 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 7
-xp7 out7 in7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp7 out7 in7 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn7 out7 in7 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn7 out7 CHAIN_EN in8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp7 out7 CHAIN_EN_B in8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn7 out7 CHAIN_EN in8 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp7 out7 CHAIN_EN_B in8 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu7 VDD CHAIN_EN_B in7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc7 out7 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc7 out7 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 8
-xp8 out8 in8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp8 out8 in8 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn8 out8 in8 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn8 out8 CHAIN_EN in9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp8 out8 CHAIN_EN_B in9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn8 out8 CHAIN_EN in9 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp8 out8 CHAIN_EN_B in9 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu8 VDD CHAIN_EN_B in8 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc8 out8 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc8 out8 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 9
-xp9 out9 in9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp9 out9 in9 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn9 out9 in9 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn9 out9 CHAIN_EN in10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp9 out9 CHAIN_EN_B in10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn9 out9 CHAIN_EN in10 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp9 out9 CHAIN_EN_B in10 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu9 VDD CHAIN_EN_B in9 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc9 out9 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc9 out9 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 10
-xp10 out10 in10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp10 out10 in10 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn10 out10 in10 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn10 out10 CHAIN_EN in11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp10 out10 CHAIN_EN_B in11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn10 out10 CHAIN_EN in11 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp10 out10 CHAIN_EN_B in11 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu10 VDD CHAIN_EN_B in10 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc10 out10 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc10 out10 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 11
-xp11 out11 in11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp11 out11 in11 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn11 out11 in11 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn11 out11 CHAIN_EN in12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp11 out11 CHAIN_EN_B in12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn11 out11 CHAIN_EN in12 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp11 out11 CHAIN_EN_B in12 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu11 VDD CHAIN_EN_B in11 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc11 out11 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc11 out11 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 12, closes the ring
-xp12 out12 in12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp12 out12 in12 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 as=1.0962 ad=1.0962 ps=8.14 pd=8.14
 xn12 out12 in12 vfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtn12 out12 CLOSE_EN in0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xtp12 out12 CLOSE_EN_B in0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xtn12 out12 CLOSE_EN in0 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xtp12 out12 CLOSE_EN_B in0 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 xu12 VDD CHAIN_EN_B in12 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xc12 out12 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc12 out12 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * tap gate, NOR of stage 0 output and CLOSE_EN_B
 * it isolates the ring from the multiplexer and holds TAP low until the close phase

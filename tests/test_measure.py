@@ -85,6 +85,25 @@ def test_read_wrdata_round_trip(tmp_path):
     assert value == pytest.approx(FREQUENCY, rel=1e-6)
 
 
+def test_read_wrdata_extracted_names(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(WRDATA_TEXT.replace("v(a)           ", "v(xarray.xring3_in5)")
+                    .replace("v(b)", "v(xcore.out_a)"))
+    data = measure.read_wrdata(path, ["v(xarray.xring3.in5)", "v(xcore.out_a)"])
+    print("read_wrdata: extracted names", sorted(data))
+    assert np.array_equal(data["v(xarray.xring3.in5)"], [0.0, 0.9, 1.8])
+    assert np.array_equal(data["v(xcore.out_a)"], [1.8, 1.2, 0.3])
+    with pytest.raises(ValueError, match="no column"):
+        measure.read_wrdata(path, ["v(xarray.xring3.in6)"])
+
+
+def test_extracted_name():
+    assert measure.extracted_name("v(xarray.xring12.out0)") == "v(xarray.xring12_out0)"
+    assert measure.extracted_name("v(xarray.xring12.xtap.mid)") == "v(xarray.xring12_xtap_mid)"
+    assert measure.extracted_name("v(tap3)") == "v(tap3)"
+    assert measure.extracted_name("v(xcore.out_a)") == "v(xcore.out_a)"
+
+
 def test_read_wrdata_missing_file(tmp_path):
     print("read_wrdata: missing file")
     with pytest.raises(FileNotFoundError):
@@ -396,3 +415,126 @@ def test_window_count_error_rejects_bad_input():
         measure.window_count_error(t, clk, win, VDD, -1)
     with pytest.raises(ValueError):
         measure.window_count_error(t, clk, win[:-1], VDD, 6)
+
+
+# peak and time_average
+
+def uneven_axis():
+    """Samples 1 ps apart up to 10 ns and 100 ps apart after it, as a step control would leave them."""
+    return np.concatenate((np.arange(10000) * 1e-12, 10e-9 + np.arange(301) * 100e-12))
+
+
+def test_peak_inside_interval():
+    t = time_axis(step=5e-12)
+    v = pwl(t, [(0, 0), (10, 0.3), (20, 0.1), (30, 1.2), (40, 0), (100, 0)])
+    cases = [(0.0, SPAN, 1.2), (0.0, 25e-9, 0.65), (12e-9, 18e-9, 0.26), (5e-9, 15e-9, 0.3)]
+    for t_from, t_to, answer in cases:
+        value = measure.peak(t, v, t_from, t_to)
+        print(f"peak: [{t_from * 1e9:g}, {t_to * 1e9:g}] ns gives {value:.6f} V")
+        assert value == pytest.approx(answer, abs=1e-12)
+
+
+def test_peak_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.0, 2.0, 0.0])
+    print("peak: an interval that ends between samples takes the interpolated end value")
+    assert measure.peak(t, v, 0.0, 1.5) == pytest.approx(1.0, abs=1e-15)
+    assert measure.peak(t, v, 2.5, 3.0) == pytest.approx(1.0, abs=1e-15)
+
+
+def test_time_average_uneven_steps():
+    t = uneven_axis()
+    v = np.where(t < 10e-9, 1.0, 0.0)
+    v[t == 10e-9] = 0.0
+    value = measure.time_average(t, v, 0.0, 40e-9)
+    plain = float(np.mean(v))
+    print(f"time_average: 1 V for 10 ns in 40 ns gives {value:.6f} V, the plain sample mean {plain:.3f} V")
+    assert value == pytest.approx(0.25, abs=1e-3)
+    assert plain > 0.9
+
+
+def test_time_average_sine_and_offset():
+    t = time_axis(step=5e-12)
+    v = 0.05 + 0.02 * np.sin(2 * np.pi * FREQUENCY * t)
+    periods = 10 / FREQUENCY
+    whole = measure.time_average(t, v, 2e-9, 2e-9 + periods)
+    half = measure.time_average(t, v, 0.0, 0.5 / FREQUENCY)
+    print(f"time_average: offset sine over ten periods {whole:.6f} V, first half period {half:.6f} V")
+    assert whole == pytest.approx(0.05, abs=1e-6)
+    assert half == pytest.approx(0.05 + 0.04 / np.pi, abs=1e-6)
+
+
+@pytest.mark.parametrize("function", [measure.peak, measure.time_average])
+def test_interval_rejects_bad_input(function):
+    t = time_axis(step=5e-12)
+    v = trapezoid(t)
+    print(f"{function.__name__}: reversed, empty or outside interval and short waveform must raise")
+    for t_from, t_to in [(20e-9, 10e-9), (10e-9, 10e-9), (-1e-9, 10e-9), (10e-9, SPAN + 1e-9)]:
+        with pytest.raises(ValueError):
+            function(t, v, t_from, t_to)
+    with pytest.raises(ValueError):
+        function(t[:-1], v, 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        function(t, np.where(t > 50e-9, np.nan, v), 0.0, 10e-9)
+
+
+# settling_time
+
+TAU = 1e-9
+
+
+def approach(t, start, target, begin, tau=TAU):
+    """Exponential approach from start to target beginning at begin."""
+    elapsed = np.maximum(t - begin, 0.0)
+    return target + (start - target) * np.exp(-elapsed / tau)
+
+
+@pytest.mark.parametrize("start, target", [(VDD, 0.0), (0.0, VDD), (1.2, 0.3)])
+def test_settling_time_exponential(start, target):
+    t = time_axis(step=5e-12)
+    band = 0.1 * VDD
+    begin = 10e-9
+    v = approach(t, start, target, begin)
+    answer = begin + TAU * np.log(abs(start - target) / band)
+    value = measure.settling_time(t, v, target, band, 5e-9, 60e-9)
+    slower = measure.settling_time(t, approach(t, start, target, begin, 2 * TAU), target, band, 5e-9, 60e-9)
+    print(f"settling_time: {start} V to {target} V settles at {value * 1e9:.4f} ns "
+          f"(expected {answer * 1e9:.4f}), twice the time constant at {slower * 1e9:.4f} ns")
+    assert value == pytest.approx(answer, abs=2e-12)
+    assert slower - begin == pytest.approx(2 * (answer - begin), abs=4e-12)
+
+
+def test_settling_time_last_entry():
+    t = time_axis(step=5e-12)
+
+    # settle, leave the band above it, then settle again from below
+    v = pwl(t, [(0, 1.8), (2, 0.0), (10, 0.0), (11, 0.5), (12, -0.5), (14, 0.0), (100, 0.0)])
+    value = measure.settling_time(t, v, 0.0, 0.18, 0.0, 50e-9)
+    answer = 12e-9 + 2e-9 * (0.5 - 0.18) / 0.5
+    print(f"settling_time: glitch after settling gives {value * 1e9:.4f} ns (expected {answer * 1e9:.4f})")
+    assert value == pytest.approx(answer, abs=1e-13)
+
+    # the first settling alone
+    early = measure.settling_time(t, v, 0.0, 0.18, 0.0, 10.2e-9)
+    assert early == pytest.approx(2e-9 * (1.8 - 0.18) / 1.8, abs=1e-13)
+
+
+def test_settling_time_inside_and_unsettled():
+    t = time_axis(step=5e-12)
+    v = approach(t, VDD, 0.0, 10e-9)
+    print("settling_time: inside throughout gives t_from, outside at t_to gives None")
+    assert measure.settling_time(t, v, 0.0, 0.18, 30e-9, 60e-9) == 30e-9
+    assert measure.settling_time(t, v, 0.0, 0.18, 5e-9, 11e-9) is None
+    assert measure.settling_time(t, v, VDD, 0.18, 5e-9, 60e-9) is None
+
+
+def test_settling_time_rejects_bad_input():
+    t = time_axis(step=5e-12)
+    v = approach(t, VDD, 0.0, 10e-9)
+    print("settling_time: zero band, reversed interval and short waveform must raise")
+    with pytest.raises(ValueError):
+        measure.settling_time(t, v, 0.0, 0.0, 0.0, 50e-9)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, v, 0.0, 0.18, 50e-9, 20e-9)
+    with pytest.raises(ValueError):
+        measure.settling_time(t[1:], v, 0.0, 0.18, 5e-9, 50e-9)

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import measure  # noqa: E402
 import post  # noqa: E402
 import runstats  # noqa: E402
 
@@ -374,11 +375,11 @@ def system_data(pair, side_a=SIDE_A, side_b=SIDE_B, skip_a=(), skip_b=()):
     t = time_axis(SYSTEM_SPAN)
     data = {"time": t}
     for ring in range(16):
-        data[f"v(xcore.tap{ring})"] = clock(t, 100e6, 1 * NS)
+        data[f"v(tap{ring})"] = clock(t, 100e6, 1 * NS)
     for name, ring, side, skip in (("a", 2 * pair, side_a, skip_a), ("b", 2 * pair + 1, side_b, skip_b)):
         data[f"v(clk_{name})"] = clock(t, side["frequency"], side["start"])
         data[f"v(win_{name}_v)"] = enable(t, side["opens"], side["closes"])
-        data[f"v(xcore.tap{ring})"] = clock(t, side["frequency"], side["start"], skip=skip)
+        data[f"v(tap{ring})"] = clock(t, side["frequency"], side["start"], skip=skip)
     return data
 
 
@@ -433,7 +434,7 @@ def test_system_route_error(skip_a, skip_b, answer):
 
 def test_system_swapped_taps():
     data = system_data(3)
-    data["v(xcore.tap6)"], data["v(xcore.tap7)"] = data["v(xcore.tap7)"], data["v(xcore.tap6)"]
+    data["v(tap6)"], data["v(tap7)"] = data["v(tap7)"], data["v(tap6)"]
     figures = post.system_figures(system_events(3), data)
     print(f"system: taps of rings 6 and 7 swapped give route error {figures['route_error']}")
     assert figures["route_error"] == 2
@@ -516,3 +517,274 @@ def test_response_missing_event(name):
     print(f"response: no {name} event")
     with pytest.raises(ValueError, match=name):
         post.response_figures(events, system_data(5))
+
+
+# settle_figures
+
+CHAIN_RISES = (5.5 * NS, 95.5 * NS)
+CLOSE_RISES = (19.9 * NS, 109.9 * NS)
+CHAIN_FALL = 85 * NS
+SETTLE_BAND = np.log(10)
+
+
+def chain_enables(t, chain_rises=CHAIN_RISES, close_rises=CLOSE_RISES):
+    chain = enable(t, chain_rises[0], CHAIN_FALL) + enable(t, chain_rises[1], 2 * WAKE_SPAN)
+    close = enable(t, close_rises[0], CHAIN_FALL) + enable(t, close_rises[1], 2 * WAKE_SPAN)
+    return chain, close
+
+
+def settle_data(stages=None, chain_rises=CHAIN_RISES, close_rises=CLOSE_RISES):
+    """Stage outputs that approach the open chain's rails in each chain phase.
+
+    stages maps (ring, enable) to (stage step, time constant): stage k starts
+    k steps after CHAIN_EN rises, from the far rail, so it enters its 10% band
+    k steps plus ln(10) time constants after CHAIN_EN. Other phases use 20 ps
+    steps and 50 ps time constants.
+    """
+    stages = stages or {}
+    t = time_axis(WAKE_SPAN)
+    data = {"time": t}
+    data["v(chain)"], data["v(close)"] = chain_enables(t, chain_rises, close_rises)
+    for ring in RINGS:
+        for stage, name in enumerate(post.stage_names(ring)):
+            rail = 0.0 if stage % 2 == 0 else VDD
+            wave = np.full_like(t, VDD - rail)
+            for number, opens in enumerate(chain_rises):
+                step, tau = stages.get((ring, number), (20e-12, 50e-12))
+                begin = opens + stage * step
+                approach = rail + (VDD - 2 * rail) * np.exp(-np.maximum(t - begin, 0.0) / tau)
+                wave = np.where(t >= opens, approach, wave)
+            data[name] = wave
+    return data
+
+
+def settle(data, events=None):
+    return post.settle_figures(events or {"vdd": VDD}, data, RINGS, "v(chain)", "v(close)")
+
+
+@pytest.mark.parametrize("stages", [
+    {(12, 0): (150e-12, 200e-12), (13, 0): (100e-12, 200e-12)},
+    {(13, 1): (150e-12, 200e-12), (12, 1): (100e-12, 200e-12)},
+    {(12, 1): (150e-12, 200e-12), (13, 0): (100e-12, 300e-12)},
+])
+def test_settle_worst_stage(stages):
+    answer = 12 * 150e-12 + 200e-12 * SETTLE_BAND
+    figures = settle(settle_data(stages))
+    print(f"settle: {stages} gives {figures}")
+    assert figures["chain_settle_ns"] == pytest.approx(answer / NS, abs=1e-4)
+    assert figures["t_settle_ns"] == pytest.approx(14.4, abs=1e-4)
+    assert figures["settle_ratio"] == pytest.approx(14.4 * NS / answer, rel=1e-4)
+
+
+@pytest.mark.parametrize("close_rises", [(19.4 * NS, 109.9 * NS), (19.9 * NS, 109.4 * NS)])
+def test_settle_shortest_phase(close_rises):
+    stages = {(12, 0): (100e-12, 100e-12)}
+    answer = 12 * 100e-12 + 100e-12 * SETTLE_BAND
+    figures = settle(settle_data(stages, close_rises=close_rises))
+    print(f"settle: close phases at {np.array(close_rises) / NS} ns give {figures}")
+    assert figures["t_settle_ns"] == pytest.approx(13.9, abs=1e-4)
+    assert figures["settle_ratio"] == pytest.approx(13.9 * NS / answer, rel=1e-4)
+
+
+def test_settle_unsettled_stage():
+    data = settle_data()
+    name = post.stage_names(13)[7]
+    late = (t := data["time"]) > CHAIN_RISES[1]
+    data[name] = np.where(late & (t < CLOSE_RISES[1] + 1 * NS), 1.0, data[name])
+    figures = settle(data)
+    print(f"settle: stage 7 of ring 13 at 1 V through the second chain phase gives {figures}")
+    assert figures["chain_settle_ns"] == pytest.approx(14.4, abs=1e-4)
+    assert figures["settle_ratio"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_settle_wrong_rail():
+    data = settle_data()
+    name = post.stage_names(12)[4]
+    data[name] = VDD - data[name]
+    figures = settle(data)
+    print(f"settle: stage 4 of ring 12 settling high gives {figures}")
+    assert figures["settle_ratio"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_settle_bad_input():
+    data = settle_data()
+    print("settle: no vdd, one enable, close before chain and a missing stage must raise")
+    with pytest.raises(ValueError, match="vdd"):
+        settle(data, {"wake1": 5.0})
+    single = dict(data, **{"v(chain)": enable(data["time"], CHAIN_RISES[0], CHAIN_FALL)})
+    with pytest.raises(ValueError, match="expected 2 enables"):
+        settle(single)
+    early = settle_data(close_rises=(19.9 * NS, 95.0 * NS))
+    with pytest.raises(ValueError, match="inside each chain phase"):
+        settle(early)
+    del data[post.stage_names(13)[12]]
+    with pytest.raises(KeyError):
+        settle(data)
+
+
+# footer_figures
+
+FOOTER = "v(xarray.xring12.vfoot)"
+RIPPLE = 140e6
+
+
+def footer_data(levels):
+    """Footer at 1.2 V while idle and 0.3 V while waking, with a sine ripple in each running window."""
+    data = wakeup_data()
+    t = data["time"]
+    windows = post.running_windows(wakeup_events(), t)
+    wave = np.where((t > 5 * NS) & (t < 7.5 * NS), 0.3, 1.2)
+    # run each ripple 20 ps past its window, so that the window ends interpolate within it
+    for (start, stop), (mean, amplitude) in zip(windows, levels):
+        inside = (t >= start - 20e-12) & (t <= stop + 20e-12)
+        wave = np.where(inside, mean + amplitude * np.sin(2 * np.pi * RIPPLE * (t - start)), wave)
+    data[FOOTER] = wave
+    return data, windows
+
+
+def ripple_mean(start, stop, mean, amplitude):
+    omega = 2 * np.pi * RIPPLE
+    return mean + amplitude * (1 - np.cos(omega * (stop - start))) / (omega * (stop - start))
+
+
+@pytest.mark.parametrize("levels", [((0.020, 0.025), (0.030, 0.010)), ((0.030, 0.010), (0.020, 0.025))])
+def test_footer_peak_and_mean(levels):
+    data, windows = footer_data(levels)
+    figures = post.footer_figures(wakeup_events(), data, FOOTER)
+    means = [ripple_mean(start, stop, *level) for (start, stop), level in zip(windows, levels)]
+    print(f"footer: ripples {levels} V give {figures}, window means {np.array(means) * 1e3} mV")
+    assert figures["footer_peak_mv"] == pytest.approx(45.0, abs=0.01)
+    assert figures["footer_mean_mv"] == pytest.approx(1e3 * max(means), abs=0.01)
+    assert max(means) == pytest.approx(0.030, abs=1e-3)
+
+
+def test_footer_missing_input():
+    data, _ = footer_data(((0.02, 0.01), (0.02, 0.01)))
+    events = wakeup_events()
+    del events["first2_b"]
+    print("footer: no first2_b event and no footer waveform must raise")
+    with pytest.raises(ValueError, match="first2_b"):
+        post.footer_figures(events, data, FOOTER)
+    del data[FOOTER]
+    with pytest.raises(KeyError):
+        post.footer_figures(wakeup_events(), data, FOOTER)
+
+
+# swap_figures
+
+SWAP_SPAN = 645 * NS
+SWAP_OPENS = 5 * NS + np.arange(8) * 80 * NS
+SWAP_CLOSES = SWAP_OPENS + 70 * NS
+ROUTE_DELAY = 150e-12
+FAST = {"frequency": 140e6, "wake": 19 * NS, "pulses": 7}
+SLOW = {"frequency": 60e6, "wake": 26 * NS, "pulses": 3}
+
+
+def slowed(ring):
+    """The bench slows side A of even pairs and side B of odd pairs."""
+    pair, side = divmod(ring, 2)
+    return side == pair % 2
+
+
+def ring_train(t, ring, delay=0.0, rings=None):
+    settings = (rings or {}).get(ring, SLOW if slowed(ring) else FAST)
+    return clock(t, settings["frequency"], SWAP_OPENS[ring // 2] + settings["wake"] + delay,
+                 pulses=settings["pulses"])
+
+
+def swap_data(routes=None, rings=None):
+    """Enables, taps and counter clocks; routes maps (pair, side) to the ring that reaches that clock."""
+    routes = routes or {}
+    t = time_axis(SWAP_SPAN)
+    data = {"time": t, "v(en)": sum(enable(t, opens, closes) for opens, closes in zip(SWAP_OPENS, SWAP_CLOSES))}
+    for ring in range(16):
+        data[f"v(tap{ring})"] = ring_train(t, ring, rings=rings)
+
+    # an idle ring's tap is held low, so a ring of another pair adds nothing
+    for index, side in enumerate("ab"):
+        clock_wave = np.zeros_like(t)
+        for pair in range(8):
+            ring = routes.get((pair, side), 2 * pair + index)
+            if ring // 2 == pair:
+                clock_wave += ring_train(t, ring, ROUTE_DELAY, rings)
+        data[f"v(clk_{side})"] = clock_wave
+    return data
+
+
+def test_swap_known_counts():
+    t = time_axis(SWAP_SPAN)
+    counts = [post.swap_edges(t, ring_train(t, ring), VDD, SWAP_OPENS[ring // 2], SWAP_CLOSES[ring // 2])
+              for ring in range(16)]
+    print(f"swap: rising and falling edges of every ring in its enable {counts}")
+    assert counts == [6, 14, 14, 6] * 4
+
+
+@pytest.mark.parametrize("name, routes, answer", [
+    ("own routes", {}, 0),
+    ("pair 3 swapped, slow side B", {(3, "a"): 7, (3, "b"): 6}, 8),
+    ("pair 2 swapped, slow side A", {(2, "a"): 5, (2, "b"): 4}, 8),
+    ("pair 1 side A from pair 2", {(1, "a"): 4}, 14),
+    ("pair 6 side B from pair 0", {(6, "b"): 1}, 14),
+    ("pair 4 side A from ring 9 only", {(4, "a"): 9}, 8),
+])
+def test_swap_routes(name, routes, answer):
+    figures = post.swap_figures({"vdd": VDD}, swap_data(routes))
+    print(f"swap: {name} gives {figures}")
+    assert figures == {"route_error": answer, "spread_edges": 8}
+
+
+def test_swap_window_tail():
+    late = dict(FAST, wake=70 * NS - 0.1 * NS - 6 / FAST["frequency"] - RISE / 2)
+    rings = {13: late}
+    data = swap_data(rings=rings)
+    t = data["time"]
+    tap = measure.crossings(t, data["v(tap13)"], VDD / 2, "rise")[-1]
+    clk = measure.crossings(t, data["v(clk_b)"], VDD / 2, "rise")[-1]
+    figures = post.swap_figures({"vdd": VDD}, data)
+    print(f"swap: last edge of ring 13 at {(tap - SWAP_CLOSES[6]) / NS:.3f} ns from EN falling, "
+          f"on the clock at {(clk - SWAP_CLOSES[6]) / NS:.3f} ns, gives {figures}")
+    assert tap < SWAP_CLOSES[6] < clk
+    assert figures["route_error"] == 0
+
+
+def test_swap_missed_clock_edge():
+    data = swap_data()
+    t = data["time"]
+    opens = SWAP_OPENS[5]
+    data["v(clk_a)"] = np.where((t > opens + 31 * NS) & (t < opens + 38 * NS), 0.0, data["v(clk_a)"])
+    figures = post.swap_figures({"vdd": VDD}, data)
+    print(f"swap: one clock pulse lost in pair 5 gives {figures}")
+    assert figures["route_error"] == 2
+
+
+def test_swap_merged_clock_pulses():
+    data = swap_data()
+    t = data["time"]
+    opens = SWAP_OPENS[2]
+    gap = (t > opens + 29 * NS) & (t < opens + 34 * NS)
+    data["v(clk_b)"] = np.where(gap, VDD, data["v(clk_b)"])
+    figures = post.swap_figures({"vdd": VDD}, data)
+    print(f"swap: two clock pulses of pair 2 merged into one give {figures}")
+    assert figures["route_error"] == 2
+
+
+def test_swap_bad_input():
+    print("swap: no vdd, seven enables, a dead pair, equal or close rings and a missing tap must raise")
+    data = swap_data()
+    with pytest.raises(ValueError, match="vdd"):
+        post.swap_figures({}, data)
+    short = dict(data, **{"v(en)": np.where(data["time"] > 560 * NS, 0.0, data["v(en)"])})
+    with pytest.raises(ValueError, match="expected 8 enables"):
+        post.swap_figures({"vdd": VDD}, short)
+    dead = swap_data(rings={8: dict(SLOW, pulses=0), 9: dict(FAST, pulses=0)})
+    with pytest.raises(ValueError, match="differ by only 0"):
+        post.swap_figures({"vdd": VDD}, dead)
+    equal = swap_data(rings={ring: FAST for ring in range(16)})
+    with pytest.raises(ValueError, match="differ by only 0"):
+        post.swap_figures({"vdd": VDD}, equal)
+    close = swap_data(rings={6: dict(FAST, pulses=4)})
+    with pytest.raises(ValueError, match="differ by only 2"):
+        post.swap_figures({"vdd": VDD}, close)
+    del data["v(tap14)"]
+    with pytest.raises(KeyError):
+        post.swap_figures({"vdd": VDD}, data)

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 
-STAGES = [f"v(xcore.xarray.xring12.out{stage})" for stage in range(13)]
+STAGES = [f"v(xarray.xring12.out{stage})" for stage in range(13)]
 
 
 def main(data_path, out_path, title):

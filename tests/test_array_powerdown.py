@@ -1,0 +1,66 @@
+"""Power-down measurement of the array bench"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "array_powerdown.sp"
+RINGS, STAGES = 16, 13
+VDD = 1.8
+
+
+def control_section():
+    text = DECK.read_text()
+    match = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
+    assert match, "no control section in the bench"
+    return match.group(0)
+
+
+def run(tmp_path, levels, skip=()):
+    """Run the bench's measurement on sources in place of the array.
+
+    levels maps (ring, stage) to a PWL string; other inputs sit at 1.5 V.
+    CHAIN_EN3 falls at 85 ns, so the probe time is 285 ns.
+    """
+    lines = ["* measurement check", f"vsupply vdd 0 {VDD}",
+             f"vchain chain_en3 0 pwl(0 {VDD} 85n {VDD} 85.2n 0)"]
+    for tap in ("tap6", "tap7"):
+        lines.append(f"v{tap} {tap} 0 pulse(0 {VDD} 30n 100p 100p 4.9n 10n 5)")
+    for ring in range(RINGS):
+        for stage in range(STAGES):
+            if (ring, stage) in skip:
+                continue
+            source = levels.get((ring, stage), "dc 1.5")
+            lines.append(f"vin_{ring}_{stage} xarray.xring{ring}.in{stage} 0 {source}")
+    deck = tmp_path / "check.sp"
+    deck.write_text("\n".join(lines) + "\n" + control_section() + "\n.end\n")
+    print(f"running ngspice on {deck}")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    values = re.findall(rf"^{name} = (\S+)$", output, re.M)
+    return float(values[-1]) if values else None
+
+
+def test_worst_input_at_probe_time(tmp_path):
+    # a ramp from 0 V at 0 ns to 1.8 V at 400 ns reads 1.2825 V at 285 ns
+    output = run(tmp_path, {(3, 5): "pwl(0 0 400n 1.8)"})
+    assert figure(output, "deficit_v") == pytest.approx(VDD - 1.2825, abs=2e-3)
+    assert figure(output, "disable_ns") == pytest.approx(85.1, abs=0.1)
+
+
+@pytest.mark.parametrize("first, last", [(1.2, 1.1), (1.1, 1.2)])
+def test_worst_of_first_and_last(tmp_path, first, last):
+    output = run(tmp_path, {(0, 0): f"dc {first}", (RINGS - 1, STAGES - 1): f"dc {last}"})
+    assert figure(output, "deficit_v") == pytest.approx(VDD - min(first, last), abs=1e-3)
+
+
+def test_missing_input_gives_no_figure(tmp_path):
+    output = run(tmp_path, {}, skip={(7, 3)})
+    assert figure(output, "deficit_v") is None
+    assert "stage inputs were not measured" in output

@@ -4,9 +4,11 @@ These notes keep the sizing reasons of the macro and every design failure met on
 
 ## Ring sizing
 
-The ring stage is sized by its load. At a channel length of 0.15 um the stage delay grows almost linearly with the output load (the sizing tables, made by `make tables`), so a 3 x 3 um MIM capacitor on every stage output sets the frequency, and the inverters stay at the shortest channel, where the threshold mismatch per device is largest. A longer channel would reach the same frequency with no capacitor, but it dilutes the mismatch (see the first failure below). The transmission gate and the lvt pull-up are at their smallest legal sizes (0.42/0.15), because they add little of the stage delay and the lvt device has no model bin below 0.42 um.
+The ring stage is sized by its load. At a channel length of 0.15 um the stage delay grows almost linearly with the output load (the sizing tables, made by `make tables`), so a MIM capacitor on every stage output sets the frequency, and the inverters stay at the shortest channel. The stage nfets are at the minimum of 0.42/0.15 um, because their threshold draw (about 56 mV sigma in the kit's models) sets the pair mismatch. With their draws removed, the pair sigma of variant A below fell from 1.75% to 0.38% on the same 30 seeds.
 
-The footer is the ring's largest single source of mismatch on purpose. Every falling edge of the ring passes through it, so its threshold offset moves the whole ring's frequency at once, where the 26 inverter devices average out. Its width sets the pair sigma and the ring frequency together (second failure below).
+Every other device is sized against the drift of the pair difference over supply and temperature, which decides the flip share (failure 2 below). The stage pfet is 3.78 um and the transmission gate 1.26/2.52 um (n/p), so their draws are small, and the 4 x 4 um MIM brings the frequency back to about 128 MHz at tt. Stage 0 has a 1.26 um nfet, because its input is held only at VDD less an lvt threshold during the chain phase (failure 3). The lvt pull-up stays at its narrowest bin (0.42/0.15 um), and its draw moves no figure.
+
+The footer is 3/0.15 um. It is not a source of pair mismatch (failure 1), and its bounce while a ring runs is printed by the wakeup bench at every corner.
 
 ### Device tables
 
@@ -20,20 +22,40 @@ The tables cover tt, ss_cold and ff_cold only. The hot corners (ss_hot and ff_ho
 
 ## Failures
 
-### 1. Pair sigma far below the budget with a wide footer
+### 1. Footer narrowed on a figure that was wrong
 
-The first ring had a 3 um footer, sized for a bounce under 50 mV. The mismatch bench (`signoff sim signoff/aro_puf.toml mismatch --corner tt`, 30 fixed-seed samples) gave a pair sigma of 0.23% against the specification's 0.5% and the plan's 0.8%. An early ring exploration in plain ngspice (`.lib tt_mm`, `set rndseed`, one stage subcircuit run inside an `alterparam` and `reset` loop) had shown 1.2 to 1.5% per ring. That run was not repeated, and the difference was not traced; a shared draw for every stage of one subcircuit would explain it. The per-stage offsets of 26 devices average out, so the fix was to narrow the footer, which lets one device set the ring's pull-down strength. The 1.5 um footer was kept because it gives nearly the sigma of the narrowest one with less loss of frequency and less bounce.
+The first ring had a 3 um footer. A mismatch bench run then reported a pair sigma of 0.23%, and the footer was narrowed to 1.5 um on the belief that its single threshold draw set the pair mismatch. That figure is retracted, because it could not be reproduced. On the seeds of the mismatch bench (samples 1 to 30 at tt, first-cut stage sizes), the runs below give the same sigma with every footer.
 
-| Attempt | Footer W/L (um) | Pair sigma at tt | Mean pair difference | Ring at tt | Run |
-|---|---|---|---|---|---|
-| 0 | 3/0.15 | 0.23% | 0.026% | 137.6 MHz | mismatch bench, 30 samples |
-| 1 | 0.42/0.15 | 2.03% | 0.24% | 115.9 MHz | mismatch bench, 30 samples |
-| 2 | 0.84/0.15 | 1.79% | -0.012% | 129.4 MHz | mismatch bench, 30 samples |
-| 3 (kept) | 1.5/0.15 | 1.83% | -0.056% | 134.6 MHz | mismatch bench, 30 samples |
+| Footer | Pair sigma at tt | Run |
+|---|---|---|
+| 1.5/0.15 um | 1.859% | mismatch bench, 30 samples |
+| 3/0.15 um | 1.873% | mismatch bench, 30 samples |
+| 3/0.15 um with its own threshold draw removed | 1.876% | mismatch bench, 30 samples |
 
-Note that the narrow footer breaks the plan's budget of 50 mV footer bounce. A scratch ngspice run of one ring at tt with ideal enables and a 30 fF tap load (not kept in the tree) gave a peak footer voltage of 63 mV and a mean of 41 mV while the ring ran. That change of the plan has had no independent review yet and stands in signoff/pending.
+The draw was removed by giving the footer instance `mult=1e12`, which in the kit's combined models divides only the threshold draw (the device subcircuit passes no multiplier to the transistor). The pair differences with and without the footer's draw correlate at 0.99995 and differ by 0.019% RMS. The footer is therefore back at 3 um, and the minimum stage nfets set the mismatch. The footer attempts recorded earlier (0.42, 0.84 and 1.5 um, with sigmas of 2.03, 1.79 and 1.83%) rest on the retracted figure and are not kept as reasons.
 
-### 2. Controller, multiplexer and buffer
+### 2. Pair difference drifting over supply and temperature
+
+A response bit flips when the pair difference changes sign between enrollment (1.8 V, 25 C) and another supply and temperature. `make flips` measures this on transistors at tt process (tools/flips.py, with the mismatch bench at the same fixed seeds at enrollment and at the four extremes of the range). For each extreme it fits the pair differences against their enrolled values through the origin and prints the slope, the residual drift (RMS of what the slope leaves) and the flip share that a Gaussian residual gives, atan(residual / (slope x sigma)) / pi. The plan's budget is a residual of at most 0.10% of frequency at every extreme.
+
+The first-cut stage (pfet 0.84 um, gate 0.42/0.42 um, 3 x 3 um MIM) left 0.273% at 1.62 V and -40 C and 0.137% at 1.98 V and 125 C. Three variants were compared on samples 120001 to 120030 (`tools/flips.py --samples 30 --seed 12`) at enrollment and two extremes.
+
+| Variant | Stage pfet | Gate n/p | MIM | Sigma | Residual at 1.62 V, -40 C | Residual at 1.98 V, 125 C |
+|---|---|---|---|---|---|---|
+| First cut | 0.84 | 0.42/0.42 | 3 x 3 | 1.64% | 0.273% (share 4.98%) | 0.137% (2.95%) |
+| A | 2.52 | 0.42/1.26 | 3.8 x 3.8 | 1.75% | 0.084% (1.34%) | 0.110% (2.30%) |
+| B | 2.52 | 1.26/1.26 | 3.8 x 3.8 | 1.87% | 0.107% (1.61%) | 0.041% (0.81%) |
+| C (kept) | 3.78 | 1.26/2.52 | 4 x 4 | 1.96% | 0.079% (1.10%) | 0.033% (0.64%) |
+
+The causes were isolated on the same seeds by removing one device type's threshold draw (`mult=1e12` on those instances). In variant A at 1.98 V and 125 C, removing the draws of the lvt pull-ups or of the stage pfets left the residual at 0.110%, while removing the transmission-gate nfets' draws alone brought it to 0.038%. The minimum pass nfet was the hot, high-supply cause, so variant B widened it. In variant B at 1.62 V and -40 C, removing the transmission-gate pfets' draws gave 0.086% and removing the stage pfets' draws 0.076% (from 0.107%), so variant C widened both pfets and raised the MIM to hold the frequency. Variant C meets the budget at both extremes that were compared. Its full `make flips` result, at all four extremes, is below.
+
+FLIPS_TABLE
+
+### 3. Stage 0 settling slowly in the chain phase
+
+The wakeup bench's margin row needs T_settle to be at least twice the chain settling time. With the stage sizes of variant C and a minimum stage 0 nfet, the chain at ss_cold took 10.2 ns to settle from idle (ratio 2.16), one of three mismatch samples took 13.5 ns (ratio 1.65), and after 10 ns of EN low stage 0 had not settled when CLOSE_EN rose (ratio 1.00). The first-cut ring gave 10.0, 13.6 and 15.4 ns in the same three cases, so the wider pfets are not the cause. Every stage output idles near VDD, because the footer is off, and stage 0's input is held only at VDD less an lvt threshold (about 1.0 V at ss_cold, less after a short EN low), so its minimum nfet pulls out0 down slowly and the chain waits for it. With stage 0's nfet alone widened to 1.26 um, the same seeds settle in 4.1 ns nominal and 8.2 ns in the slowest sample, and 9.9 to 12.3 ns after the 10 ns EN low, which gives ratios of 2.7 or more from idle and 1.8 or more after the short EN low (wakeup bench at ss_cold, 3 samples). Every run gave one travelling edge. The T_settle of the controller was not changed. The wakeup_margin row is judged without mismatch, and the three mismatch samples at ss_cold are held to one travelling edge (row wakeup_edges_mismatch).
+
+### 4. Controller, multiplexer and buffer
 
 These were found in the block testbenches of the controller, multiplexer and buffer (see the periphery document, section Results).
 
@@ -45,14 +67,14 @@ These were found in the block testbenches of the controller, multiplexer and buf
 | `PARK` rise of 487 ps at ss_cold with a 0.42/0.84 um driver | Two pull-downs and 20 fF of wire | Driver raised to 0.84/1.68 um, giving 243 ps |
 | With the ring footer narrowed from 3 to 1.5 um, T_settle at ss_cold (20.99 ns) was only 11% above twice the settling | The narrower footer slowed the chain settling at ss_cold from 8.7 to 9.4 ns | PMOS length raised from 6 to 6.3 um, giving 22.09 ns at ss_cold and 14.38 ns at tt |
 
-### 3. Sequencer
+### 5. Sequencer
 
 | Symptom | Cause | Fix |
 |---|---|---|
 | In the first Icarus run the ring-domain flops stayed unknown after reset, and the first evaluation returned unknown counts | The testbench declared `rst_n` with an initial value of 0, which gives no negedge. The clear was also held high from reset, so the gated ring-domain reset never had an edge until the first clear release | The testbench drives `rst_n` low at 1 ns, from unknown, as a real reset does. A bench must never initialise `rst_n` at its declaration |
 | The reset check failed with every output known | Icarus 13 returns 0 for `!$isunknown(...)` when it is passed straight as a task argument, while the same expression in `$display` gives 1 | The check uses an XOR reduction, `^{...} !== 1'bx`, and a planted unknown still fails it |
 
-### 4. Testbenches
+### 6. Testbenches
 
 | Problem | Cause | Fix |
 |---|---|---|
@@ -62,7 +84,7 @@ These were found in the block testbenches of the controller, multiplexer and buf
 | The system bench read every count as 0 and every flag as 1.8 | A `>` in a control-section `let` is taken as output redirection | The comparisons use `gt` and `lt` |
 | The system bench was voided by "time reversal in Icarus Shim VPI" | With a 1 ps time precision in the logic, a rejected analog step of a few ps moved ngspice behind Icarus by more than one tick | The logic uses a 100 ps precision, far above any rejected step |
 
-### 5. Whole-core runs above their CPU budget
+### 7. Whole-core runs above their CPU budget
 
 The plan gives the system bench 4 CPU minutes a corner and the response bench 5 a sample. The CI run of commit d1ea123 took 228 to 497 CPU seconds for the system bench and 595 to 650 for each response sample. The rings at up to 218 MHz keep the time step near 40 ps through the whole evaluation of about 0.8 and 1.1 us, and every step solves the full core of 1,382 transistors. KLU and coarser print steps brought a tt system run from 687 to about 410 CPU seconds. The remaining cost is not fixed yet. It keeps CI at 17 minutes on 8 cores, inside its limit, but a run on 2 cores has not been timed.
 
