@@ -41,7 +41,7 @@ The plan of the macro was reviewed before design work by reviewers who had only 
      - The stage range broke the MOSFET cap, so one system run took 6.6 to 8.5 CPU minutes.
      - high
      - Thirteen stages slowed by load, core at most 1,450 MOSFETs, controller at most 250, system bench in single mode with WINDOW_LOG2 = 4.
-     - tests/test_core_size.py counts the MOSFETs of the flattened core, array and controller. Every bench prints its time steps and CPU seconds.
+     - tests/test_core_size.py counts the MOSFETs of the array, the controller and the core (array and periphery). Every bench prints its time steps and CPU seconds.
    * - 7
      - The model bench and the fault reruns were outside the CPU budget of CI.
      - high
@@ -86,9 +86,49 @@ Two more cases were found by reading the plan and the specification without simu
      - Every system and response run could use pair 0, so a swapped select line or a multiplexer input taken from the wrong ring passed every row.
      - high
      - The five system runs and the three response runs each select a different pair, and the system bench compares the edges on each counter clock with those of its own ring's tap.
-     - The routing row (system.route_error, at most one edge, at every corner) and the response bench, whose response_ok also needs a route error of one edge at most. Pairs 0 to 7 are each reached once over the five corners and three samples. A swap of the two rings of one pair is not caught yet, because the system runs have no mismatch, and it stands in signoff/pending.
+     - The routing row (system.route_error, at most one edge, at every corner) and the response bench, whose response_ok also needs a route error of one edge at most. Pairs 0 to 7 are each reached once over the five corners and three samples. A swap of the two rings of one pair is caught by the pair_swap row (finding 17).
    * - 13
      - The stability row rests on the drift of the pair difference, which the frequency agreement row does not bound. A missed drift of 0.15% of frequency can double the real flip rate.
      - medium
      - The model bench must fail when the RMS error of predicted pair-difference drift, from enrollment to any extreme, exceeds 0.05% of frequency, and it adds the measured error into the population's drift.
      - Not built yet. The rule stands with the model in signoff/pending.
+
+Review of the first transistor cut
+----------------------------------
+
+The first whole-circuit cut was read as netlists, benches and waveforms, and checked with runs of the project's own benches on other seeds and at other crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The footer was narrowed from 3 to 1.5 um on a pair sigma of 0.23% that the same seeds do not give. The narrow footer cost bounce and chain settling and did not set the mismatch.
+     - high
+     - The footer is 3 um again. The 0.23% figure is retracted, and the ring's comments and the design notes give the measured cause (the minimum stage nfets).
+     - The mismatch row at 3 um. A run of the same 30 seeds with the footer's threshold draw removed (design notes, failure 1). The wakeup bench prints footer_peak_mv and footer_mean_mv at every corner, tt and ff_hot among them.
+   * - 15
+     - T_settle against chain settling was set at typical MIM capacitance, with 3% of margin at ss_cold, so a slow mismatch sample could close the ring before the chain settled.
+     - medium
+     - The chain settling of the selected pair is measured in the core at each corner's own resistors and capacitors and printed beside T_settle. Stage 0's nfet, which the runs showed to be the slow stage, is 1.26 um.
+     - The wakeup_margin row (T_settle at least twice the settling over both enables, at every corner), the wakeup_edges_mismatch row (three samples at ss_cold, one travelling edge in each), and `make crossings` with ff devices and high capacitors (design notes, failure 3 and crossings).
+   * - 16
+     - With process fixed, the pair difference drifted by 0.22% of frequency at 1.62 V and -40 C, about 3.7% of bits before ageing.
+     - high
+     - The stage pfets and both transmission-gate devices were sized against their threshold draws, with the MIM raised to keep the frequency. Three variants were compared, and the causes were isolated by removing one device type's draw at a time.
+     - `make flips` on 60 fixed seeds at enrollment and the four extremes, with its result in the design notes (failure 2). The model's drift comparison is not built yet and stands with the model in signoff/pending.
+   * - 17
+     - A swap of the two rings of one pair at the multiplexer passed every row, because mismatch-free runs give both taps the same edges.
+     - medium
+     - The swap bench takes every pair through the core at tt with one ring of each pair slowed by 1 pF on one stage, alternating sides, and fails if the two rings of a pair differ by fewer than 3 edges.
+     - The pair_swap row (swap.route_error, at most one edge). The planted fault tests/faults/mux_pair_swap.patch swaps pair 3 and must fail it.
+   * - 18
+     - The system and response transients ran 26 to 33% past the end of their evaluation.
+     - medium
+     - Both transients stop when `done` rises.
+     - The CPU table of the README, from a whole clean-clone run. A run on 2 cores was not made.

@@ -3,8 +3,8 @@
 .subckt aro_ring CHAIN_EN CHAIN_EN_B CLOSE_EN CLOSE_EN_B TAP VDD VSS
 
 * footer, shared by all 13 inverter sources
-* 3 um: its own threshold draw moves the pair difference by 0.02% RMS
-xfoot vfoot CHAIN_EN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 7 um holds its bounce under 50 mV at tt; its threshold draw is no source of pair mismatch
+xfoot vfoot CHAIN_EN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 as=2.03 ad=2.03 ps=14.58 pd=14.58
 
 * stage 0, input held by its own pull-up until the close phase
 * The nfet is 1.26 um here and 0.42 um elsewhere. The held input is only VDD less an lvt
