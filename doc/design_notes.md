@@ -8,9 +8,11 @@ The ring stage is sized by its load. At a channel length of 0.15 um the stage de
 
 Every other device is sized against the drift of the pair difference over supply and temperature, which decides the flip share (failure 2 below). The stage pfet is 3.78 um and the transmission gate 1.26/2.52 um (n/p), so their draws are small, and the 4 x 4 um MIM brings the frequency back to about 128 MHz at tt. Stage 0 has a 1.26 um nfet, because its input is held only at VDD less an lvt threshold during the chain phase (failure 3). The lvt pull-up stays at its narrowest bin (0.42/0.15 um), and its draw moves no figure.
 
-The footer is 3/0.15 um. It is not a source of pair mismatch (failure 1), and its bounce while a ring runs is printed by the wakeup bench at every corner.
+The footer is 7/0.15 um. It is not a source of pair mismatch (failure 1), and its width holds the bounce on the footer node under the plan's 50 mV at tt (failure 4). The wakeup bench prints that bounce at every corner.
 
 ### Device tables
+
+These figures were taken for the first-cut stage (pfet 0.84 um, transmission gate 0.42/0.42 um, 3 x 3 um MIM), before the stage was sized against drift.
 
 The ring stage is sized by its load and not by its devices. At L = 0.15 um the stage delay grows almost linearly with C_load (64, 168 and 268 ps for 0, 10 and 20 fF at tt), so the 3 x 3 um MIM capacitor (19.8 fF) sets the frequency and the inverters stay at minimum length, where the threshold mismatch per stage is largest. Interpolated to that load, 13 stages give about 144 MHz at tt, 85 MHz at ss_cold and 207 MHz at ff_cold. These estimates sit inside the ring frequency budget of the architecture (section Budgets) with some room for the footer and the tap gate, which the tables leave out. A channel of 0.3 um would nearly double the delay at every load and would shift the delay toward the pfet.
 
@@ -53,9 +55,21 @@ FLIPS_TABLE
 
 ### 3. Stage 0 settling slowly in the chain phase
 
-The wakeup bench's margin row needs T_settle to be at least twice the chain settling time. With the stage sizes of variant C and a minimum stage 0 nfet, the chain at ss_cold took 10.2 ns to settle from idle (ratio 2.16), one of three mismatch samples took 13.5 ns (ratio 1.65), and after 10 ns of EN low stage 0 had not settled when CLOSE_EN rose (ratio 1.00). The first-cut ring gave 10.0, 13.6 and 15.4 ns in the same three cases, so the wider pfets are not the cause. Every stage output idles near VDD, because the footer is off, and stage 0's input is held only at VDD less an lvt threshold (about 1.0 V at ss_cold, less after a short EN low), so its minimum nfet pulls out0 down slowly and the chain waits for it. With stage 0's nfet alone widened to 1.26 um, the same seeds settle in 4.1 ns nominal and 8.2 ns in the slowest sample, and 9.9 to 12.3 ns after the 10 ns EN low, which gives ratios of 2.7 or more from idle and 1.8 or more after the short EN low (wakeup bench at ss_cold, 3 samples). Every run gave one travelling edge. The T_settle of the controller was not changed. The wakeup_margin row is judged without mismatch, and the three mismatch samples at ss_cold are held to one travelling edge (row wakeup_edges_mismatch).
+The wakeup bench's margin row needs T_settle to be at least twice the chain settling time. With the stage sizes of variant C, a minimum stage 0 nfet, the 3 um footer and the schematic array, the chain at ss_cold took 10.2 ns to settle from idle (ratio 2.16), one of three mismatch samples took 13.5 ns (ratio 1.65), and after 10 ns of EN low stage 0 had not settled when CLOSE_EN rose (ratio 1.00). The first-cut ring gave 10.0, 13.6 and 15.4 ns in the same three cases, so the wider pfets are not the cause. Every stage output idles near VDD, because the footer is off, and stage 0's input is held only at VDD less an lvt threshold (about 1.0 V at ss_cold, less after a short EN low), so its minimum nfet pulls out0 down slowly and the chain waits for it. With stage 0's nfet alone widened to 1.26 um, the same seeds settle in 4.1 ns nominal and 8.2 ns in the slowest sample, and 9.9 to 12.3 ns after the 10 ns EN low, which gives ratios of 2.7 or more from idle and 1.8 or more after the short EN low (wakeup bench at ss_cold, 3 samples). Every run gave one travelling edge. The T_settle of the controller was not changed. The wakeup_margin row is judged without mismatch, and the three mismatch samples at ss_cold are held to one travelling edge (row wakeup_edges_mismatch).
 
-### 4. Controller, multiplexer and buffer
+### 4. Footer bounce of the wider stage
+
+The wider stage pfets and the larger MIM raise the charge that each falling edge sends through the shared footer. With the 3 um footer and the extracted array, the wakeup bench at tt gave a footer peak of 95.2 mV (mean 41.1 mV) while the ring ran, against the plan's 50 mV. Only the footer width was then changed, on the same bench and corner.
+
+| Footer W (um) | Peak at tt (mV) | Mean at tt (mV) | Ring at tt (MHz) |
+|---|---|---|---|
+| 3 | 95.2 | 41.1 | 117.0 |
+| 6 | 51.5 | 20.4 | 119.7 |
+| 7 (kept) | 44.6 | 17.4 | 120.1 |
+
+An 8 um footer did not fit the foot of the slice without a DRC error. At ff_cold the 7 um footer gives a peak of 45.7 mV and a ring of 195.7 MHz.
+
+### 5. Controller, multiplexer and buffer
 
 These were found in the block testbenches of the controller, multiplexer and buffer (see the periphery document, section Results).
 
@@ -67,14 +81,14 @@ These were found in the block testbenches of the controller, multiplexer and buf
 | `PARK` rise of 487 ps at ss_cold with a 0.42/0.84 um driver | Two pull-downs and 20 fF of wire | Driver raised to 0.84/1.68 um, giving 243 ps |
 | With the ring footer narrowed from 3 to 1.5 um, T_settle at ss_cold (20.99 ns) was only 11% above twice the settling | The narrower footer slowed the chain settling at ss_cold from 8.7 to 9.4 ns | PMOS length raised from 6 to 6.3 um, giving 22.09 ns at ss_cold and 14.38 ns at tt |
 
-### 5. Sequencer
+### 6. Sequencer
 
 | Symptom | Cause | Fix |
 |---|---|---|
 | In the first Icarus run the ring-domain flops stayed unknown after reset, and the first evaluation returned unknown counts | The testbench declared `rst_n` with an initial value of 0, which gives no negedge. The clear was also held high from reset, so the gated ring-domain reset never had an edge until the first clear release | The testbench drives `rst_n` low at 1 ns, from unknown, as a real reset does. A bench must never initialise `rst_n` at its declaration |
 | The reset check failed with every output known | Icarus 13 returns 0 for `!$isunknown(...)` when it is passed straight as a task argument, while the same expression in `$display` gives 1 | The check uses an XOR reduction, `^{...} !== 1'bx`, and a planted unknown still fails it |
 
-### 6. Testbenches
+### 7. Testbenches
 
 | Problem | Cause | Fix |
 |---|---|---|
@@ -83,8 +97,9 @@ These were found in the block testbenches of the controller, multiplexer and buf
 | The powerdown bench could not find any ring input | In `$ring.in$stage` ngspice read the dot as part of the variable name | Variables are written `{$ring}` inside node names |
 | The system bench read every count as 0 and every flag as 1.8 | A `>` in a control-section `let` is taken as output redirection | The comparisons use `gt` and `lt` |
 | The system bench was voided by "time reversal in Icarus Shim VPI" | With a 1 ps time precision in the logic, a rejected analog step of a few ps moved ngspice behind Icarus by more than one tick | The logic uses a 100 ps precision, far above any rejected step |
+| With the drawn array, the powerdown and wakeup benches stopped with "no such vector", and the swap bench's slowing loads would have hung on new floating nodes | The sign-off maps a schematic probe such as v(xarray.xring3.in5) onto the extracted name (xarray.xring3_in5) only where the deck itself places the drawn cell and writes the name out. The benches reached the array through the core's subcircuit, and the powerdown bench built its probe names in a loop | benches/core.inc places the array beside its periphery (aro_periphery), the powerdown bench lists its 208 probes by name, and the waveform reader also accepts a probe's extracted name |
 
-### 7. Whole-core runs above their CPU budget
+### 8. Whole-core runs above their CPU budget
 
 The plan gives the system bench 4 CPU minutes a corner and the response bench 5 a sample. The CI run of commit d1ea123 took 228 to 497 CPU seconds for the system bench and 595 to 650 for each response sample. The rings at up to 218 MHz keep the time step near 40 ps through the whole evaluation of about 0.8 and 1.1 us, and every step solves the full core of 1,382 transistors. KLU and coarser print steps brought a tt system run from 687 to about 410 CPU seconds. The remaining cost is not fixed yet. It keeps CI at 17 minutes on 8 cores, inside its limit, but a run on 2 cores has not been timed.
 
