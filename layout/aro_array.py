@@ -13,6 +13,7 @@ FIRST_N_W = 1.26
 GATE_P_W = 2.52
 GATE_N_W = 1.26
 PULLUP_W = 0.42
+FIRST_PULLUP_W = 1.26
 FOOTER_W = 7.0
 TAP_P_W = 1.26
 TAP_N_W = 0.42
@@ -150,7 +151,7 @@ class Plan:
 
     def __init__(self):
         wide_p = max(INVERTER_P_W, GATE_P_W, TAP_P_W)
-        wide_n = max(INVERTER_N_W, FIRST_N_W, GATE_N_W, PULLUP_W)
+        wide_n = max(INVERTER_N_W, FIRST_N_W, GATE_N_W, PULLUP_W, FIRST_PULLUP_W)
         half = CUT / 2 + DIFF_OVER_CUT
 
         # place the met2 tracks and device columns, left to right
@@ -220,7 +221,7 @@ class Plan:
         self.top = STAGES * self.height + 1.0
 
 
-def draw_stage(library, plan, name, inverter_n_w):
+def draw_stage(library, plan, name, inverter_n_w, pullup_w):
     """Inverter, transmission gate, lvt pull-up and MIM of one stage."""
     cell = library.new_cell(name)
     paint = Painter(cell)
@@ -239,10 +240,10 @@ def draw_stage(library, plan, name, inverter_n_w):
     # draw the n strip over the pull-up strip, in one implant
     paint.box("diff", p.n_left, p.row0 - half, p.n_left + inverter_n_w, inverter_end)
     paint.box("diff", p.n_left, gate_start, p.n_left + GATE_N_W, p_top)
-    pullup_right = p.n_left + PULLUP_W
+    pullup_right = p.n_left + pullup_w
     paint.box("diff", p.n_left, p.pullup_drain - half, pullup_right, p.pullup_source + half)
     paint.box("nsdm", p.n_left - IMPLANT, p.pullup_drain - half - IMPLANT,
-              p.n_left + max(inverter_n_w, GATE_N_W, PULLUP_W) + IMPLANT, p_top + IMPLANT)
+              p.n_left + max(inverter_n_w, GATE_N_W, pullup_w) + IMPLANT, p_top + IMPLANT)
 
     # mark the lvt pull-up
     paint.box("lvtn", p.n_left - 0.18, p.pullup_drain - half - 0.18,
@@ -336,7 +337,7 @@ def draw_slice(library, plan, first, stage):
     p = plan
     half = CUT / 2 + DIFF_OVER_CUT
 
-    # place stage 0, whose wider nfet pulls its held input's output down fast, then the rest
+    # place stage 0, whose held input has a wider nfet and pull-up, then the rest
     for index in range(STAGES):
         cell.add(gdstk.Reference(first if index == 0 else stage, (0, index * p.height)))
 
@@ -494,8 +495,8 @@ def draw_array(library, plan, ring_slice):
 def build(output):
     library = gdstk.Library("aro_array", unit=1e-6, precision=1e-9)
     plan = Plan()
-    first = draw_stage(library, plan, "aro_stage_first", FIRST_N_W)
-    stage = draw_stage(library, plan, "aro_stage", INVERTER_N_W)
+    first = draw_stage(library, plan, "aro_stage_first", FIRST_N_W, FIRST_PULLUP_W)
+    stage = draw_stage(library, plan, "aro_stage", INVERTER_N_W, PULLUP_W)
     ring_slice = draw_slice(library, plan, first, stage)
     top = draw_array(library, plan, ring_slice)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -49,9 +49,18 @@ The first-cut stage (pfet 0.84 um, gate 0.42/0.42 um, 3 x 3 um MIM) left 0.273% 
 | B | 2.52 | 1.26/1.26 | 3.8 x 3.8 | 1.87% | 0.107% (1.61%) | 0.041% (0.81%) |
 | C (kept) | 3.78 | 1.26/2.52 | 4 x 4 | 1.96% | 0.079% (1.10%) | 0.033% (0.64%) |
 
-The causes were isolated on the same seeds by removing one device type's threshold draw (`mult=1e12` on those instances). In variant A at 1.98 V and 125 C, removing the draws of the lvt pull-ups or of the stage pfets left the residual at 0.110%, while removing the transmission-gate nfets' draws alone brought it to 0.038%. The minimum pass nfet was the hot, high-supply cause, so variant B widened it. In variant B at 1.62 V and -40 C, removing the transmission-gate pfets' draws gave 0.086% and removing the stage pfets' draws 0.076% (from 0.107%), so variant C widened both pfets and raised the MIM to hold the frequency. Variant C meets the budget at both extremes that were compared. Its full `make flips` result, at all four extremes, is below.
+The causes were isolated on the same seeds by removing one device type's threshold draw (`mult=1e12` on those instances). In variant A at 1.98 V and 125 C, removing the draws of the lvt pull-ups or of the stage pfets left the residual at 0.110%, while removing the transmission-gate nfets' draws alone brought it to 0.038%. The minimum pass nfet was the hot, high-supply cause, so variant B widened it. In variant B at 1.62 V and -40 C, removing the transmission-gate pfets' draws gave 0.086% and removing the stage pfets' draws 0.076% (from 0.107%), so variant C widened both pfets and raised the MIM to hold the frequency. Variant C meets the budget at both extremes that were compared, and it was kept.
 
-FLIPS_TABLE
+The full `make flips` run of the kept ring (variant C with the 1.26 um stage 0 nfet and the 7 um footer, samples 110001 to 110060, commit 072aff5) gave a pair sigma of 1.858% and a mean of 0.146% at enrollment. Every extreme is inside the budget.
+
+| VDD (V) | Temp (C) | Flipped pairs | Slope | Residual drift | Gaussian flip share |
+|---|---|---|---|---|---|
+| 1.62 | -40 | 0 of 60 | 1.155 | 0.083% | 1.23% |
+| 1.62 | 125 | 0 of 60 | 1.136 | 0.052% | 0.79% |
+| 1.98 | -40 | 1 of 60 | 0.864 | 0.039% | 0.77% |
+| 1.98 | 125 | 0 of 60 | 0.849 | 0.041% | 0.83% |
+
+Note that these shares come from the kit's threshold-only mismatch at tt process and before ageing. They are no substitute for the stability row of the specification, which the model will judge over 1,000 chips with process, jitter and ageing.
 
 ### 3. Stage 0 settling slowly in the chain phase
 
@@ -67,7 +76,7 @@ The wider stage pfets and the larger MIM raise the charge that each falling edge
 | 6 | 51.5 | 20.4 | 119.7 |
 | 7 (kept) | 44.6 | 17.4 | 120.1 |
 
-An 8 um footer did not fit the foot of the slice without a DRC error. At ff_cold the 7 um footer gives a peak of 45.7 mV and a ring of 195.7 MHz.
+An 8 um footer did not fit the foot of the slice without a DRC error. At ff_cold the 7 um footer gives a peak of 45.7 mV and a ring of 195.7 MHz, and at ff_hot the idle current stays at 1.85 uA. On the seeds of `make flips`, the wider footer moved no residual drift by more than 0.005% (the 3 um footer gave 0.084, 0.057, 0.041 and 0.044% at the four extremes).
 
 ### 5. Controller, multiplexer and buffer
 
@@ -105,7 +114,7 @@ The plan gives the system bench 4 CPU minutes a corner and the response bench 5 
 
 ## Crossings of the ranges
 
-The shortest whole-core benches were run once outside CI at supplies that cross the corners, with `signoff sim signoff/aro_puf.toml BENCH --corner CORNER --at vdd=V`. Every row held.
+The shortest whole-core benches were run once outside CI at corners that cross the ranges. The supply crossings below were run on the first cut, with the schematic array, by `signoff sim signoff/aro_puf.toml BENCH --corner CORNER --at vdd=V`, and every row held.
 
 | Bench | Crossing | Figures |
 |---|---|---|
@@ -114,4 +123,12 @@ The shortest whole-core benches were run once outside CI at supplies that cross 
 | powerdown | ff at 125 C and 1.62 V | deficit 0.180 V |
 | powerdown | ss at -40 C and 1.98 V | deficit 0.599 V |
 
-The crossing of passives against transistors (ss devices with low resistors and capacitors, and the reverse) was not run, and it stays in signoff/pending.
+The passives were crossed against the transistors with the present ring, footer and extracted array, by `make crossings` (benches/crossings.toml, commit 072aff5). Slow devices with low resistors and capacitors give a slow controller beside a fast ring load, and fast devices with high resistors and capacitors give a short wake delay beside a heavy ring load. Every row held.
+
+| Corner | Powerdown deficit | First edge | Edges | Settle ratio | Ring |
+|---|---|---|---|---|---|
+| ss, low R and C, 1.62 V, -40 C | 0.655 V | 30.9 ns | 1 | 6.61 | 84.1 MHz |
+| ff, high R and C, 1.98 V, -40 C | 0.529 V | 13.0 ns | 1 | 4.37 | 163.3 MHz |
+| ff, high R and C, 1.62 V, 125 C | 0.256 V | 23.9 ns | 1 | 3.68 | 115.6 MHz |
+
+The mismatch bench ran its three samples at the first of these corners only, where the pair sigma was 0.90%, so it says no more than that the pair still differs there.
