@@ -196,12 +196,15 @@ def swap_figures(events, data, pairs=8, tail=SWAP_TAIL):
         raise ValueError("the enables do not alternate with room for the window tail")
 
     # compare each counter clock with its own ring's tap
+    # Tap edges count up to EN falling and clock edges for a tail after it, because a
+    # tap can still pulse as its ring is disabled while the multiplexer opens. The last
+    # pulse can then differ by one edge, well below a swap.
     route_error = 0
     spread = None
-    for pair, (opens, closes) in enumerate(zip(rises, falls + tail)):
+    for pair, (opens, closes) in enumerate(zip(rises, falls)):
         taps = []
         for side, ring in (("a", 2 * pair), ("b", 2 * pair + 1)):
-            clock = swap_edges(time, data[f"v(clk_{side})"], vdd, opens, closes)
+            clock = swap_edges(time, data[f"v(clk_{side})"], vdd, opens, closes + tail)
             tap = swap_edges(time, data[f"v(tap{ring})"], vdd, opens, closes)
             route_error = max(route_error, abs(clock - tap))
             taps.append(tap)

@@ -747,6 +747,22 @@ def test_swap_window_tail():
     assert figures["route_error"] == 0
 
 
+def test_swap_tap_pulse_at_disable():
+    data = swap_data()
+    t = data["time"]
+    closes = SWAP_CLOSES[1]
+    pulse = (t > closes + 0.05 * NS) & (t < closes + 0.7 * NS)
+    data["v(tap2)"] = np.where(pulse, VDD, data["v(tap2)"])
+    figures = post.swap_figures({"vdd": VDD}, data)
+    print(f"swap: a tap pulse 0.05 to 0.7 ns after EN falls, not passed to the clock, gives {figures}")
+    assert figures["route_error"] == 0
+    data["v(clk_a)"] = np.where(pulse, VDD, data["v(clk_a)"])
+    data["v(tap2)"] = swap_data()["v(tap2)"]
+    figures = post.swap_figures({"vdd": VDD}, data)
+    print(f"swap: the same pulse on the clock alone gives {figures}")
+    assert figures["route_error"] == 2
+
+
 def test_swap_missed_clock_edge():
     data = swap_data()
     t = data["time"]

@@ -20,6 +20,19 @@ def read_rows(limits_path):
     return rows
 
 
+def array_benches():
+    """Benches that place the drawn array, where the configuration gives it a layout."""
+    with open(ROOT / "signoff" / "aro_puf.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    drawn = any(cell.get("name") == "aro_array" and cell.get("layout") for cell in config.get("cell", []))
+    benches = set()
+    for bench in config.get("bench", []):
+        deck = (ROOT / bench["deck"]).read_text()
+        if drawn and ("core.inc" in deck or "macro.inc" in deck):
+            benches.add(bench["name"])
+    return benches
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -31,6 +44,7 @@ def limit_text(row):
 
 def main(values_path, run_name):
     rows = read_rows(ROOT / "signoff" / "aro_puf.limits.toml")
+    drawn = array_benches()
 
     # gather the values of each row by corner
     values = defaultdict(dict)
@@ -67,6 +81,8 @@ def main(values_path, run_name):
                 suffix = f" (worst of {len(numbers)} samples)" if len(numbers) > 1 else ""
                 cells.append(f"{worst:.4g}{suffix}")
         source = ", ".join(sorted(sources.get(name, []))) or "not run"
+        if source != "not run" and row["figure"].split(".")[0] in drawn:
+            source = "extracted array, schematic periphery"
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
 

@@ -23,25 +23,15 @@ athwart-ring is a hard macro that gives an 8-bit physical unclonable function re
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/aro_puf.toml` in a clean clone of commit d1ea123 (verdict SIGNOFF OPEN). Two earlier clean-clone runs of commits 26b0652 and 8d0bb96 gave the same figures to the last digit. Every analog figure is from the schematic, with transistors, junction areas and estimated wire loads, because the array is not drawn yet. The per-corner values are in the datasheet.
+Figures from the CI run of `.ci/run` in a clean clone of commit ed30ee3, with an empty HOME (verdicts: aro_array SIGNOFF PASS, aro_puf SIGNOFF OPEN). The ring array is drawn by layout/aro_array.py, passes DRC (the kit's KLayout deck and Magic) with no error and matches its schematic in LVS, and every core bench simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The per-corner values are in the datasheet.
 
-| Row | Limit | Worst figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| Power-down deficit, 200 ns after disable | at most 0.85 V | 0.585 V | ss_cold | schematic (the extracted array is not drawn yet) | met on the schematic |
-| Wake-up time to the later first counter edge | at most 50 ns | 32.5 ns | ss_hot | schematic | met |
-| Travelling edges after each enable, also after a 10 ns EN low | exactly 1 | 1 | every corner | schematic | met |
-| Pair mismatch sigma, 30 fixed-seed samples | at least 0.5% | 1.86% | tt | schematic | met |
-| Active current, two rings, multiplexer, buffers | at most 400 uA | 202 uA | tt | schematic | met |
-| Idle current, 10 us after disable | at most 20 uA | 1.82 uA | ff_hot | schematic | met |
-| Faster ring frequency | at most 250 MHz | 218 MHz | ff_cold | schematic | met |
-| Counter result against ring edges in its window (system bench) | at most 1 count | 0 | every corner | schematic, with the sequencer in d_cosim | met |
-| Response bit, counts and tie flag (three mismatch samples) | pass | pass | tt | schematic, with the sequencer in d_cosim | met |
-| Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.003% | tt | schematic | met (own row) |
-| Counter clock edges against the selected ring's own tap | at most 1 edge | 0 | every corner | schematic | met (own row) |
-| Stability, uniqueness, stretch rows, model agreement | see specification | none | | model | not built, pending |
-| Logic bench, reset test, flow routing and slack | see specification | none | | logic | not built, pending |
+RESULTS_TABLE
 
-The whole CI run took 16 minutes 4 seconds of wall time and 95 CPU minutes on 8 cores, of which the sign-off took 16 minutes. The costliest runs are the system bench (228 to 497 CPU seconds at each corner) and the response bench (595 to 650 CPU seconds for each sample), both above the plan's budget of 4 and 5 CPU minutes. A run on 2 cores was not made.
+Both planted faults of this tree are caught: a pull-up drawn without its lvt implant fails LVS of the array, and a multiplexer that swaps the two rings of pair 3 fails the pair swap row.
+
+`make flips`, run outside CI on commit 072aff5 (before the stage 0 pull-up was widened), measures the pair difference of 60 fixed-seed samples at tt process at enrollment and at the four supply and temperature extremes. The residual drift is at most 0.083% of frequency (at 1.62 V and -40 C), against a pair sigma of 1.86%, which gives a Gaussian flip share of at most 1.23% before ageing. The crossings of the devices' and the passives' corners (`make crossings`) met every row. Both runs are recorded in the design notes.
+
+CPU_TEXT
 
 ## Commands
 

@@ -6,7 +6,7 @@ These notes keep the sizing reasons of the macro and every design failure met on
 
 The ring stage is sized by its load. At a channel length of 0.15 um the stage delay grows almost linearly with the output load (the sizing tables, made by `make tables`), so a MIM capacitor on every stage output sets the frequency, and the inverters stay at the shortest channel. The stage nfets are at the minimum of 0.42/0.15 um, because their threshold draw (about 56 mV sigma in the kit's models) sets the pair mismatch. With their draws removed, the pair sigma of variant A below fell from 1.75% to 0.38% on the same 30 seeds.
 
-Every other device is sized against the drift of the pair difference over supply and temperature, which decides the flip share (failure 2 below). The stage pfet is 3.78 um and the transmission gate 1.26/2.52 um (n/p), so their draws are small, and the 4 x 4 um MIM brings the frequency back to about 128 MHz at tt. Stage 0 has a 1.26 um nfet, because its input is held only at VDD less an lvt threshold during the chain phase (failure 3). The lvt pull-up stays at its narrowest bin (0.42/0.15 um), and its draw moves no figure.
+Every other device is sized against the drift of the pair difference over supply and temperature, which decides the flip share (failure 2 below). The stage pfet is 3.78 um and the transmission gate 1.26/2.52 um (n/p), so their draws are small, and the 4 x 4 um MIM brings the frequency back to about 128 MHz at tt on the schematic (120 MHz with the array extracted). Stage 0 has a 1.26 um nfet and a 1.26 um pull-up, because its input is held only at VDD less an lvt threshold during the chain phase and must recover quickly after a short EN low (failure 3). The other lvt pull-ups stay at the narrowest bin (0.42/0.15 um), and their draws move no figure.
 
 The footer is 7/0.15 um. It is not a source of pair mismatch (failure 1), and its width holds the bounce on the footer node under the plan's 50 mV at tt (failure 4). The wakeup bench prints that bounce at every corner.
 
@@ -51,7 +51,7 @@ The first-cut stage (pfet 0.84 um, gate 0.42/0.42 um, 3 x 3 um MIM) left 0.273% 
 
 The causes were isolated on the same seeds by removing one device type's threshold draw (`mult=1e12` on those instances). In variant A at 1.98 V and 125 C, removing the draws of the lvt pull-ups or of the stage pfets left the residual at 0.110%, while removing the transmission-gate nfets' draws alone brought it to 0.038%. The minimum pass nfet was the hot, high-supply cause, so variant B widened it. In variant B at 1.62 V and -40 C, removing the transmission-gate pfets' draws gave 0.086% and removing the stage pfets' draws 0.076% (from 0.107%), so variant C widened both pfets and raised the MIM to hold the frequency. Variant C meets the budget at both extremes that were compared, and it was kept.
 
-The full `make flips` run of the kept ring (variant C with the 1.26 um stage 0 nfet and the 7 um footer, samples 110001 to 110060, commit 072aff5) gave a pair sigma of 1.858% and a mean of 0.146% at enrollment. Every extreme is inside the budget.
+The full `make flips` run of the kept ring (variant C with the 1.26 um stage 0 nfet and the 7 um footer, samples 110001 to 110060, commit 072aff5) gave a pair sigma of 1.858% and a mean of 0.146% at enrollment. Every extreme is inside the budget. The stage 0 pull-up was widened after this run (failure 3). It is off while the ring runs, and in variant A removing every pull-up's threshold draw left the residual unchanged, so the run was not repeated.
 
 | VDD (V) | Temp (C) | Flipped pairs | Slope | Residual drift | Gaussian flip share |
 |---|---|---|---|---|---|
@@ -64,7 +64,9 @@ Note that these shares come from the kit's threshold-only mismatch at tt process
 
 ### 3. Stage 0 settling slowly in the chain phase
 
-The wakeup bench's margin row needs T_settle to be at least twice the chain settling time. With the stage sizes of variant C, a minimum stage 0 nfet, the 3 um footer and the schematic array, the chain at ss_cold took 10.2 ns to settle from idle (ratio 2.16), one of three mismatch samples took 13.5 ns (ratio 1.65), and after 10 ns of EN low stage 0 had not settled when CLOSE_EN rose (ratio 1.00). The first-cut ring gave 10.0, 13.6 and 15.4 ns in the same three cases, so the wider pfets are not the cause. Every stage output idles near VDD, because the footer is off, and stage 0's input is held only at VDD less an lvt threshold (about 1.0 V at ss_cold, less after a short EN low), so its minimum nfet pulls out0 down slowly and the chain waits for it. With stage 0's nfet alone widened to 1.26 um, the same seeds settle in 4.1 ns nominal and 8.2 ns in the slowest sample, and 9.9 to 12.3 ns after the 10 ns EN low, which gives ratios of 2.7 or more from idle and 1.8 or more after the short EN low (wakeup bench at ss_cold, 3 samples). Every run gave one travelling edge. The T_settle of the controller was not changed. The wakeup_margin row is judged without mismatch, and the three mismatch samples at ss_cold are held to one travelling edge (row wakeup_edges_mismatch).
+The wakeup bench's margin row needs T_settle to be at least twice the chain settling time. With the stage sizes of variant C, a minimum stage 0 nfet, the 3 um footer and the schematic array, the chain at ss_cold took 10.2 ns to settle from idle (ratio 2.16), one of three mismatch samples took 13.5 ns (ratio 1.65), and after 10 ns of EN low stage 0 had not settled when CLOSE_EN rose (ratio 1.00). The first-cut ring gave 10.0, 13.6 and 15.4 ns in the same three cases, so the wider pfets are not the cause. Every stage output idles near VDD, because the footer is off, and stage 0's input is held only at VDD less an lvt threshold (about 1.0 V at ss_cold, less after a short EN low), so its minimum nfet pulls out0 down slowly and the chain waits for it. With stage 0's nfet alone widened to 1.26 um, the same seeds settle in 4.1 ns nominal and 8.2 ns in the slowest sample, and 9.9 to 12.3 ns after the 10 ns EN low, which gives ratios of 2.7 or more from idle and 1.8 or more after the short EN low (wakeup bench at ss_cold, 3 samples). Every run gave one travelling edge.
+
+The extracted array then showed a second case. In the CI run of commit 2d731ac the ring stopped at the disable with in0 low, and after the 10 ns EN low stage 0's input was still low at the next enable, because the 0.42 um pull-up must charge in0 and the return wire that runs the length of the slice. The chain first settled with stage 0 high and then turned over, and took 12.6 ns at ss_cold (ratio 1.75). The schematic array, whose ring stopped in another phase, took 5.1 ns in the same bench. With stage 0's pull-up alone widened to 1.26 um, the extracted array settles in 9.9 ns after the short EN low (ratio 2.23) and in 10.0 to 10.8 ns in three mismatch samples (ratios 2.18, 2.15 and 2.04), and in 3.6 to 5.6 ns from idle (wakeup bench at ss_cold, 3 samples). The pull-up is released in the close phase, so it adds only its junction to in0 while the ring runs. The T_settle of the controller was not changed. The wakeup_margin row is judged without mismatch, and the three mismatch samples at ss_cold are held to one travelling edge (row wakeup_edges_mismatch).
 
 ### 4. Footer bounce of the wider stage
 
