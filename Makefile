@@ -68,7 +68,7 @@ doc/aro_array.png: build/layout/aro_array.gds layout/plot_array.py
 # datasheet plot from the typical-corner wakeup run
 plots:
 	$(PYTHON) tools/plot_wakeup.py build/signoff/aro_puf/spec/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
-	  "Two enables of pair 6 with 10 ns low between, tt, schematic (wakeup bench, CI run)"
+	  "Two enables of pair 6 with 10 ns low between, tt, extracted array (wakeup bench, CI run)"
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ The plan of the macro was reviewed before design work by reviewers who had only 
      - A ring node loaded through the multiplexer gave a systematic pair offset that the zero-mean mismatch model could not see.
      - high
      - Each ring drives its tap through its own NOR gate enabled by the close phase, every ring carries the same tap load, and the model bench will add a systematic term per pair.
-     - The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and holds the largest pair difference below 0.02%.
+     - The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and holds the largest pair difference below 0.02% (row pair_offset). With the array extracted the row is missed at 0.028% and stands in signoff/pending (design notes, failure 9).
    * - 6
      - The stage range broke the MOSFET cap, so one system run took 6.6 to 8.5 CPU minutes.
      - high

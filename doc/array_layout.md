@@ -26,7 +26,7 @@ The MIM top plate reaches the stage output through a met3 island in a hole of th
 | Stage pitch | 4.84 um |
 | Slice height, foot to head | 70.28 um |
 | Array, with dummies and straps | 163.99 x 72.75 um (11,931 um2) |
-| Extracted wiring capacitance | 3,363 fF |
+| Extracted wiring capacitance | 3,365 fF |
 
 ## Array and ports
 

@@ -108,11 +108,16 @@ These were found in the block testbenches of the controller, multiplexer and buf
 | The powerdown bench could not find any ring input | In `$ring.in$stage` ngspice read the dot as part of the variable name | Variables are written `{$ring}` inside node names |
 | The system bench read every count as 0 and every flag as 1.8 | A `>` in a control-section `let` is taken as output redirection | The comparisons use `gt` and `lt` |
 | The system bench was voided by "time reversal in Icarus Shim VPI" | With a 1 ps time precision in the logic, a rejected analog step of a few ps moved ngspice behind Icarus by more than one tick | The logic uses a 100 ps precision, far above any rejected step |
+| The swap bench gave a route error of 2 with correct routing in the CI run of commit ed30ee3 | A tap can still pulse while its ring is disabled, after EN falls, when the multiplexer is already opening, so the tap showed a pulse that never reached the counter clock | Tap edges are counted up to EN falling and clock edges for a 2 ns tail after it. The last pulse can then differ by one edge, and a swap still moves the figure to 6 edges (patched copy at tt) |
 | With the drawn array, the powerdown and wakeup benches stopped with "no such vector", and the swap bench's slowing loads would have hung on new floating nodes | The sign-off maps a schematic probe such as v(xarray.xring3.in5) onto the extracted name (xarray.xring3_in5) only where the deck itself places the drawn cell and writes the name out. The benches reached the array through the core's subcircuit, and the powerdown bench built its probe names in a loop | benches/core.inc places the array beside its periphery (aro_periphery), the powerdown bench lists its 208 probes by name, and the waveform reader also accepts a probe's extracted name |
 
 ### 8. Whole-core runs above their CPU budget
 
-The plan gives the system bench 4 CPU minutes a corner and the response bench 5 a sample. The CI run of commit d1ea123 took 228 to 497 CPU seconds for the system bench and 595 to 650 for each response sample. The rings at up to 218 MHz keep the time step near 40 ps through the whole evaluation of about 0.8 and 1.1 us, and every step solves the full core of 1,382 transistors. KLU and coarser print steps brought a tt system run from 687 to about 410 CPU seconds. The remaining cost is not fixed yet. It keeps CI at 17 minutes on 8 cores, inside its limit, but a run on 2 cores has not been timed.
+The plan gives the system bench 4 CPU minutes a corner and the response bench 5 a sample. The CI run of commit d1ea123 took 228 to 497 CPU seconds for the system bench and 595 to 650 for each response sample. The rings at up to 218 MHz keep the time step near 40 ps through the whole evaluation of about 0.8 and 1.1 us, and every step solves the full core of 1,382 transistors. KLU and coarser print steps brought a tt system run from 687 to about 410 CPU seconds. Both transients now stop when `done` rises, which saved about 11% and 6% of their CPU time at tt. With the extracted array and the wider stage, the CI run of commit 5e544b9 took 436 to 1,008 CPU seconds for the system bench and 1,171 to 1,187 for each response sample, 206 CPU minutes in all and 37 minutes on 8 cores. The cost is not fixed yet, and a run on 2 cores has not been timed.
+
+### 9. Systematic pair offset of the extracted array
+
+The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and the project holds the largest pair difference below 0.02%. The schematic array gave 0.003%. In the CI run of commit ed30ee3, with the array extracted, ring 2p ran 0.019 to 0.020% slower than ring 2p+1 in pairs 1 to 6, 0.028% slower in pair 0 and 0.002% faster in pair 7. The offset is the same in the interior pairs and differs only in the two pairs that sit beside a dummy slice, which points at the layout rather than at the 2 fF on OUT_A. A reading of the extracted netlist (not a run) shows that the rings of a pair carry equal capacitance to within 0.06 fF, but that 1.01 fF couples the switching nets of neighbouring slices, and those nets differ on the left and right sides of a slice, so the two running rings of a pair load each other unequally. No run has isolated that cause yet. The row stands in signoff/pending, and a grounded shield track between slices is the fix to try first.
 
 ## Crossings of the ranges
 
