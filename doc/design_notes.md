@@ -117,7 +117,7 @@ The plan gives the system bench 4 CPU minutes a corner and the response bench 5 
 
 ### 9. Systematic pair offset of the extracted array
 
-The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and the project holds the largest pair difference below 0.02%. The schematic array gave 0.003%. In the CI run of commit ed30ee3, with the array extracted, ring 2p ran 0.019 to 0.020% slower than ring 2p+1 in pairs 1 to 6, 0.028% slower in pair 0 and 0.002% faster in pair 7. The offset is the same in the interior pairs and differs only in the two pairs that sit beside a dummy slice, which points at the layout rather than at the 2 fF on OUT_A. A reading of the extracted netlist (not a run) shows that the rings of a pair carry equal capacitance to within 0.06 fF, but that 1.01 fF couples the switching nets of neighbouring slices, and those nets differ on the left and right sides of a slice, so the two running rings of a pair load each other unequally. No run has isolated that cause yet. The row stands in signoff/pending, and a grounded shield track between slices is the fix to try first.
+The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and the project holds the largest pair difference below 0.02%. The schematic array gave 0.003%. In the CI run of commit ed30ee3, with the array extracted, ring 2p ran 0.019 to 0.020% slower than ring 2p+1 in pairs 1 to 6, 0.028% slower in pair 0 and 0.002% faster in pair 7. Two runs of the offset bench at tt on commit 8b0edc9 isolate the array's layout. With the 2 fF on OUT_A removed, the extracted array still gives -0.020 to -0.022% in pairs 0 to 6 (-0.008% in pair 7). With the schematic array and the present ring, the bench gives 0.0022% at worst. A reading of the extracted netlist (not a run) then shows that the rings of a pair carry equal capacitance to within 0.06 fF, but that 1.01 fF couples the switching nets of neighbouring slices, and those nets differ on the left and right sides of a slice, so the two running rings of a pair may load each other unequally. No run has isolated that mechanism inside the layout yet. The row stands in signoff/pending, and a grounded shield track between slices is the fix to try first.
 
 ## Crossings of the ranges
 
