@@ -30,7 +30,7 @@ The MIM top plate reaches the stage output through a met3 island in a hole of th
 
 ## Array and ports
 
-The sixteen ring slices sit side by side in one orientation, ring 2p to the left of ring 2p+1, with a dummy slice at each end. Each enable of a pair is a met1 strap over the head between the two rings' tracks, with its pin in the middle, so both rings see the same run. Every TAP leaves its slice at the same place of the bottom edge, and the dummies give the outer rings the same neighbours as the inner ones.
+The sixteen ring slices sit side by side in one orientation, ring 2p to the left of ring 2p+1, with a dummy slice at each end. Each enable of a pair is a met1 strap over the head between the two rings' tracks, with its pin at the same place for every pair. Every TAP leaves its slice at the same place of the bottom edge. The dummies give the outer rings a slice beside them, but their nets sit at VSS where an idle ring's inputs are held high, and the two running rings of a pair face each other with different sides of the slice. The offset bench shows that the layout makes ring 2p about 0.02% slower than ring 2p+1, and a little more or less in the two pairs beside a dummy (design notes, failure 9). That row is open.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -60,3 +60,5 @@ A dummy is the ring slice itself. Shapes in the top cell tie every net of the du
 ## Probing the extracted array
 
 The extracted netlist is flat. A schematic net such as xring3/in5 becomes xring3_in5. signoff maps a probe written as in the schematic (v(xarray.xring3.in5)) onto that name only when the deck itself instantiates the drawn cell, and only where the name is written out in the deck. Names built from loop variables (`v(xarray.xring{$ring}.in{$stage})`) are not mapped, so the array bench lists its 208 probes by name. A probe through another subcircuit, such as v(xcore.xarray.xring3.in5) in the macro's benches, is not mapped either, and ngspice then reports no such vector.
+
+In an array_powerdown run made while the array was drawn, with an earlier stage sizing, the inputs of the just-disabled stages that were high rose above VDD after the disable (1.94 V at ss_cold, with VDD at 1.62 V), where the schematic stays at or below VDD. This was not checked again with the present sizes, and its cause has not been isolated.
