@@ -145,7 +145,9 @@ save v(vdd) v(chain_en3) v(tap6) v(tap7)
 + v(xarray.xring13.in0) v(xarray.xring13.in1) v(xarray.xring13.in2) v(xarray.xring13.in3) v(xarray.xring13.in4) v(xarray.xring13.in5) v(xarray.xring13.in6) v(xarray.xring13.in7) v(xarray.xring13.in8) v(xarray.xring13.in9) v(xarray.xring13.in10) v(xarray.xring13.in11) v(xarray.xring13.in12)
 + v(xarray.xring14.in0) v(xarray.xring14.in1) v(xarray.xring14.in2) v(xarray.xring14.in3) v(xarray.xring14.in4) v(xarray.xring14.in5) v(xarray.xring14.in6) v(xarray.xring14.in7) v(xarray.xring14.in8) v(xarray.xring14.in9) v(xarray.xring14.in10) v(xarray.xring14.in11) v(xarray.xring14.in12)
 + v(xarray.xring15.in0) v(xarray.xring15.in1) v(xarray.xring15.in2) v(xarray.xring15.in3) v(xarray.xring15.in4) v(xarray.xring15.in5) v(xarray.xring15.in6) v(xarray.xring15.in7) v(xarray.xring15.in8) v(xarray.xring15.in9) v(xarray.xring15.in10) v(xarray.xring15.in11) v(xarray.xring15.in12)
-tran 50p 300n
+* Steps of up to 1 ns once the rings have stopped: at tt the deficit moved from
+* 0.46788 to 0.46782 V and the analysis from 149 to 31 seconds.
+tran 50p 300n 0 1n
 
 * check that both rings of pair 3 ran, since their taps move only while closed
 let half = v(vdd)[0] / 2

@@ -10,7 +10,9 @@ vpair2 pair2_drive 0 {vdd}
 .control
 set num_threads=1
 save v(en) v(vdd) v(clk_a) v(clk_b) i(vsupply) i(vsupply_ctrl)
-tran 1n 10.2u
+* Steps of up to 20 ns in the idle state: at ff_hot the supply current stayed
+* at 1.8526 uA and the run fell from 241 to 39 CPU seconds.
+tran 1n 10.2u 0 20n
 
 * check that the pair ran, then average 100 ns from 10 us after disable
 let half = v(vdd)[0] / 2

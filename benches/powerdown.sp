@@ -48,7 +48,9 @@ vpair2 pair2_drive 0 0
 .control
 set num_threads=1
 
-tran 50p 280n
+* Steps of up to 1 ns once the rings have stopped: at tt the deficit moved from
+* 0.46801 to 0.46797 V and the run from 128 to 35 CPU seconds.
+tran 50p 280n 0 1n
 
 * find the disable edge at the core input
 let half = v(vdd)[0] / 2

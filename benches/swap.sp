@@ -1,6 +1,13 @@
 * Routing of every pair with one ring slowed
 .include $ROOT/benches/core.inc
 
+* Skip devices whose terminal voltages have not moved, above all those of the
+* fourteen idle rings. At tt the system bench fell from 607 to 473 CPU seconds
+* with the same counts and tap periods within 0.004%. The power-down, idle, wakeup,
+* offset and mismatch benches keep full evaluation, because they measure slow
+* leakage, settling or differences of a few hundredths of a percent.
+.options bypass=1
+
 * one enable of 70 ns for each pair in turn, the pair changed while EN is low
 venable en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 75n {vdd} 75.1n 0 85n 0 85.1n {vdd} 155n {vdd} 155.1n 0 165n 0 165.1n {vdd} 235n {vdd} 235.1n 0 245n 0 245.1n {vdd} 315n {vdd} 315.1n 0 325n 0 325.1n {vdd} 395n {vdd} 395.1n 0 405n 0 405.1n {vdd} 475n {vdd} 475.1n 0 485n 0 485.1n {vdd} 555n {vdd} 555.1n 0 565n 0 565.1n {vdd} 635n {vdd} 635.1n 0)
 vpair0 pair0_drive 0 pwl(0 0 80n 0 80.1n {vdd} 160n {vdd} 160.1n 0 240n 0 240.1n {vdd} 320n {vdd} 320.1n 0 400n 0 400.1n {vdd} 480n {vdd} 480.1n 0 560n 0 560.1n {vdd})

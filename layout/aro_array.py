@@ -167,12 +167,14 @@ class Plan:
         self.clear = self.chain + TRACK
         self.vss = self.clear + TRACK
         self.ret = self.vss + TRACK
+        # a VSS track between the ring return and the next slice's enables
+        self.shield = self.ret + TRACK
         self.tracks = (self.clear_b, self.chain_b, self.vdd, self.vfoot,
-                       self.chain, self.clear, self.vss, self.ret)
+                       self.chain, self.clear, self.vss, self.ret, self.shield)
 
         # take the slice pitch from the MIM and the clear zone around its met3 island,
         # unless the devices are wider
-        self.width = snap(max(MIM_SIDE + 2 * ISLAND_TO_MIM + ISLAND + 0.01, self.ret + 0.4))
+        self.width = snap(max(MIM_SIDE + 2 * ISLAND_TO_MIM + ISLAND + 0.01, self.shield + 0.4))
         self.mim_left = self.stack + ISLAND / 2 + ISLAND_TO_MIM + 0.005
         self.hole = ISLAND / 2 + PLANE_HOLE
         self.plane_right = max(self.width, self.mim_left + MIM_SIDE + 0.14)
@@ -426,9 +428,16 @@ def draw_slice(library, plan, first, stage):
         paint.square("via2", p.vss, y, 0.2)
         paint.square("met2", p.vss, y, 0.28, 0.37)
 
+    # tie the shield track to the VSS plane in the foot, the head and every stage
+    for y in [p.footer_sources[0], p.tap_n_middle, STAGES * p.height + 0.35] + \
+            [index * p.height + p.plane_via for index in range(STAGES)]:
+        paint.square("via2", p.shield, y, 0.2)
+        paint.square("met2", p.shield, y, 0.28, 0.37)
+
     # run each met2 track from its lowest drop to the head
     starts = {p.clear_b: p.close_contact, p.chain_b: 0, p.vdd: p.tap_p_middle, p.vfoot: p.footer_drain,
-              p.chain: p.footer_contact, p.clear: 0, p.vss: p.tap_n_middle, p.ret: p.return_row}
+              p.chain: p.footer_contact, p.clear: 0, p.vss: p.tap_n_middle, p.ret: p.return_row,
+              p.shield: p.bottom}
     for x, start in starts.items():
         paint.box("met2", x - LINE, start, x + LINE, p.top)
     return cell
@@ -482,7 +491,7 @@ def draw_array(library, plan, ring_slice):
         for column in p.tracks:
             paint.box("met2", x + column - LINE, p.top - 0.1, x + column + LINE, tie_row + LINE)
             paint.via(x + column, tie_row)
-        paint.box("met1", x + p.clear_b, tie_row - LINE, x + p.ret, tie_row + LINE)
+        paint.box("met1", x + p.clear_b, tie_row - LINE, x + p.shield, tie_row + LINE)
 
     # label the ports, taps at the bottom edge and supplies on their strap and plane
     for ring in range(RINGS):

@@ -16,21 +16,21 @@ One ring is one vertical slice. Thirteen stages are stacked over a foot that hol
 - a well tap and a substrate tap,
 - the MIM load on met3 and met4 above the devices, with its bottom plate in a met3 plane that carries VSS over the whole array.
 
-Eight met2 tracks run the length of the slice: CLOSE_EN_B, CHAIN_EN_B, VDD, the footer node, CHAIN_EN, CLOSE_EN, VSS and the return of the last stage's output to the first stage's input. Each stage drops its gates onto the chain enables. Stage 0's pull-up and stage 12's transmission gate drop onto the close enables instead, through vias placed by the slice, so the stage itself is drawn once.
+Nine met2 tracks run the length of the slice: CLOSE_EN_B, CHAIN_EN_B, VDD, the footer node, CHAIN_EN, CLOSE_EN, VSS, the return of the last stage's output to the first stage's input, and a VSS shield at the right edge. The return swings rail to rail over the whole slice height; without the shield it ran 0.7 um from the next slice's CLOSE_EN_B track, with 4.4 fF between them (design notes, failure 9). The shield is tied to the VSS plane in the foot, the head and every stage. Each stage drops its gates onto the chain enables. Stage 0's pull-up and stage 12's transmission gate drop onto the close enables instead, through vias placed by the slice, so the stage itself is drawn once.
 
 The MIM top plate reaches the stage output through a met3 island in a hole of the VSS plane. Magic requires 1.34 um between that island and any unrelated capm, so the slice pitch is at least the MIM side plus 2.68 um plus the island. With the present sizes the devices and tracks are wider, and they set the pitch. Every device size is a named constant at the top of the script, and the pitches follow from them.
 
 | Quantity | Value |
 |---|---|
-| Slice pitch | 9.00 um |
+| Slice pitch | 9.46 um |
 | Stage pitch | 4.84 um |
 | Slice height, foot to head | 70.28 um |
-| Array, with dummies and straps | 163.99 x 72.75 um (11,931 um2) |
-| Extracted wiring capacitance | 3,365 fF |
+| Array, with dummies and straps | 171.81 x 72.75 um (12,499 um2) |
+| Extracted wiring capacitance | 3,456 fF |
 
 ## Array and ports
 
-The sixteen ring slices sit side by side in one orientation, ring 2p to the left of ring 2p+1, with a dummy slice at each end. Each enable of a pair is a met1 strap over the head between the two rings' tracks, with its pin at the same place for every pair. Every TAP leaves its slice at the same place of the bottom edge. The dummies give the outer rings a slice beside them, but their nets sit at VSS where an idle ring's inputs are held high, and the two running rings of a pair face each other with different sides of the slice. The offset bench shows that the layout makes ring 2p about 0.02% slower than ring 2p+1, and a little more or less in the two pairs beside a dummy (design notes, failure 9). That row is open.
+The sixteen ring slices sit side by side in one orientation, ring 2p to the left of ring 2p+1, with a dummy slice at each end. Each enable of a pair is a met1 strap over the head between the two rings' tracks, with its pin at the same place for every pair. Every TAP leaves its slice at the same place of the bottom edge. The dummies give the outer rings a slice beside them, but their nets sit at VSS where an idle ring's inputs are held high, and the two running rings of a pair face each other with different sides of the slice. Before the shield, the offset bench showed ring 2p about 0.02% slower than ring 2p+1. With the shield, a run of the offset bench at tt gave 0.006 to 0.007% in pairs 1 to 6, 0.013% in pair 0 beside a dummy and 0.003% in pair 7, against the project's 0.02% (design notes, failure 9).
 
 | Port | Layer | Place |
 |---|---|---|
