@@ -36,7 +36,7 @@ The plan of the macro was reviewed before design work by reviewers who had only 
      - A ring node loaded through the multiplexer gave a systematic pair offset that the zero-mean mismatch model could not see.
      - high
      - Each ring drives its tap through its own NOR gate enabled by the close phase, every ring carries the same tap load, and the model bench will add a systematic term per pair.
-     - The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and holds the largest pair difference below 0.02% (row pair_offset). With the array extracted the row is missed at 0.028% and stands in signoff/pending (design notes, failure 9).
+     - The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and holds the largest pair difference below 0.02% (row pair_offset). With the array extracted the row was first missed at 0.028%; a VSS shield between each slice's ring return and the next slice's enables brought it to 0.013% (design notes, failure 9).
    * - 6
      - The stage range broke the MOSFET cap, so one system run took 6.6 to 8.5 CPU minutes.
      - high
@@ -130,5 +130,5 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
    * - 18
      - The system and response transients ran 26 to 33% past the end of their evaluation.
      - medium
-     - Both transients stop when `done` rises.
-     - The CPU table of the README, from a whole clean-clone run. A run on 2 cores was not made.
+     - Both transients stop when `done` rises. The benches that count edges use ngspice's device bypass, and the benches that wait on idle rings take longer steps once the rings stop (design notes, failure 8).
+     - The CPU table of the README, from a whole clean-clone run: 138 CPU minutes, above the 120 of the plan, so the row ci_cpu stands in signoff/pending.

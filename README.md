@@ -23,24 +23,24 @@ athwart-ring is a hard macro that gives an 8-bit physical unclonable function re
 
 ## Results
 
-Figures from the CI run of `.ci/run` in a clean clone of commit 5e544b9, with an empty HOME (verdicts: aro_array SIGNOFF PASS, aro_puf SIGNOFF OPEN). The ring array is drawn by layout/aro_array.py, passes DRC (the kit's KLayout deck and Magic) with no error and matches its schematic in LVS, and every core bench simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The per-corner values are in the datasheet.
+Figures from the CI run of `.ci/run` in a clean clone of commit 633096b, with an empty HOME (verdicts: aro_array SIGNOFF PASS, aro_puf SIGNOFF OPEN). The ring array is drawn by layout/aro_array.py, passes DRC (the kit's KLayout deck and Magic) with no error and matches its schematic in LVS, and every core bench simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The per-corner values are in the datasheet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Power-down deficit, 200 ns after disable, whole core | at most 0.85 V | 0.620 V | ss_cold | extracted array | met |
-| Power-down deficit, array alone (aro_array configuration) | at most 0.85 V | 0.619 V | ss_cold | extracted array | met |
+| Power-down deficit, array alone (aro_array configuration) | at most 0.85 V | 0.618 V | ss_cold | extracted array | met |
 | Wake-up time to the later first counter edge | at most 50 ns | 33.3 ns | ss_hot | extracted array | met |
 | Travelling edges after each enable, also after a 10 ns EN low | exactly 1 | 1 | every corner, and 3 mismatch samples at ss_cold (own row) | extracted array | met |
 | Pair mismatch sigma, 30 fixed-seed samples | at least 0.5% | 2.06% | tt | schematic rings | met |
-| Active current, two rings, multiplexer, buffers | at most 400 uA | 363 uA | tt | extracted array | met |
+| Active current, two rings, multiplexer, buffers | at most 400 uA | 362 uA | tt | extracted array | met |
 | Idle current, 10 us after disable | at most 20 uA | 1.85 uA | ff_hot | extracted array | met |
-| Faster ring frequency | at most 250 MHz | 195.5 MHz | ff_cold | extracted array | met |
+| Faster ring frequency | at most 250 MHz | 195.1 MHz | ff_cold | extracted array | met |
 | Counter result against ring edges in its window (system bench) | at most 1 count | 0 | every corner | extracted array, sequencer in d_cosim | met |
 | Response bit, counts and tie flag (three mismatch samples) | pass | pass | tt | extracted array, sequencer in d_cosim | met |
 | Counter clock edges against the selected ring's own tap | at most 1 edge | 0 | every corner | extracted array | met (own row) |
 | Swap of a pair's rings, with one ring of each pair slowed | at most 1 edge | 1 | tt | extracted array | met (own row) |
 | T_settle over chain settling, both enables | at least 2 | 2.23 | ss_cold | extracted array | met (own row) |
-| Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.028% | tt | extracted array | missed, pending (own row) |
+| Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.013% | tt | extracted array | met (own row) |
 | Stability, uniqueness, stretch rows, model agreement | see specification | none | | model | not built, pending |
 | Logic bench, reset test, flow routing and slack | see specification | none | | logic | not built, pending |
 
@@ -48,20 +48,21 @@ Both planted faults of this tree are caught: a pull-up drawn without its lvt imp
 
 `make flips`, run outside CI on commit 072aff5 (before the stage 0 pull-up was widened), measures the pair difference of 60 fixed-seed samples at tt process at enrollment and at the four supply and temperature extremes. The residual drift is at most 0.083% of frequency (at 1.62 V and -40 C), against a pair sigma of 1.86%, which gives a Gaussian flip share of at most 1.23% before ageing. The crossings of the devices' and the passives' corners (`make crossings`) met every row. Both runs are recorded in the design notes.
 
-The whole CI run took 37 minutes 23 seconds of wall time and 206 CPU minutes on 8 cores (the user and system time of every process that it started). That is above the plan's 120 CPU minutes, because the core benches now simulate the extracted array and the wider ring stage. On 2 cores it would take about 105 minutes, close to CI's limit of 120 minutes, and a run on 2 cores was not made. The response and system benches take 58% of the CPU time. The table gives the CPU time of each bench, from the CPU seconds that each ngspice run prints.
+The whole CI run took 25 minutes 35 seconds of wall time and 138 CPU minutes on 8 cores (the user and system time of every process that it started). That is above the plan's 120 CPU minutes, and the row ci_cpu stands in signoff/pending: the system and response benches, whose windows, corners and samples the plan sets, take 83 of those minutes, because every time step of the oscillating rings solves the whole macro with its extracted array. The design notes (failure 8) record the three attempts that brought the run down from 206 CPU minutes (commit 5e544b9): device bypass in the benches that count edges, longer steps in the benches that wait on idle rings, and solver settings that did not help. A run on 2 cores is recorded below when it was made. The table gives the CPU time of each bench, from the CPU seconds that each ngspice run prints.
 
 | Configuration | Bench | Runs | CPU minutes | CPU seconds a run |
 |---|---|---|---|---|
-| aro_array | array_powerdown | 5 corners | 13.9 | 159 to 176 |
-| aro_puf | powerdown | 5 corners | 14.6 | 166 to 191 |
-| aro_puf | wakeup | 5 corners and 3 samples at ss_cold | 19.7 | 122 to 181 |
-| aro_puf | mismatch | 30 samples at tt | 11.7 | 19 to 28 |
-| aro_puf | active | tt | 1.6 | 98 |
-| aro_puf | idle | ff_hot | 5.0 | 303 |
-| aro_puf | offset | tt | 11.7 | 704 |
-| aro_puf | swap | tt, and once more for the planted fault | 9.6 | 286 |
-| aro_puf | system | 5 corners | 59.9 | 436 to 1,008 |
-| aro_puf | response | 3 samples at tt | 59.0 | 1,171 to 1,187 |
+| aro_array | array_powerdown | 5 corners | 3.8 | 34 to 77 |
+| aro_puf | powerdown | 5 corners | 4.2 | 33 to 98 |
+| aro_puf | wakeup | 5 corners and 3 samples at ss_cold | 18.5 | 127 to 159 |
+| aro_puf | mismatch | 30 samples at tt | 8.3 | 15 to 19 |
+| aro_puf | active | tt | 1.4 | 83 |
+| aro_puf | idle | ff_hot | 0.6 | 36 |
+| aro_puf | offset | tt | 11.0 | 663 |
+| aro_puf | swap | tt | 3.4 | 206 |
+| aro_puf | swap, planted fault mux_pair_swap | tt | 4.1 | 246 |
+| aro_puf | system | 5 corners | 38.1 | 270 to 704 |
+| aro_puf | response | 3 samples at tt | 44.5 | 848 to 914 |
 
 ## Commands
 

@@ -25,12 +25,12 @@ The MIM top plate reaches the stage output through a met3 island in a hole of th
 | Slice pitch | 9.46 um |
 | Stage pitch | 4.84 um |
 | Slice height, foot to head | 70.28 um |
-| Array, with dummies and straps | 171.81 x 72.75 um (12,499 um2) |
+| Array, with dummies and straps | 171.81 x 72.75 um (12,500 um2) |
 | Extracted wiring capacitance | 3,456 fF |
 
 ## Array and ports
 
-The sixteen ring slices sit side by side in one orientation, ring 2p to the left of ring 2p+1, with a dummy slice at each end. Each enable of a pair is a met1 strap over the head between the two rings' tracks, with its pin at the same place for every pair. Every TAP leaves its slice at the same place of the bottom edge. The dummies give the outer rings a slice beside them, but their nets sit at VSS where an idle ring's inputs are held high, and the two running rings of a pair face each other with different sides of the slice. Before the shield, the offset bench showed ring 2p about 0.02% slower than ring 2p+1. With the shield, a run of the offset bench at tt gave 0.006 to 0.007% in pairs 1 to 6, 0.013% in pair 0 beside a dummy and 0.003% in pair 7, against the project's 0.02% (design notes, failure 9).
+The sixteen ring slices sit side by side in one orientation, ring 2p to the left of ring 2p+1, with a dummy slice at each end. Each enable of a pair is a met1 strap over the head between the two rings' tracks, with its pin at the same place for every pair. Every TAP leaves its slice at the same place of the bottom edge. The dummies give the outer rings a slice beside them, but their nets sit at VSS where an idle ring's inputs are held high, and the two running rings of a pair face each other with different sides of the slice. Before the shield, the offset bench showed ring 2p about 0.02% slower than ring 2p+1. With the shield, a run of the offset bench at tt gave 0.006 to 0.007% in pairs 1 to 6, 0.013% in pair 0 beside a dummy and 0.003% in pair 7, and the CI run of commit 633096b the same 0.013% worst, against the project's 0.02% (design notes, failure 9).
 
 | Port | Layer | Place |
 |---|---|---|
@@ -47,15 +47,15 @@ A dummy is the ring slice itself. Shapes in the top cell tie every net of the du
 
 ## Checks
 
-`signoff run signoff/aro_array.toml` runs the kit's KLayout deck and Magic's full rules, the Magic and Netgen match, the capacitance extraction and the array_powerdown row on the extracted array. The row's bench (benches/array_powerdown.sp) drives every enable through sky130_fd_sc_hd__inv_4 from sources with 200 ps edges, loads every tap with the multiplexer (aro_mux) and 15 fF of wire, wakes pair 3 in two phases and disables it at 85 ns, and measures the largest VDD minus stage input over all 208 stages 200 ns after CHAIN_EN3 falls. The planted fault tests/faults/pullup_without_lvt.patch drops the lvtn implant and is caught by LVS.
+`signoff run signoff/aro_array.toml` runs the kit's KLayout deck and Magic's full rules, the Magic and Netgen match, the capacitance extraction and the array_powerdown row on the extracted array. The row's bench (benches/array_powerdown.sp) drives every enable through sky130_fd_sc_hd__inv_4 from sources with 200 ps edges, loads every tap with the multiplexer (aro_mux) and 15 fF of wire, wakes pair 3 in two phases and disables it at 85 ns, and measures the largest VDD minus stage input over all 208 stages 200 ns after CHAIN_EN3 falls. The planted fault tests/faults/pullup_without_lvt.patch drops the lvtn implant and is caught by LVS. The CI run of commit 633096b gave these deficits.
 
 | Corner | Power-down deficit (limit 0.85 V) |
 |---|---|
-| tt | 0.458 V |
-| ss_cold | 0.612 V |
-| ss_hot | 0.417 V |
-| ff_cold | 0.527 V |
-| ff_hot | 0.323 V |
+| tt | 0.468 V |
+| ss_cold | 0.618 V |
+| ss_hot | 0.431 V |
+| ff_cold | 0.492 V |
+| ff_hot | 0.263 V |
 
 ## Probing the extracted array
 

@@ -113,11 +113,23 @@ These were found in the block testbenches of the controller, multiplexer and buf
 
 ### 8. Whole-core runs above their CPU budget
 
-The plan gives the system bench 4 CPU minutes a corner and the response bench 5 a sample. The CI run of commit d1ea123 took 228 to 497 CPU seconds for the system bench and 595 to 650 for each response sample. The rings at up to 218 MHz keep the time step near 40 ps through the whole evaluation of about 0.8 and 1.1 us, and every step solves the full core of 1,382 transistors. KLU and coarser print steps brought a tt system run from 687 to about 410 CPU seconds. Both transients now stop when `done` rises, which saved about 11% and 6% of their CPU time at tt. With the extracted array and the wider stage, the CI run of commit 5e544b9 took 436 to 1,008 CPU seconds for the system bench and 1,171 to 1,187 for each response sample, 206 CPU minutes in all and 37 minutes on 8 cores. The cost is not fixed yet, and a run on 2 cores has not been timed.
+The plan gives the system bench 4 CPU minutes a corner and the response bench 5 a sample. The CI run of commit d1ea123 took 228 to 497 CPU seconds for the system bench and 595 to 650 for each response sample. The rings at up to 218 MHz keep the time step near 40 ps through the whole evaluation of about 0.8 and 1.1 us, and every step solves the full core of 1,382 transistors. KLU and coarser print steps brought a tt system run from 687 to about 410 CPU seconds. Both transients now stop when `done` rises, which saved about 11% and 6% of their CPU time at tt. With the extracted array and the wider stage, the CI run of commit 5e544b9 took 436 to 1,008 CPU seconds for the system bench and 1,171 to 1,187 for each response sample, 206 CPU minutes in all and 37 minutes on 8 cores.
+
+In that run the oscillating benches took about 3.5 Newton iterations for each time point, and each iteration evaluated all of the about 1,600 MOSFETs of the macro (the extracted array with its two dummy slices, the controller, the multiplexer, the buffers and the kit cells), of which only the two running rings move. Three attempts were made to bring the whole CI under the plan's 120 CPU minutes.
+
+| Attempt | Run | Result |
+|---|---|---|
+| 1. ngspice's device bypass, which skips a device whose terminal voltages have not moved | System bench at tt, same tree, with and without `.options bypass=1` | 607 to 473 CPU seconds, the same counts (39 and 39) and tap periods within 0.004%. Kept in the system, response and swap benches, which count edges; the swap bench still gives 1 edge. Not kept in the powerdown bench, where bypass with 1 ns steps gave a deficit of 0.47818 V against 0.46797 V with 1 ns steps alone, nor in the offset bench, where it moved the worst pair difference from 0.0134% to 0.0209% at tt. In the wakeup bench at tt it took 138 against 147 CPU seconds, within the spread of repeated runs, and moved T_settle by 0.17%, so it was not kept there either |
+| 2. Steps of up to 1 ns (powerdown, array_powerdown) or 20 ns (idle) once the rings have stopped | Each bench at its corner, same tree, with and without the longer step | Powerdown at tt: 0.46801 to 0.46797 V, 128 to 35 CPU seconds. Array_powerdown at tt: 0.46788 to 0.46782 V, analysis 149 to 31 seconds. Idle at ff_hot: 1.8526 uA both, 241 to 39 CPU seconds |
+| 3. Solver settings of the system bench | The tt system deck of the CI run of commit 5e544b9, cut at 350 ns and run with ngspice outside the sign-off, and the system bench at tt with steps of up to 1 ns | Gear integration: 44,671 iterations against 31,880 with the trapezoidal rule. Four times as many Newton iterations allowed for each point (itl4 = 40), with bypass: the same 32,552 iterations and 2,358 rejected points as with bypass alone, so the rejected points fail on truncation error and not on convergence. Steps of at most 40 ps, with bypass: 526 rejected points against 2,358, but 9,483 accepted against 6,816, and 33,064 iterations against 32,552. No counter bits bridged back to voltages: the same iterations as with them. Steps of up to 1 ns in the whole system bench: 7% fewer iterations (58,702 against 62,948 in the CI run of commit 633096b), but the co-simulation reported twice that ngspice's time was behind the sequencer's (once in the CI run), and a larger rejected step risks the time reversal of failure 7, so it was not kept |
+
+The CI run of commit 633096b, with attempts 1 and 2 in place, took 138 CPU minutes and 25 minutes 35 seconds on 8 cores. The system and response benches take 83 of those minutes. Their length is set by the plan (WINDOW_LOG2 of 4 and 5, five corners and three samples) and their time step by the oscillating rings, so the budget of 120 CPU minutes stays missed, and the row ci_cpu stands in signoff/pending.
 
 ### 9. Systematic pair offset of the extracted array
 
-The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and the project holds the largest pair difference below 0.02%. The schematic array gave 0.003%. In the CI run of commit ed30ee3, with the array extracted, ring 2p ran 0.019 to 0.020% slower than ring 2p+1 in pairs 1 to 6, 0.028% slower in pair 0 and 0.002% faster in pair 7. Two runs of the offset bench at tt on commit 8b0edc9 isolate the array's layout. With the 2 fF on OUT_A removed, the extracted array still gives -0.020 to -0.022% in pairs 0 to 6 (-0.008% in pair 7). With the schematic array and the present ring, the bench gives 0.0022% at worst. A reading of the extracted netlist (not a run) then shows that the rings of a pair carry equal capacitance to within 0.06 fF, but that 1.01 fF couples the switching nets of neighbouring slices, and those nets differ on the left and right sides of a slice, so the two running rings of a pair may load each other unequally. No run has isolated that mechanism inside the layout yet. The row stands in signoff/pending, and a grounded shield track between slices is the fix to try first.
+The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and the project holds the largest pair difference below 0.02%. The schematic array gave 0.003%. In the CI run of commit ed30ee3, with the array extracted, ring 2p ran 0.019 to 0.020% slower than ring 2p+1 in pairs 1 to 6, 0.028% slower in pair 0 and 0.002% faster in pair 7. Two runs of the offset bench at tt on commit 8b0edc9 isolate the array's layout. With the 2 fF on OUT_A removed, the extracted array still gives -0.020 to -0.022% in pairs 0 to 6 (-0.008% in pair 7). With the schematic array and the present ring, the bench gives 0.0022% at worst.
+
+The extracted netlist then showed where the two rings of a pair differ. Each slice's ring return (the input of stage 0, which swings rail to rail) ran on the met2 track at the slice's right edge, 0.7 um from the next slice's CLOSE_EN_B track, with 4.4 fF between them. For ring 2p that track carries its own pair's CLOSE_EN_B, which drives the last transmission-gate pfet, the stage 0 pull-up and the tap gate of both running rings; for ring 2p+1 it carries the CLOSE_EN_B of an idle pair. The fix adds a VSS met2 track between the return and the slice edge, tied to the VSS plane in every stage, which widens the slice from 9.00 to 9.46 um. The return then couples 0.27 fF (ring 2p) and 0.09 fF (ring 2p+1) to its pair's CLOSE_EN_B. The offset bench at tt, run on the shielded layout with nothing else changed, gave 0.0058 to 0.0067% in pairs 1 to 6, 0.0134% in pair 0 and 0.0033% in pair 7, and the CI run of commit 633096b gave the same 0.0134% worst. The row is met. The remaining difference of about 0.006% between the rings of a pair has not been traced.
 
 ## Crossings of the ranges
 
