@@ -61,4 +61,5 @@ A dummy is the ring slice itself. Shapes in the top cell tie every net of the du
 
 The extracted netlist is flat. A schematic net such as xring3/in5 becomes xring3_in5. signoff maps a probe written as in the schematic (v(xarray.xring3.in5)) onto that name only when the deck itself instantiates the drawn cell, and only where the name is written out in the deck. Names built from loop variables (`v(xarray.xring{$ring}.in{$stage})`) are not mapped, so the array bench lists its 208 probes by name. A probe through another subcircuit, such as v(xcore.xarray.xring3.in5) in the macro's benches, is not mapped either, and ngspice then reports no such vector.
 
-In an array_powerdown run made while the array was drawn, with an earlier stage sizing, the inputs of the just-disabled stages that were high rose above VDD after the disable (1.94 V at ss_cold, with VDD at 1.62 V), where the schematic stays at or below VDD. This was not checked again with the present sizes, and its cause has not been isolated.
+In an array_powerdown run made while the array was drawn, with an earlier stage sizing, the inputs of the just-disabled stages that were high rose above VDD after the disable (1.94 V at ss_cold, with VDD at 1.62 V), where the schematic then stayed at or below VDD. With the present sizes the CI run of commit 633096b shows 11 or 12 of the 208 stage inputs above VDD 200 ns after the disable at every corner, by 0.18 V at tt, 0.14 V at ss_cold, 0.05 V at ss_hot, 0.20 V at ff_cold (2.18 V) and 0.004 V at ff_hot. The same bench at ff_cold with the schematic array (`signoff sim signoff/aro_array.toml array_powerdown --corner ff_cold --schematic`, commit f7c9907) gives 12 inputs above VDD and 2.21 V at most, so the overshoot comes from the circuit and not from the layout. These are inputs that were high when their stage was opened; what lifts them above VDD, and how long they stay there, has not been isolated or measured. No row of the specification bounds this voltage.
+
