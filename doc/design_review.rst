@@ -131,4 +131,4 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - The system and response transients ran 26 to 33% past the end of their evaluation.
      - medium
      - Both transients stop when `done` rises. The benches that count edges use ngspice's device bypass, and the benches that wait on idle rings take longer steps once the rings stop (design notes, failure 8).
-     - The CPU table of the README, from a whole clean-clone run: 138 CPU minutes, above the 120 of the plan, so the row ci_cpu stands in signoff/pending.
+     - The CPU table of the README, from a whole clean-clone run: 138 CPU minutes, above the 120 of the plan, so the row ci_cpu stands in signoff/pending. The same run held to 2 cores took 71 minutes of wall time.
