@@ -1,11 +1,7 @@
 * Whole macro at one pair, longer window
 .include $ROOT/benches/macro.inc
 
-* Skip devices whose terminal voltages have not moved, above all those of the
-* fourteen idle rings. At tt the system bench fell from 607 to 473 CPU seconds
-* with the same counts and tap periods within 0.004%. The power-down, idle, wakeup,
-* offset and mismatch benches keep full evaluation, because they measure slow
-* leakage, settling or differences of a few hundredths of a percent.
+* device bypass, as in the system bench, whose deck gives the runs behind it
 .options bypass=1
 .model sequencer d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/logic/aro_seq_w5"]

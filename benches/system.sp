@@ -1,11 +1,11 @@
 * Whole macro at one pair, short window
 .include $ROOT/benches/macro.inc
 
-* Skip devices whose terminal voltages have not moved, above all those of the
-* fourteen idle rings. At tt the system bench fell from 607 to 473 CPU seconds
-* with the same counts and tap periods within 0.004%. The power-down, idle, wakeup,
-* offset and mismatch benches keep full evaluation, because they measure slow
-* leakage, settling or differences of a few hundredths of a percent.
+* Skip devices whose terminal voltages have not moved, such as those of the
+* fourteen idle rings. At tt this bench fell from 607 to 473 CPU seconds with
+* the same counts and tap periods within 0.004%. The response and swap benches,
+* which also count edges, use it too. The power-down, offset and wakeup benches
+* do not, because it moved their figures (design notes, failure 8).
 .options bypass=1
 .model sequencer d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/logic/aro_seq_w4"]

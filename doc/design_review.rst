@@ -46,7 +46,7 @@ The plan of the macro was reviewed before design work by reviewers who had only 
      - The model bench and the fault reruns were outside the CPU budget of CI.
      - high
      - Model bench of at most 6 CPU minutes per corner in one ngspice process, and a CPU table with every fault rerun.
-     - The whole CI run is timed on 8 cores and recorded in the README. A run on 2 cores was not made. The model bench and the faults are not built yet.
+     - The whole CI run is timed on 8 cores and again held to 2 cores with taskset (commit 633096b: 25 and 71 minutes of wall time), both recorded in the README. The model bench and the faults are not built yet.
    * - 8
      - The typical function row used the short window, where two thirds of the samples tie, so a swapped compare passed.
      - medium

@@ -327,8 +327,9 @@ def draw_stage(library, plan, name, inverter_n_w, pullup_w):
     number, datatype = LAYERS["met3"]
     for polygon in gdstk.boolean(plane, opening, "not", layer=number, datatype=datatype):
         cell.add(polygon)
-    paint.square("via2", p.vss, p.plane_via, 0.2)
-    paint.square("met2", p.vss, p.plane_via, 0.28, 0.37)
+    for x in (p.vss, p.shield):
+        paint.square("via2", x, p.plane_via, 0.2)
+        paint.square("met2", x, p.plane_via, 0.28, 0.37)
     return cell
 
 
@@ -424,15 +425,10 @@ def draw_slice(library, plan, first, stage):
     # extend the VSS plane over the foot and the head
     paint.box("met3", 0, p.bottom, p.plane_right, 0)
     paint.box("met3", 0, STAGES * p.height, p.plane_right, p.top)
-    for y in (p.footer_sources[0], p.tap_n_middle):
-        paint.square("via2", p.vss, y, 0.2)
-        paint.square("met2", p.vss, y, 0.28, 0.37)
-
-    # tie the shield track to the VSS plane in the foot, the head and every stage
-    for y in [p.footer_sources[0], p.tap_n_middle, STAGES * p.height + 0.35] + \
-            [index * p.height + p.plane_via for index in range(STAGES)]:
-        paint.square("via2", p.shield, y, 0.2)
-        paint.square("met2", p.shield, y, 0.28, 0.37)
+    for x in (p.vss, p.shield):
+        for y in (p.footer_sources[0], p.tap_n_middle):
+            paint.square("via2", x, y, 0.2)
+            paint.square("met2", x, y, 0.28, 0.37)
 
     # run each met2 track from its lowest drop to the head
     starts = {p.clear_b: p.close_contact, p.chain_b: 0, p.vdd: p.tap_p_middle, p.vfoot: p.footer_drain,

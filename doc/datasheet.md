@@ -33,7 +33,7 @@ The sequencer's full register and state description is in the sequencer document
 
 ![Wake-up of pair 6 at tt](wakeup_tt.png)
 
-The plot shows the wakeup bench at tt from the CI run. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 85 to 95 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+The plot shows the wakeup bench at tt, with the extracted array, from the CI run of commit 633096b. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 85 to 95 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
 
 ## Electrical characteristics
 

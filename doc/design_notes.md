@@ -110,6 +110,7 @@ These were found in the block testbenches of the controller, multiplexer and buf
 | The system bench was voided by "time reversal in Icarus Shim VPI" | With a 1 ps time precision in the logic, a rejected analog step of a few ps moved ngspice behind Icarus by more than one tick | The logic uses a 100 ps precision, far above any rejected step |
 | The swap bench gave a route error of 2 with correct routing in the CI run of commit ed30ee3 | A tap can still pulse while its ring is disabled, after EN falls, when the multiplexer is already opening, so the tap showed a pulse that never reached the counter clock | Tap edges are counted up to EN falling and clock edges for a 2 ns tail after it. The last pulse can then differ by one edge, and a swap still moves the figure to 6 edges (patched copy at tt) |
 | With the drawn array, the powerdown and wakeup benches stopped with "no such vector", and the swap bench's slowing loads would have hung on new floating nodes | The sign-off maps a schematic probe such as v(xarray.xring3.in5) onto the extracted name (xarray.xring3_in5) only where the deck itself places the drawn cell and writes the name out. The benches reached the array through the core's subcircuit, and the powerdown bench built its probe names in a loop | benches/core.inc places the array beside its periphery (aro_periphery), the powerdown bench lists its 208 probes by name, and the waveform reader also accepts a probe's extracted name |
+| The planted layout fault no longer applied with `git apply` | Its context still named PULLUP_W after stage 0's pull-up got its own width (pullup_w), and the sign-off applied it only with fuzz | The patch was made again against the present script |
 
 ### 8. Whole-core runs above their CPU budget
 
@@ -129,7 +130,7 @@ The CI run of commit 633096b, with attempts 1 and 2 in place, took 138 CPU minut
 
 The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and the project holds the largest pair difference below 0.02%. The schematic array gave 0.003%. In the CI run of commit ed30ee3, with the array extracted, ring 2p ran 0.019 to 0.020% slower than ring 2p+1 in pairs 1 to 6, 0.028% slower in pair 0 and 0.002% faster in pair 7. Two runs of the offset bench at tt on commit 8b0edc9 isolate the array's layout. With the 2 fF on OUT_A removed, the extracted array still gives -0.020 to -0.022% in pairs 0 to 6 (-0.008% in pair 7). With the schematic array and the present ring, the bench gives 0.0022% at worst.
 
-The extracted netlist then showed where the two rings of a pair differ. Each slice's ring return (the input of stage 0, which swings rail to rail) ran on the met2 track at the slice's right edge, 0.7 um from the next slice's CLOSE_EN_B track, with 4.4 fF between them. For ring 2p that track carries its own pair's CLOSE_EN_B, which drives the last transmission-gate pfet, the stage 0 pull-up and the tap gate of both running rings; for ring 2p+1 it carries the CLOSE_EN_B of an idle pair. The fix adds a VSS met2 track between the return and the slice edge, tied to the VSS plane in every stage, which widens the slice from 9.00 to 9.46 um. The return then couples 0.27 fF (ring 2p) and 0.09 fF (ring 2p+1) to its pair's CLOSE_EN_B. The offset bench at tt, run on the shielded layout with nothing else changed, gave 0.0058 to 0.0067% in pairs 1 to 6, 0.0134% in pair 0 and 0.0033% in pair 7, and the CI run of commit 633096b gave the same 0.0134% worst. The row is met. The remaining difference of about 0.006% between the rings of a pair has not been traced.
+The extracted netlist then showed where the two rings of a pair differ. Each slice's ring return (the input of stage 0, which swings rail to rail) ran on the met2 track at the slice's right edge, 0.7 um from the next slice's CLOSE_EN_B track, with 4.4 fF between them. For ring 2p that track carries its own pair's CLOSE_EN_B, which drives the last transmission-gate pfet, the stage 0 pull-up and the tap gate of both running rings; for ring 2p+1 it carries the CLOSE_EN_B of an idle pair. The fix adds a VSS met2 track between the return and the slice edge, tied to the VSS plane in every stage, which widens the slice from 9.00 to 9.46 um. Its first draw failed DRC in both dummy slices (met1 spacing, 0.11 um against 0.14 um), because the dummy's met1 tie row at the head still ended at the return track, next to the shield's via pad; the tie row now runs on to the shield track, and DRC has no error. The return then couples 0.27 fF (ring 2p) and 0.09 fF (ring 2p+1) to its pair's CLOSE_EN_B. The offset bench at tt, run on the shielded layout with nothing else changed, gave 0.0058 to 0.0067% in pairs 1 to 6, 0.0134% in pair 0 and 0.0033% in pair 7, and the CI run of commit 633096b gave the same 0.0134% worst. The row is met. The remaining difference of about 0.006% between the rings of a pair has not been traced.
 
 ## Crossings of the ranges
 
