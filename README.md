@@ -48,7 +48,7 @@ Both planted faults of this tree are caught: a pull-up drawn without its lvt imp
 
 `make flips`, run outside CI on commit 072aff5 (before the stage 0 pull-up was widened), measures the pair difference of 60 fixed-seed samples at tt process at enrollment and at the four supply and temperature extremes. The residual drift is at most 0.083% of frequency (at 1.62 V and -40 C), against a pair sigma of 1.86%, which gives a Gaussian flip share of at most 1.23% before ageing. The crossings of the devices' and the passives' corners (`make crossings`) met every row. Both runs are recorded in the design notes.
 
-The whole CI run took 25 minutes 35 seconds of wall time and 138 CPU minutes on 8 cores (the user and system time of every process that it started). That is above the plan's 120 CPU minutes, and the row ci_cpu stands in signoff/pending: the system and response benches, whose windows, corners and samples the plan sets, take 83 of those minutes, because every time step of the oscillating rings solves the whole macro with its extracted array. The design notes (failure 8) record the three attempts that brought the run down from 206 CPU minutes (commit 5e544b9): device bypass in the benches that count edges, longer steps in the benches that wait on idle rings, and solver settings that did not help. The same commit's CI, run again in a clean clone with every process held to 2 cores (taskset), exited 0 with the same verdicts and figures after 71 minutes 29 seconds of wall time and 137 CPU minutes, inside CI's limit of 120 minutes. The table gives the CPU time of each bench, from the CPU seconds that each ngspice run prints.
+The whole CI run took 25 minutes 35 seconds of wall time and 138 CPU minutes on 8 cores (the user and system time of every process that it started). That is above the plan's 120 CPU minutes, and the row ci_cpu stands in signoff/pending: the system and response benches, whose windows, corners and samples the plan sets, take 83 of those minutes, because every time step of the oscillating rings solves the whole macro with its extracted array. The design notes (failure 8) record the three attempts that brought the run down from 206 CPU minutes (commit 5e544b9): device bypass in the benches that count edges, longer steps in the benches that wait on idle rings, and solver settings that did not help. The same commit's CI, run again in a clean clone with every process held to 2 cores (taskset), exited 0 with the same verdicts and figures after 71 minutes 29 seconds of wall time and 137 CPU minutes, inside CI's limit of 120 minutes. The CI run of commit 5c7da4d, whose layout differs only in where the shield is tied to the VSS plane, also exited 0 with the same verdicts, and every figure within 0.0013 V, 0.002 MHz and 0.002 uA of the table. It took 30 minutes 30 seconds and 175 CPU minutes, because the machine ran the same decks about 30% slower that day: a mismatch sample with the same 25,767 iterations spent 16.0 against 12.1 seconds evaluating devices. The table gives the CPU time of each bench, from the CPU seconds that each ngspice run prints.
 
 | Configuration | Bench | Runs | CPU minutes | CPU seconds a run |
 |---|---|---|---|---|

@@ -124,7 +124,7 @@ In that run the oscillating benches took about 3.5 Newton iterations for each ti
 | 2. Steps of up to 1 ns (powerdown, array_powerdown) or 20 ns (idle) once the rings have stopped | Each bench at its corner, same tree, with and without the longer step | Powerdown at tt: 0.46801 to 0.46797 V, 128 to 35 CPU seconds. Array_powerdown at tt: 0.46788 to 0.46782 V, analysis 149 to 31 seconds. Idle at ff_hot: 1.8526 uA both, 241 to 39 CPU seconds |
 | 3. Solver settings of the system bench | The tt system deck of the CI run of commit 5e544b9, cut at 350 ns and run with ngspice outside the sign-off, and the system bench at tt with steps of up to 1 ns | Gear integration: 44,671 iterations against 31,880 with the trapezoidal rule. Four times as many Newton iterations allowed for each point (itl4 = 40), with bypass: the same 32,552 iterations and 2,358 rejected points as with bypass alone, so the rejected points fail on truncation error and not on convergence. Steps of at most 40 ps, with bypass: 526 rejected points against 2,358, but 9,483 accepted against 6,816, and 33,064 iterations against 32,552. No counter bits bridged back to voltages: the same iterations as with them. Steps of up to 1 ns in the whole system bench: 7% fewer iterations (58,702 against 62,948 in the CI run of commit 633096b), but the co-simulation reported twice that ngspice's time was behind the sequencer's (once in the CI run), and a larger rejected step risks the time reversal of failure 7, so it was not kept |
 
-The CI run of commit 633096b, with attempts 1 and 2 in place, took 138 CPU minutes and 25 minutes 35 seconds on 8 cores. The system and response benches take 83 of those minutes. Their length is set by the plan (WINDOW_LOG2 of 4 and 5, five corners and three samples) and their time step by the oscillating rings, so the budget of 120 CPU minutes stays missed, and the row ci_cpu stands in signoff/pending. The same commit's CI held to 2 cores took 71 minutes 29 seconds of wall time and 137 CPU minutes.
+The CI run of commit 633096b, with attempts 1 and 2 in place, took 138 CPU minutes and 25 minutes 35 seconds on 8 cores. The system and response benches take 83 of those minutes. Their length is set by the plan (WINDOW_LOG2 of 4 and 5, five corners and three samples) and their time step by the oscillating rings, so the budget of 120 CPU minutes stays missed, and the row ci_cpu stands in signoff/pending. The same commit's CI held to 2 cores took 71 minutes 29 seconds of wall time and 137 CPU minutes. The CI run of commit 5c7da4d took 175 CPU minutes for the same iterations (within 1%), on a machine that evaluated devices about 30% slower that day, so CPU minutes from different days compare only through the iteration counts.
 
 ### 9. Systematic pair offset of the extracted array
 
