@@ -6,7 +6,7 @@ CONFIG = signoff/aro_puf.toml
 ARRAY_CONFIG = signoff/aro_array.toml
 LOGIC = logic/aro_counter.sv logic/aro_seq.sv logic/aro_seq_cosim.sv
 
-.PHONY: all logic layout layout-plot results signoff test pytest tables plots flips crossings clean
+.PHONY: all logic layout layout-plot results signoff test pytest tables plots datasheet flips crossings clean
 
 all: results
 
@@ -23,12 +23,14 @@ layout: build/layout/aro_array.gds
 build/layout/aro_array.gds: layout/aro_array.py
 	$(PYTHON) layout/aro_array.py --out $@
 
-# typical-corner results, and idle current at its own corner
-TYPICAL_BENCHES = powerdown wakeup mismatch active offset swap system response
+# typical-corner results in one parallel run, idle current at its own corner, one table
+TYPICAL_BENCHES = powerdown wakeup mismatch active offset swap system response model logic flow
+JOBS ?= $(shell nproc)
 
 results: logic layout
-	for bench in $(TYPICAL_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
-	$(SIGNOFF) sim $(CONFIG) idle --corner ff_hot
+	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt -j $(JOBS) --out build/results/typical
+	$(SIGNOFF) sim $(CONFIG) idle --corner ff_hot --out build/results/idle
+	$(PYTHON) tools/results_table.py build/results/typical/spec/table.md build/results/idle/spec/table.md
 
 # whole sign-off, every corner and sample
 signoff: logic layout
@@ -65,10 +67,16 @@ layout-plot: doc/aro_array.png
 doc/aro_array.png: build/layout/aro_array.gds layout/plot_array.py
 	$(LAYOUT_PYTHON) layout/plot_array.py $< $@
 
-# datasheet plot from the typical-corner wakeup run
+# datasheet plots and datasheet from a whole sign-off run
+SPEC ?= build/signoff/aro_puf/spec
+RUN_NAME ?= signoff run signoff/aro_puf.toml
 plots:
-	$(PYTHON) tools/plot_wakeup.py build/signoff/aro_puf/spec/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
-	  "Two enables of pair 6 with 10 ns low between, tt, extracted array (wakeup bench, CI run)"
+	$(PYTHON) tools/plot_wakeup.py $(SPEC)/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
+	  "Two enables of pair 6 with 10 ns low between, tt, extracted array ($(RUN_NAME))"
+	$(PYTHON) tools/plot_model.py $(SPEC)/model/tt doc/model_frequency_tt.png doc/model_flips_tt.png "$(RUN_NAME)"
+
+datasheet:
+	$(PYTHON) tools/make_datasheet.py $(SPEC) "$(RUN_NAME)" > doc/datasheet.md
 
 clean:
 	rm -rf build

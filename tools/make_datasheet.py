@@ -1,14 +1,63 @@
 #!/usr/bin/env python3
-"""Datasheet tables from a sign-off run"""
+"""Datasheet from a sign-off run"""
 
+import argparse
 import csv
-import sys
+import re
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+MODEL_FIGURES = {
+    "jitter_estimate_ps": ("Period jitter, estimate from .noise", "ps"),
+    "drift_error_pct": ("RMS error of the predicted pair-difference drift", "%"),
+    "idle_gate_v": ("Largest idle PMOS gate-source voltage, end of a 2 us idle", "V"),
+    "idle_deficit_200ns_v": ("Largest idle deficit 200 ns after disable, model's idle run", "V"),
+    "grid_consistency_pct": ("Ring 7 in the grid run against the 8-pair run", "%"),
+    "model_cpu_s": ("CPU seconds of the model's own statistics", "s"),
+}
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+HEAD = """# ARO-PUF macro datasheet
+
+The macro returns an 8-bit response from eight pairs of aging-resistant ring oscillators. You start an evaluation with `start`, and the sequencer enables one pair at a time, counts both rings of the pair over a window of 2^WINDOW_LOG2 system clocks, and sets the pair's bit when ring 2p ran faster than ring 2p+1. A bit that cannot be trusted (a tie, a counter carry-out, a dead ring or a handshake timeout) is flagged in `invalid`. While no pair is enabled every ring rests in its aging-resistant state, with its transmission gates open, its footer off and every inverter input held near VDD less a threshold.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 25 | 125 | C |
+| System clock `clk` at WINDOW_LOG2 = 12 | 20 | | 50 | MHz |
+
+Enrollment is at 1.8 V and 25 C.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `clk` | in | System clock |
+| `rst_n` | in | Active-low asynchronous reset of the sequencer and both counters |
+| `start` | in | Starts an evaluation when high in idle; drive it as a pulse |
+| `single` | in | Evaluates only `pair` |
+| `pair[2:0]` | in | Pair of a single evaluation, latched at `start` |
+| `busy`, `done` | out | Evaluation running; results ready (a level until the next `start`) |
+| `response[7:0]` | out | Bit p is 1 when ring 2p counted more than ring 2p+1 |
+| `invalid[7:0]` | out | Bit p marks response bit p as unusable |
+| `count_a[15:0]`, `count_b[15:0]` | out | Counts of the last evaluated pair |
+| `VDD`, `VSS` | supply | One supply for the whole macro |
+
+The sequencer's full register and state description is in the sequencer document, and the controller, multiplexer and buffer are described in the periphery document.
+
+## Wake-up
+
+![Wake-up of pair 6 at tt](wakeup_tt.png)
+
+The plot shows the wakeup bench at tt, with the extracted array, from {run}. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 85 to 95 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+
+"""
 
 
 def read_rows(limits_path):
@@ -20,17 +69,27 @@ def read_rows(limits_path):
     return rows
 
 
-def array_benches():
-    """Benches that place the drawn array, where the configuration gives it a layout."""
+def bench_sources():
+    """Source of each bench's figures: extracted array, schematic, model or logic."""
     with open(ROOT / "signoff" / "aro_puf.toml", "rb") as handle:
         config = tomllib.load(handle)
     drawn = any(cell.get("name") == "aro_array" and cell.get("layout") for cell in config.get("cell", []))
-    benches = set()
+    sources = {}
     for bench in config.get("bench", []):
-        deck = (ROOT / bench["deck"]).read_text()
-        if drawn and ("core.inc" in deck or "macro.inc" in deck):
-            benches.add(bench["name"])
-    return benches
+        name = bench["name"]
+        if name == "model":
+            sources[name] = "model, fitted to the extracted array"
+        elif name == "logic":
+            sources[name] = "logic in Icarus"
+        elif name == "flow":
+            sources[name] = "OpenROAD flow, routed sequencer"
+        elif "deck" in bench:
+            deck = (ROOT / bench["deck"]).read_text()
+            if drawn and ("core.inc" in deck or "macro.inc" in deck):
+                sources[name] = "extracted array, schematic periphery"
+            else:
+                sources[name] = "schematic"
+    return sources
 
 
 def limit_text(row):
@@ -42,13 +101,8 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def main(values_path, run_name):
-    rows = read_rows(ROOT / "signoff" / "aro_puf.limits.toml")
-    drawn = array_benches()
-
-    # gather the values of each row by corner
+def read_values(values_path):
     values = defaultdict(dict)
-    sources = defaultdict(set)
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
             # a sigma row arrives as one value, "tt, sigma of 30 samples"
@@ -56,16 +110,33 @@ def main(values_path, run_name):
             corner = where.split(",")[0].split(" ")[0]
             label = where.split(", ", 1)[1] if ", " in where else ""
             values[record["row"]].setdefault(corner, []).append((float(record["value"]), label))
-            sources[record["row"]].add(record["netlist"])
     if not values:
         raise SystemExit(f"{values_path} holds no values")
+    return values
 
-    print("<!-- Generated by tools/make_datasheet.py from the values of a sign-off run; do not edit by hand. -->")
-    print()
-    print(f"Figures from `{run_name}`. A row with mismatch samples shows the statistic that the sign-off takes over them, or else the worst sample.")
-    print()
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+
+def read_model_figures(spec_folder):
+    """Figures that the model bench prints beside its rows, by corner."""
+    figures = {}
+    for corner in CORNERS:
+        log = Path(spec_folder) / "model" / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"{log} is missing")
+        found = {}
+        for line in log.read_text().splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+        missing = [name for name in MODEL_FIGURES if name not in found]
+        if missing:
+            raise SystemExit(f"{log} lacks " + ", ".join(missing))
+        figures[corner] = found
+    return figures
+
+
+def rows_table(rows, values, sources):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
         name = row["name"]
         cells = []
@@ -80,14 +151,70 @@ def main(values_path, run_name):
                 worst = max(numbers) if "max" in row else min(numbers)
                 suffix = f" (worst of {len(numbers)} samples)" if len(numbers) > 1 else ""
                 cells.append(f"{worst:.4g}{suffix}")
-        source = ", ".join(sorted(sources.get(name, []))) or "not run"
-        if source != "not run" and row["figure"].split(".")[0] in drawn:
-            source = "extracted array, schematic periphery"
+        bench = row["figure"].split(".")[0]
+        source = sources.get(bench, "") if name in values else "not run"
         stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
+        lines.append(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | "
+                     + " | ".join(cells) + f" | {source} |")
+    return "\n".join(lines)
+
+
+def model_table(figures):
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for name, (words, unit) in MODEL_FIGURES.items():
+        cells = [f"{figures[corner][name]:.4g}" for corner in CORNERS]
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+BODY = """## Electrical characteristics
+
+Every figure below comes from `{run}`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). The ring array is drawn, and every bench of the core simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are simulated as schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because the periphery is schematic, so the Source column gives where each figure really comes from.
+
+The pair sigma of the mismatch row and every flip figure rest on the kit's own mismatch model as ngspice simulates it: a threshold shift only, drawn per device with the kit's coefficients (about 56 mV at 0.42/0.15 um for an nfet_01v8). The kit varies no current factor, so neither does the model.
+
+<!-- Generated by tools/make_datasheet.py from the values of a sign-off run; do not edit by hand. -->
+
+{rows}
+
+## Model
+
+The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets. Its parameters come from the model bench at each corner: nominal frequency over three supplies and five temperatures, the delay change of each device role at every grid point, the systematic term of all eight pairs, and the idle gate bias of every ring PMOS, all from the extracted array. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate. The model adds the RMS error of its predicted pair-difference drift, found against two fixed-seed transistor samples of pair 3, to every evaluation away from enrollment. The corner's own supply and temperature are left out of the frequency fit and give the agreement row.
+
+The ten-year NBTI shift of each ring PMOS follows the reaction-diffusion power law of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006), a threshold shift growing as the sixth root of stress time, with its field and Arrhenius factors. It is driven by the idle gate bias of the model's own power-down run and by the active stress of evaluations, with the macro evaluating 23% of its life, as in Section IV of the ARO-PUF paper, one pair at a time. Its magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of the ARO-PUF paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. The aged row uses the corner's own supply and temperature as the stress condition. The idle bias stays below the PMOS threshold, so the idle stress adds nearly nothing, and the aged figure is set by the evaluations.
+
+Jitter is an estimate from .noise, because ngspice's devices are silent in a transient: the output noise of one stage at its trip point over the slope of the stage in the ring gives a stage's timing sigma, and 26 independent transitions make a period.
+
+{model}
+
+![Nominal ring frequency against temperature at tt](model_frequency_tt.png)
+
+![Flip share over supply and temperature at tt](model_flips_tt.png)
+
+The plots come from the tt model run of `{run}`, made by `make plots`.
+
+## Layout
+
+![Drawn ring array](aro_array.png)
+
+The drawn array is 171.81 by 72.75 um: sixteen ring slices at a 9.46 um pitch with a dummy slice at each end. The array layout document describes the slice.
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the datasheet from a sign-off run")
+    parser.add_argument("spec_folder", help="spec folder of the run, holding values.csv")
+    parser.add_argument("run_name", help="how the datasheet names the run")
+    args = parser.parse_args()
+    spec = Path(args.spec_folder)
+    values = read_values(spec / "values.csv")
+    rows = read_rows(ROOT / "signoff" / "aro_puf.limits.toml")
+    text = HEAD.format(run=args.run_name)
+    text += BODY.format(run=args.run_name, rows=rows_table(rows, values, bench_sources()),
+                        model=model_table(read_model_figures(spec)))
+    print(text, end="")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: make_datasheet.py VALUES_CSV RUN_NAME")
-    main(sys.argv[1], sys.argv[2])
+    main()

@@ -132,6 +132,31 @@ The offset bench runs every pair through the core at tt without mismatch, with 2
 
 The extracted netlist then showed where the two rings of a pair differ. Each slice's ring return (the input of stage 0, which swings rail to rail) ran on the met2 track at the slice's right edge, 0.7 um from the next slice's CLOSE_EN_B track, with 4.4 fF between them. For ring 2p that track carries its own pair's CLOSE_EN_B, which drives the last transmission-gate pfet, the stage 0 pull-up and the tap gate of both running rings; for ring 2p+1 it carries the CLOSE_EN_B of an idle pair. The fix adds a VSS met2 track between the return and the slice edge, tied to the VSS plane in every stage, which widens the slice from 9.00 to 9.46 um. Its first draw failed DRC in both dummy slices (met1 spacing, 0.11 um against 0.14 um), because the dummy's met1 tie row at the head still ended at the return track, next to the shield's via pad; the tie row now runs on to the shield track, and DRC has no error. The return then couples 0.27 fF (ring 2p) and 0.09 fF (ring 2p+1) to its pair's CLOSE_EN_B. The offset bench at tt, run on the shielded layout with nothing else changed, gave 0.0058 to 0.0067% in pairs 1 to 6, 0.0134% in pair 0 and 0.0033% in pair 7, and the CI run of commit 633096b gave the same 0.0134% worst. The row is met. The remaining difference of about 0.006% between the rings of a pair has not been traced.
 
+### 10. Model bench
+
+The model bench (model/bench.py) takes its parameters from the extracted array at each corner. The runs below were made at tt with `signoff sim` on the working tree while the bench was built, before it was committed.
+
+| Problem | Cause | Fix |
+|---|---|---|
+| A grid of transients of the whole extracted array with all 16 rings running would have taken about 25 CPU minutes a corner | One transient of the array with its tap loads took 37 ms for each time point (3.4 Newton iterations of 11 ms), and 30 transients of about 90 ns were needed | The grid runs one pair, cut from the extracted netlist with every net of the other rings and pairs on VSS, as they sit idle and static while a pair runs in the macro (142 MOSFETs, 26 MIM capacitors and their extracted capacitances). The 8 pairs run together only once, at the corner's own point, for the systematic term of each pair |
+| The first noise run took 5 minutes and gave no figure | A DC sweep of one stage input inside the chained ring put every following stage at its trip point too, and the operating points failed to converge | .noise runs on one stage built from the kit's devices at the ring's sizes, with the extracted capacitance of its output and of the next stage's input, in a deck of its own |
+| The predicted drift of the pair difference missed the transistor samples by 0.239% RMS (limit 0.05%) | Shifts of 20 mV, one period timed at 100 ps steps, and frequency terms linear in the threshold shifts | See the attempts below |
+| Role sensitivities jumped between neighbouring grid points, and a footer shift of 30 mV made both rings of the pair 0.3% faster at -40 C | At steps of up to 100 ps the step sequence, not the circuit, moved the timed period. With ring 7's stage nfets shifted by 0, 0.5, 1, 2, 4 and 8 mV, the unshifted ring 6 moved between 122.37 and 122.62 MHz at 1.8 V and -40 C. At 50 ps it held between 122.508 and 122.530 MHz, and the pair difference rose steadily (0.047, 0.096, 0.188, 0.355, 0.743%) | Steps of up to 50 ps |
+
+| Attempt | Change | RMS drift error at tt |
+|---|---|---|
+| 1 | Role shifts of 20 mV, one period at 100 ps steps, frequency linear in each role's summed shift | 0.239% |
+| 2 | Shifts of 30 mV, four periods, a period made of each device's delay change with the stage nfets shifted both ways for a second-order term | 0.129% |
+| 3 | As 2, with two periods at 50 ps steps | 0.030% |
+
+### 11. Planted controller fault
+
+The circuit fault that moves a figure of the model is a controller slip: CHAIN_EN_B of one pair is driven from the decoder output instead of from CHAIN_EN, so it follows CHAIN_EN. Aimed first at pair 4, it was not caught. The powerdown bench at tt gave 0.468 V, the same as the design, because the bench enables pair 3 and pair 4 never leaves its idle state, where every input already sits high. Aimed at pair 3, which the powerdown bench and the model's idle run both disable, the idle inputs of pair 3 stay where the disable left them. The powerdown bench then gave 0.821 V at tt and 1.244 V at ss_cold (limit 0.85 V), run with `signoff sim` on a patched copy of the tree.
+
+### 12. Sequencer flow at the slow corner
+
+The flow first used the kit's ss_100C_1v60 library as its slow corner and gave 0.607 ns of setup slack there. Timed on the same routed block, the ss_n40C_1v60 library gave 0.303 ns, on the path from counter B's enable through its carry logic, because the cells are slower cold (design review finding 11). The flow now repairs and reports at ss_n40C_1v60, which gave 0.387 ns.
+
 ## Crossings of the ranges
 
 The shortest whole-core benches were run once outside CI at corners that cross the ranges. The supply crossings below were run on the first cut, with the schematic array, by `signoff sim signoff/aro_puf.toml BENCH --corner CORNER --at vdd=V`, and every row held.
