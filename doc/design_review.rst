@@ -16,17 +16,17 @@ The plan of the macro was reviewed before design work by reviewers who had only 
      - A one-clock counter clear pulse was lost in a slow ring-clocked synchroniser, so one pair's count added into the next, and ring-domain flops stayed unknown after reset with the rings stopped.
      - high
      - The counters are cleared asynchronously by a clock-domain level while EN is low, and every ring-domain flop has an asynchronous reset from rst_n.
-     - Not covered yet. The logic bench (45 MHz rings, random phase, clk at 20 and 50 MHz) and the Icarus reset test are listed as not built in signoff/pending.
+     - The logic bench (benches/logic/aro_seq_tb.sv, row logic_bench): rings at 45 MHz starting 50 ns after EN with random phase, clk at 20 and 50 MHz, and a second evaluation of a pair that must not add to the first count. The Icarus reset test with CLK_A and CLK_B idle (row logic_reset).
    * - 2
      - EN fell two clocks after the window while the window close still had to cross into the ring domains, so a ring could stop with its counter enabled.
      - high
      - A four-phase handshake keeps EN high until both returned enables read low, with a 64-clock timeout that marks the bit invalid.
-     - Partly covered. The system bench counts the ring edges inside each counter's own window at every corner (function row). The logic-bench case with a runt on CLK_A after EN falls is not built yet.
+     - The system bench counts the ring edges inside each counter's own window at every corner (function row). The logic bench puts a runt on CLK_A after EN falls, which must leave the count unchanged, and asserts at every fall of EN that both ring-domain enables are low.
    * - 3
      - At a 12 MHz clock both counters saturated and every pair tied, so the response was a constant 0x00 with no flag.
      - high
      - The clock is specified from 20 to 50 MHz, the counters wrap with a sticky carry-out, and invalid[7:0] marks ties, carry-out, timeouts and dead rings.
-     - Not covered yet. The logic-bench cases at an 83.3 ns clock and with a stuck ring are listed as not built.
+     - The logic bench at an 83.3 ns clock with rings at 250 and 249 MHz, which must give invalid bits, and with either ring stuck, which must give its flag.
    * - 4
      - A short EN low, or a PAIR change with EN high, closed a ring straight from idle with every stage alike, so several edges started.
      - medium
@@ -46,22 +46,22 @@ The plan of the macro was reviewed before design work by reviewers who had only 
      - The model bench and the fault reruns were outside the CPU budget of CI.
      - high
      - Model bench of at most 6 CPU minutes per corner in one ngspice process, and a CPU table with every fault rerun.
-     - The whole CI run is timed on 8 cores and again held to 2 cores with taskset (commit 633096b: 25 and 71 minutes of wall time), both recorded in the README. The model bench and the faults are not built yet.
+     - The model bench runs one pair of the extracted array over the grid in one ngspice process, and the eight pairs, the noise stage and the idle core in three short ones, at 4 to 6 CPU minutes a corner. The whole CI run with the model, flow and four faults is timed and recorded per bench in the README.
    * - 8
      - The typical function row used the short window, where two thirds of the samples tie, so a swapped compare passed.
      - medium
      - A separate response bench at tt with WINDOW_LOG2 = 5 checks both counts, the bit against their comparison, and the invalid flag exactly on a tie.
-     - The response bench (function_tt). The logic-bench case with unequal frequencies in both orders and the planted compare fault are not built yet.
+     - The response bench (function_tt). The logic bench with unequal frequencies in both orders, and the planted fault tests/faults/seq_compare_inverted.patch, which inverts the compare and must fail logic_bench.
    * - 9
      - Stability depends on the ratio of PMOS-side to NMOS-side threshold sensitivity, which a fit of nominal frequency does not pin down.
      - medium
      - Threshold sensitivity per device type at every grid point, and predicted pair differences compared with fixed-seed transistor samples.
-     - Not covered yet. The model is listed as not built.
+     - The model bench shifts each device role of a ring at every grid point and compares its predicted pair differences with two fixed-seed transistor samples at enrollment and the four extremes (row model_drift).
    * - 10
      - The counter's saturating hold multiplexer gave negative setup slack at a 4.0 ns ring clock with 5% derate.
      - medium
      - A wrapping 16-bit counter with the enable folded into the carry and a sticky carry-out.
-     - Not covered yet. The flow and the logic-bench case past 2^16 edges are listed as not built.
+     - The flow rows (flow_setup_slow at the ss_n40C_1v60 library, with 5% derate and a 4.0 ns ring clock) and the logic-bench case past 2^16 edges, which must set the carry-out and the invalid flag.
    * - 11
      - The slowest ring is at ss_cold, not ss_hot, so budgets set at ss_hot slipped about 10%.
      - medium
@@ -91,7 +91,7 @@ Two more cases were found by reading the plan and the specification without simu
      - The stability row rests on the drift of the pair difference, which the frequency agreement row does not bound. A missed drift of 0.15% of frequency can double the real flip rate.
      - medium
      - The model bench must fail when the RMS error of predicted pair-difference drift, from enrollment to any extreme, exceeds 0.05% of frequency, and it adds the measured error into the population's drift.
-     - Not built yet. The rule stands with the model in signoff/pending.
+     - The project row model_drift (model.drift_error_pct at most 0.05%, at every corner), and the model adds that error into the population's drift.
 
 Review of the first transistor cut
 ----------------------------------
@@ -121,7 +121,7 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - With process fixed, the pair difference drifted by 0.22% of frequency at 1.62 V and -40 C, about 3.7% of bits before ageing.
      - high
      - The stage pfets and both transmission-gate devices were sized against their threshold draws, with the MIM raised to keep the frequency. Three variants were compared, and the causes were isolated by removing one device type's draw at a time.
-     - `make flips` on 60 fixed seeds at enrollment and the four extremes, with its result in the design notes (failure 2). The model's drift comparison is not built yet and stands with the model in signoff/pending.
+     - `make flips` on 60 fixed seeds at enrollment and the four extremes, with its result in the design notes (failure 2). The model's drift comparison (row model_drift), which also prints its flip share at the four extremes beside the recorded `make flips` result.
    * - 17
      - A swap of the two rings of one pair at the multiplexer passed every row, because mismatch-free runs give both taps the same edges.
      - medium

@@ -123,6 +123,7 @@ In that run the oscillating benches took about 3.5 Newton iterations for each ti
 | 1. ngspice's device bypass, which skips a device whose terminal voltages have not moved | System bench at tt, same tree, with and without `.options bypass=1` | 607 to 473 CPU seconds, the same counts (39 and 39) and tap periods within 0.004%. Kept in the system, response and swap benches, which count edges; the swap bench still gives 1 edge. Not kept in the powerdown bench, where bypass with 1 ns steps gave a deficit of 0.47818 V against 0.46797 V with 1 ns steps alone, nor in the offset bench, where it moved the worst pair difference from 0.0134% to 0.0209% at tt. In the wakeup bench at tt it took 138 against 147 CPU seconds, within the spread of repeated runs, and moved T_settle by 0.17%, so it was not kept there either |
 | 2. Steps of up to 1 ns (powerdown, array_powerdown) or 20 ns (idle) once the rings have stopped | Each bench at its corner, same tree, with and without the longer step | Powerdown at tt: 0.46801 to 0.46797 V, 128 to 35 CPU seconds. Array_powerdown at tt: 0.46788 to 0.46782 V, analysis 149 to 31 seconds. Idle at ff_hot: 1.8526 uA both, 241 to 39 CPU seconds |
 | 3. Solver settings of the system bench | The tt system deck of the CI run of commit 5e544b9, cut at 350 ns and run with ngspice outside the sign-off, and the system bench at tt with steps of up to 1 ns | Gear integration: 44,671 iterations against 31,880 with the trapezoidal rule. Four times as many Newton iterations allowed for each point (itl4 = 40), with bypass: the same 32,552 iterations and 2,358 rejected points as with bypass alone, so the rejected points fail on truncation error and not on convergence. Steps of at most 40 ps, with bypass: 526 rejected points against 2,358, but 9,483 accepted against 6,816, and 33,064 iterations against 32,552. No counter bits bridged back to voltages: the same iterations as with them. Steps of up to 1 ns in the whole system bench: 7% fewer iterations (58,702 against 62,948 in the CI run of commit 633096b), but the co-simulation reported twice that ngspice's time was behind the sequencer's (once in the CI run), and a larger rejected step risks the time reversal of failure 7, so it was not kept |
+| 4. Steps of up to 200 ps in the system and response benches, as in the swap bench | Both benches at every corner and sample on the tree of commit bbacaed, eight runs in parallel | The system bench at tt took 11,826 time points and 573 CPU seconds, and the response samples 20,432 to 21,054 points and 1,001 to 1,022 CPU seconds, no less than the CI run of commit 633096b at 100 ps (473 and 848 to 914 seconds), because the truncation error and not the largest step sets the step while the rings run. Every row held. Not kept |
 
 The CI run of commit 633096b, with attempts 1 and 2 in place, took 138 CPU minutes and 25 minutes 35 seconds on 8 cores. The system and response benches take 83 of those minutes. Their length is set by the plan (WINDOW_LOG2 of 4 and 5, five corners and three samples) and their time step by the oscillating rings, so the budget of 120 CPU minutes stays missed, and the row ci_cpu stands in signoff/pending. The same commit's CI held to 2 cores took 71 minutes 29 seconds of wall time and 137 CPU minutes. The CI run of commit 5c7da4d took 175 CPU minutes for the same iterations (within 1%), on a machine that evaluated devices about 30% slower that day, so CPU minutes from different days compare only through the iteration counts.
 

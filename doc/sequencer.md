@@ -73,7 +73,7 @@ A pair is marked invalid on any of these conditions:
 
 ## Clock-domain crossings
 
-The flow will need these exceptions, because the ring clocks are asynchronous to `clk`.
+The flow's constraints (flow/constraint.sdc) declare `clk`, CLK_A and CLK_B as asynchronous clock groups, because the ring clocks are asynchronous to `clk`. The synchronisers below carry every crossing.
 
 | From | To | Treatment |
 |---|---|---|
@@ -153,6 +153,8 @@ The last run gave these figures:
 
 The same deck pointed at `aro_seq_w5` gave 94 and 90 counts against 94 and 90 edges. Each ngspice run takes about 1.4 s.
 
-## Open items
+## Verification
 
-The self-checking logic bench and the OpenROAD flow are not written yet. The clock-domain exceptions above are not yet in any constraint file. Only the two d_cosim figures above and the Icarus smoke cases have been run. The handshake timeouts, ties, the carry-out and the floor were exercised once in a scratch Icarus run (a dead ring B, equal rings, and 250 MHz rings at an 83.3 ns clock with WINDOW_LOG2 = 12), and each marked the pair invalid. That run is not kept as a test.
+The self-checking logic bench (benches/logic/aro_seq_tb.sv) runs the sequencer in Icarus with behavioural rings at the production WINDOW_LOG2 = 12. Its 22 cases cover 45 MHz rings starting 50 ns after EN with random phase, clk at 20 and 50 MHz, a second evaluation that must not add to the first count, a runt on CLK_A after EN falls, an 83.3 ns clock with rings at 250 and 249 MHz, a stuck ring on either side, unequal rings in both orders, more than 2^16 edges, `single` with `pair` latched at `start`, and `start` while busy. An assertion checks at every fall of EN that both ring-domain enables are low. The reset test (benches/logic/aro_seq_reset_tb.sv) holds CLK_A and CLK_B idle and counts unknown output bits in reset and after release. `python3 benches/logic.py --out DIR` runs both, and the sign-off runs them as the bench `logic`.
+
+The flow (flow/run.sh, run by benches/flow.py as the bench `flow`) takes the sequencer through the kit's stock OpenROAD flow on sky130hd at its ss_n40C_1v60 and ff_n40C_1v95 libraries, with clk at 20 ns, both ring clocks at 4.0 ns and a 5% derate, and reports the detailed-route violations and the worst setup and hold slack of each corner.
