@@ -73,27 +73,32 @@ def role_of(kind, drain, gate, source):
     raise ValueError(f"no role for a {kind} with drain {drain}, gate {gate}, source {source}")
 
 
-def read_devices(text, top="aro_array"):
-    """Return the ring devices of the top subcircuit of an extracted netlist."""
+def subcircuit_lines(text, top):
+    """Split lines of one subcircuit's body, with continuation lines joined."""
     lines = []
-    inside = False
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
-            continue
-        lines.append(raw)
-    devices = []
+        else:
+            lines.append(raw)
+    inside = False
     for line in lines:
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == top
-            continue
-        if words[0].lower() == ".ends":
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        if not inside or not words[0][0] in "Xx":
+        elif inside:
+            yield line, words
+
+
+def read_devices(text, top="aro_array"):
+    """Return the ring devices of the top subcircuit of an extracted netlist."""
+    devices = []
+    for line, words in subcircuit_lines(text, top):
+        if words[0][0] not in "Xx":
             continue
         model = next((word for word in words if word in MODELS), None)
         if model is None:
@@ -170,27 +175,9 @@ def pair_subcircuit(text, pair, top="aro_array"):
             return "VSS"
         raise ValueError(f"unknown net {name!r} in {top}")
 
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     body = []
-    inside = False
     kept_devices = 0
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == top
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
+    for line, words in subcircuit_lines(text, top):
         first = words[0][0].upper()
         if first == "C":
             a, b = net(words[1]), net(words[2])
