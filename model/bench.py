@@ -54,7 +54,7 @@ def grid_deck(header, subcircuits, root, found, corner_point):
     a, b = 2 * GRID_PAIR, 2 * GRID_PAIR + 1
     mine = [d for d in found if d.ring in (a, b)]
     netlist = decks.pair_netlist(header, subcircuits, root, [GRID_PAIR])
-    lines, run = decks.grid_control(found, GRID_PAIR, None)
+    lines, run = decks.grid_control(found, GRID_PAIR)
     body = lines[:]
     # the slope of a nominal stage, after the reference run at the corner's own point
     tail = run("other", decks.CORNER_RUN, *corner_point)

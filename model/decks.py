@@ -113,8 +113,8 @@ def transient_block(label, supply, temperature, rings):
     return lines
 
 
-def grid_control(devices, pair, samples):
-    """Role shifts on the rings of one pair over the grid, then fixed-seed threshold samples."""
+def grid_control(devices, pair):
+    """Role shifts on the rings of one pair at every grid point."""
     a, b = 2 * pair, 2 * pair + 1
     by_ring_role = {}
     for device in devices:

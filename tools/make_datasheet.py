@@ -134,6 +134,25 @@ def read_model_figures(spec_folder):
     return figures
 
 
+FLIPS_LINE = re.compile(r"^model: make flips at (\S+) V (\S+) C recorded (\d+ of \d+), Gaussian (\S+)%; population (\S+)%$")
+
+
+def flips_table(spec_folder):
+    log = Path(spec_folder) / "model" / "tt" / "command.log"
+    lines = ["| VDD (V) | Temp (C) | make flips, flipped pairs | make flips, Gaussian share | Model, 1000 chips |",
+             "|---|---|---|---|---|"]
+    found = 0
+    for line in log.read_text().splitlines():
+        match = FLIPS_LINE.match(line)
+        if match:
+            supply, temperature, flipped, share, model = match.groups()
+            lines.append(f"| {supply} | {temperature} | {flipped} | {share}% | {model}% |")
+            found += 1
+    if found != 4:
+        raise SystemExit(f"{log} holds {found} make flips lines, not 4")
+    return "\n".join(lines)
+
+
 def rows_table(rows, values, sources):
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -182,7 +201,7 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 
 The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets. Its parameters come from the model bench at each corner: nominal frequency over three supplies and five temperatures, the delay change of each device role at every grid point, the systematic term of all eight pairs, and the idle gate bias of every ring PMOS, all from the extracted array. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate. The model adds the RMS error of its predicted pair-difference drift, found against two fixed-seed transistor samples of pair 3, to every evaluation away from enrollment. The corner's own supply and temperature are left out of the frequency fit and give the agreement row.
 
-The ten-year NBTI shift of each ring PMOS follows the reaction-diffusion power law of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006), a threshold shift growing as the sixth root of stress time, with its field and Arrhenius factors. It is driven by the idle gate bias of the model's own power-down run and by the active stress of evaluations, with the macro evaluating 23% of its life, as in Section IV of the ARO-PUF paper, one pair at a time. Its magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of the ARO-PUF paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. The aged row uses the corner's own supply and temperature as the stress condition. The idle bias stays below the PMOS threshold, so the idle stress adds nearly nothing, and the aged figure is set by the evaluations.
+The ten-year NBTI shift of each ring PMOS follows the reaction-diffusion power law of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006), a threshold shift growing as the sixth root of stress time, with its field and Arrhenius factors. It is driven by the idle gate bias of the model's own power-down run and by the active stress of evaluations, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design". Its magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of that paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. The aged row uses the corner's own supply and temperature as the stress condition. The idle bias stays below the PMOS threshold, so the idle stress adds nearly nothing, and the aged figure is set by the evaluations.
 
 Jitter is an estimate from .noise, because ngspice's devices are silent in a transient: the output noise of one stage at its trip point over the slope of the stage in the ring gives a stage's timing sigma, and 26 independent transitions make a period.
 
@@ -193,6 +212,28 @@ Jitter is an estimate from .noise, because ngspice's devices are silent in a tra
 ![Flip share over supply and temperature at tt](model_flips_tt.png)
 
 The plots come from the tt model run of `{run}`, made by `make plots`.
+
+At tt the model also gives its flip share at the four extremes of the range beside the recorded `make flips` run on transistors (60 fixed-seed samples of two schematic rings, commit 072aff5):
+
+{flips}
+
+## Other figures
+
+These come from the CI run of commit 633096b, whose layout and benches this run shares, from the benches' own printed figures, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
+
+| Figure | Value | Corner | Source |
+|---|---|---|---|
+| Power-down deficit of the array alone (array_powerdown row, at most 0.85 V) | 0.468, 0.618, 0.431, 0.492 and 0.263 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
+| Mean pair frequency difference (design review, finding 5) | -0.060% over 30 samples | tt | mismatch bench, schematic rings |
+| Ring frequency range at the corners | 69.6 to 195.1 MHz | ss_cold to ff_cold | wakeup bench, extracted array |
+| T_settle over chain settling, both enables | 2.23 (2.20 to 2.26 in three mismatch samples) | ss_cold | wakeup bench, extracted array |
+| Footer bounce while a ring runs, peak and mean | 44.2 and 17.4 mV; 60.8 and 30.1 mV | tt; ff_hot | wakeup bench, extracted array |
+| Controller current while idle (own supply, outside the idle row) | 8.8 uA | ff_hot | idle bench, extracted array |
+| Controller current while a pair runs | 0.05 uA | tt | active bench, extracted array |
+| Counts of a pair in the system bench (WINDOW_LOG2 = 4, 50 MHz clock) | 23 to 62 | ss_cold to ff_cold | system bench, extracted array |
+| Residual drift of the pair difference and its Gaussian flip share, worst extreme | 0.083% and 1.23% (1.62 V, -40 C) | tt process | `make flips`, 60 samples, schematic rings, commit 072aff5 |
+
+The active current of 362 uA at tt meets the specification's 400 uA but is above the plan's budget of 340 uA, because the ring stage is wider. The project's pair offset row is met on the extracted array with the shield between slices (0.013% against 0.02%, pair 0 beside a dummy).
 
 ## Layout
 
@@ -212,7 +253,7 @@ def main():
     rows = read_rows(ROOT / "signoff" / "aro_puf.limits.toml")
     text = HEAD.format(run=args.run_name)
     text += BODY.format(run=args.run_name, rows=rows_table(rows, values, bench_sources()),
-                        model=model_table(read_model_figures(spec)))
+                        model=model_table(read_model_figures(spec)), flips=flips_table(spec))
     print(text, end="")
 
 
