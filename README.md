@@ -23,7 +23,7 @@ athwart-ring is a hard macro that gives an 8-bit physical unclonable function re
 
 ## Results
 
-Figures from the CI run of `.ci/run` in a clean clone of commit 633096b, with an empty HOME (verdicts: aro_array SIGNOFF PASS, aro_puf SIGNOFF OPEN). The ring array is drawn by layout/aro_array.py, passes DRC (the kit's KLayout deck and Magic) with no error and matches its schematic in LVS, and every core bench simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The per-corner values are in the datasheet.
+Figures from the CI run of `.ci/run` in a clean clone of commit 954612c, with an empty HOME (every process held to 6 cores with taskset, beside another CI run on the other 2). Both configurations gave SIGNOFF PASS. The ring array is drawn by layout/aro_array.py, passes DRC (the kit's KLayout deck and Magic) with no error and matches its schematic in LVS, and every core bench simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -37,32 +37,49 @@ Figures from the CI run of `.ci/run` in a clean clone of commit 633096b, with an
 | Faster ring frequency | at most 250 MHz | 195.1 MHz | ff_cold | extracted array | met |
 | Counter result against ring edges in its window (system bench) | at most 1 count | 0 | every corner | extracted array, sequencer in d_cosim | met |
 | Response bit, counts and tie flag (three mismatch samples) | pass | pass | tt | extracted array, sequencer in d_cosim | met |
+| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 2.04% | ff_hot | model | met |
+| Stability, stretch | at most 3% | 2.04% | ff_hot | model | met (stretch) |
+| Stability after the ten-year NBTI shift, stretch | at most 6% | 2.35% | ff_hot | model | met (stretch) |
+| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 49.94 to 49.96% | every corner | model | met |
+| Model against transistors, ring frequency at the corner's own supply and temperature | at most 2% | 0.23% | ss_cold | model against extracted array | met |
+| Logic bench failures | 0 | 0 | once | logic in Icarus | met |
+| Unknown output bits after reset, CLK_A and CLK_B idle | 0 | 0 | once | logic in Icarus | met |
+| Detailed-route violations of the sequencer | 0 | 0 | once | OpenROAD flow, sky130hd | met |
+| Setup and hold slack at the slow corner (ss_n40C_1v60, 5% derate) | at least 0 | 0.387 and 0.652 ns | once | OpenROAD flow, sky130hd | met |
+| Setup and hold slack at the fast corner (ff_n40C_1v95, 5% derate) | at least 0 | 2.959 and 0.193 ns | once | OpenROAD flow, sky130hd | met |
 | Counter clock edges against the selected ring's own tap | at most 1 edge | 0 | every corner | extracted array | met (own row) |
 | Swap of a pair's rings, with one ring of each pair slowed | at most 1 edge | 1 | tt | extracted array | met (own row) |
 | T_settle over chain settling, both enables | at least 2 | 2.23 | ss_cold | extracted array | met (own row) |
 | Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.013% | tt | extracted array | met (own row) |
-| Stability, uniqueness, stretch rows, model agreement | see specification | none | | model | not built, pending |
-| Logic bench, reset test, flow routing and slack | see specification | none | | logic | not built, pending |
+| RMS error of the model's pair-difference drift against transistor samples | at most 0.05% | 0.039% | ff_hot | model against extracted array | met (own row) |
 
-Both planted faults of this tree are caught: a pull-up drawn without its lvt implant fails LVS of the array, and a multiplexer that swaps the two rings of pair 3 fails the pair swap row.
+All four planted faults of this tree are caught: a pull-up drawn without its lvt implant fails LVS of the array, a multiplexer that swaps the two rings of pair 3 fails the pair swap row, a controller that drives pair 3's CHAIN_EN_B from its decoder output fails the power-down row (it also leaves the model's idle bias of pair 3 at its disabled levels), and a sequencer with its compare inverted fails the logic bench.
 
-`make flips`, run outside CI on commit 072aff5 (before the stage 0 pull-up was widened), measures the pair difference of 60 fixed-seed samples at tt process at enrollment and at the four supply and temperature extremes. The residual drift is at most 0.083% of frequency (at 1.62 V and -40 C), against a pair sigma of 1.86%, which gives a Gaussian flip share of at most 1.23% before ageing. The crossings of the devices' and the passives' corners (`make crossings`) met every row. Both runs are recorded in the design notes.
+The jitter, from .noise and so an estimate, is 1.5 to 10.5 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model's own prediction at the four supply and temperature extremes at tt is beside the recorded `make flips` result in the datasheet. `make flips`, run outside CI on commit 072aff5, measured a residual drift of at most 0.083% of frequency on 60 transistor samples, and the model, on its drift comparison with two samples, is within 0.039% RMS of the transistors.
 
-The whole CI run took 25 minutes 35 seconds of wall time and 138 CPU minutes on 8 cores (the user and system time of every process that it started). That is above the plan's 120 CPU minutes, and the row ci_cpu stands in signoff/pending: the system and response benches, whose windows, corners and samples the plan sets, take 83 of those minutes, because every time step of the oscillating rings solves the whole macro with its extracted array. The design notes (failure 8) record the three attempts that brought the run down from 206 CPU minutes (commit 5e544b9): device bypass in the benches that count edges, longer steps in the benches that wait on idle rings, and solver settings that did not help. The same commit's CI, run again in a clean clone with every process held to 2 cores (taskset), exited 0 with the same verdicts and figures after 71 minutes 29 seconds of wall time and 137 CPU minutes, inside CI's limit of 120 minutes. The CI run of commit 5c7da4d, whose layout differs only in where the shield is tied to the VSS plane, also exited 0 with the same verdicts, and every figure within 0.0013 V, 0.002 MHz and 0.002 uA of the table. It took 30 minutes 30 seconds and 175 CPU minutes, because the machine ran the same decks about 30% slower that day: a mismatch sample with the same 25,767 iterations spent 16.0 against 12.1 seconds evaluating devices. The table gives the CPU time of each bench, from the CPU seconds that each ngspice run prints.
+The whole CI run took 27 minutes 24 seconds of wall time and 136 CPU minutes (the user and system time of every process that it started), inside the plan's 150 CPU minutes for the whole CI with the model, flow and faults. The margin depends on the machine's state, though. Two CI runs of the previous commit 4da3205, which has the same benches, were made side by side, one held to 6 cores and one to 2. Both exited 0 with both configurations at SIGNOFF PASS. They took 178 CPU minutes (35 minutes 19 seconds of wall time) and 156 CPU minutes (79 minutes 11 seconds of wall time on 2 cores, inside CI's limit of 120 minutes), because every ngspice run was 25 to 35% slower for the same work: the first response sample did the same 21,272 steps in 922 CPU seconds against 683. The plan's earlier budget of 120 CPU minutes stays missed, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The table gives each bench's CPU time in the run of commit 954612c, from the CPU seconds that each ngspice run prints (for the model bench, the elapsed time of its four single-thread ngspice runs; for the flow, the user and system time of its processes).
 
 | Configuration | Bench | Runs | CPU minutes | CPU seconds a run |
 |---|---|---|---|---|
-| aro_array | array_powerdown | 5 corners | 3.8 | 34 to 77 |
-| aro_puf | powerdown | 5 corners | 4.2 | 33 to 98 |
-| aro_puf | wakeup | 5 corners and 3 samples at ss_cold | 18.5 | 127 to 159 |
-| aro_puf | mismatch | 30 samples at tt | 8.3 | 15 to 19 |
-| aro_puf | active | tt | 1.4 | 83 |
-| aro_puf | idle | ff_hot | 0.6 | 36 |
-| aro_puf | offset | tt | 11.0 | 663 |
-| aro_puf | swap | tt | 3.4 | 206 |
-| aro_puf | swap, planted fault mux_pair_swap | tt | 4.1 | 246 |
-| aro_puf | system | 5 corners | 38.1 | 270 to 704 |
-| aro_puf | response | 3 samples at tt | 44.5 | 848 to 914 |
+| aro_array | array_powerdown | 5 corners | 2.8 | 23 to 65 |
+| aro_array | planted fault pullup_without_lvt (LVS only) | LVS | 0.0 | seconds |
+| aro_puf | active | tt | 1.2 | 69 to 69 |
+| aro_puf | flow | once | 2.8 | 170 to 170 |
+| aro_puf | idle | ff_hot | 0.6 | 33 to 33 |
+| aro_puf | logic | once | 0.1 | under 10 s |
+| aro_puf | mismatch | 30 samples at tt | 7.4 | 14 to 16 |
+| aro_puf | model | 5 corners | 18.0 | 174 to 259 |
+| aro_puf | offset | tt | 8.9 | 536 to 536 |
+| aro_puf | powerdown | 5 corners | 3.3 | 24 to 80 |
+| aro_puf | response | 3 samples at tt | 35.4 | 683 to 722 |
+| aro_puf | swap | tt | 2.7 | 162 to 162 |
+| aro_puf | system | 5 corners | 31.7 | 235 to 560 |
+| aro_puf | wakeup | 5 corners and 3 samples at ss_cold | 14.9 | 100 to 137 |
+| aro_puf | planted fault chain_b_from_decoder | powerdown, 5 corners | 3.9 | 23 to 70 |
+| aro_puf | planted fault mux_pair_swap | swap, tt | 2.6 | 155 to 155 |
+| aro_puf | planted fault seq_compare_inverted | logic, once | 0.1 | under 10 s |
+
+`make`, tried in a clean clone of commit 76786c5 with its processes held to 6 cores, ran every bench at the typical corner in one `signoff sim` call and the idle bench at ff_hot, and printed one results table after 16 minutes 18 seconds.
 
 ## Commands
 
