@@ -60,7 +60,7 @@ The full `make flips` run of the kept ring (variant C with the 1.26 um stage 0 n
 | 1.98 | -40 | 1 of 60 | 0.864 | 0.039% | 0.77% |
 | 1.98 | 125 | 0 of 60 | 0.849 | 0.041% | 0.83% |
 
-Note that these shares come from the kit's threshold-only mismatch at tt process and before ageing. They are no substitute for the stability row of the specification, which the model will judge over 1,000 chips with process, jitter and ageing.
+Note that these shares come from the kit's threshold-only mismatch at tt process and before ageing. They are no substitute for the stability row of the specification, which the model judges over 1,000 chips with process, jitter and ageing (datasheet, Model).
 
 ### 3. Stage 0 settling slowly in the chain phase
 
