@@ -141,9 +141,9 @@ def aged_role_sums(rng, model, chips, supply, temperature):
                           ("tg_p", lambda ring, stage: 0.0)):
         column = roles.index(role)
         areas = model["device_area"][role]
+        stages = model["device_stage"][role]
         for ring in range(RINGS):
-            for index, area in enumerate(areas):
-                stage = index % STAGES
+            for area, stage in zip(areas, stages):
                 stresses = [(supply, temperature, running * AC_DUTY),
                             (gate_of(ring, stage), temperature, idle)]
                 mean = nbti_shift(stresses, threshold, oxide)

@@ -57,7 +57,9 @@ def grid_deck(header, subcircuits, root, found, corner_point):
     lines, run = decks.grid_control(found, GRID_PAIR)
     body = lines[:]
     # the slope of a nominal stage, after the reference run at the corner's own point
-    tail = run("other", decks.CORNER_RUN, *corner_point)
+    tail = []
+    for label, shifts in decks.CORNER_RUNS.items():
+        tail += run(label, shifts, *corner_point)
     body += tail
     body += decks.transient_block("slew", corner_point[0], corner_point[1], (a, b))
     body += decks.slew_lines(corner_point[0], b)
@@ -85,7 +87,7 @@ def idle_deck(header, netlist, root, found):
     return text + "\n".join(control) + "\n"
 
 
-def delay_slopes(found, ring, by_point, corner_key, other):
+def delay_slopes(found, ring, by_point, corner_key, corner_runs):
     """Delay change of one device per volt (and per volt squared) of its threshold shift, by
     role, from the period changes of whole roles shifted on one ring."""
     count = {}
@@ -106,8 +108,10 @@ def delay_slopes(found, ring, by_point, corner_key, other):
                     role, sign = shift
                     changes[(role, sign)] = 1 / runs[label][side] - 1 / nominal[side]
         if point == corner_key:
-            for side, (role, sign) in enumerate(decks.CORNER_RUN):
-                changes[(role, sign)] = 1 / other[side] - 1 / nominal[side]
+            for label, shifts in decks.CORNER_RUNS.items():
+                for side, shift in enumerate(shifts):
+                    if shift:
+                        changes[shift] = 1 / corner_runs[label][side] - 1 / nominal[side]
         line, square = {}, {}
         for role in devices.ROLES:
             if (role, -1) in changes:
@@ -120,13 +124,13 @@ def delay_slopes(found, ring, by_point, corner_key, other):
         linear[point], quadratic[point] = line, square
     # the corner run's roles keep their corner slope over the grid
     for point in by_point:
-        for role, _ in decks.CORNER_RUN:
+        for role, _ in (shift for shifts in decks.CORNER_RUNS.values() for shift in shifts if shift):
             linear[point].setdefault(role, linear[corner_key][role])
             quadratic[point].setdefault(role, 0.0)
     return linear, quadratic
 
 
-def build_model(env, found, grid_runs, other, systematic, idle, vth, noise, slew, drift_error):
+def build_model(env, found, grid_runs, corner_runs, systematic, idle, vth, noise, slew, drift_error):
     corner_point = (float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
     b = 2 * GRID_PAIR + 1
     relative = [f / systematic[b] - 1 for f in systematic]
@@ -135,12 +139,13 @@ def build_model(env, found, grid_runs, other, systematic, idle, vth, noise, slew
         by_point.setdefault((supply, temperature), {})[label] = frequencies
     if corner_point not in by_point:
         raise ValueError(f"no grid runs at the corner's own point {corner_point}")
-    linear, quadratic = delay_slopes(found, b, by_point, corner_point, other[3])
-    sigma, area = {}, {}
+    linear, quadratic = delay_slopes(found, b, by_point, corner_point, corner_runs)
+    sigma, area, stage = {}, {}, {}
     for d in found:
         if d.ring == b:
             sigma.setdefault(d.role, []).append(devices.threshold_sigma(d.kind, d.width, d.length))
             area.setdefault(d.role, []).append(d.width * d.length)
+            stage.setdefault(d.role, []).append(devices.stage_of(d))
     points = sorted(by_point)
     nominal = {p: by_point[p]["nominal"][1] for p in points}
     fit = aro_puf.fit_frequency([(p[0], p[1], nominal[p]) for p in points], corner_point)
@@ -154,7 +159,7 @@ def build_model(env, found, grid_runs, other, systematic, idle, vth, noise, slew
         "linear": {aro_puf.grid_key(p): linear[p] for p in points},
         "quadratic": {aro_puf.grid_key(p): quadratic[p] for p in points},
         "nominal": {aro_puf.grid_key(p): nominal[p] for p in points},
-        "device_sigma": sigma, "device_area": area,
+        "device_sigma": sigma, "device_area": area, "device_stage": stage,
         "idle_input_v": idle_input, "idle_supply_v": idle_supply,
         "pfet_threshold_v": vth, "pfet_oxide_nm": PFET_OXIDE_NM,
         "stage_jitter_s": noise / abs(slew), "drift_error_pct": drift_error,
@@ -232,9 +237,11 @@ def main():
     grid_runs = [r for r in runs if r[0] in decks.GRID_RUNS]
     if len(grid_runs) != len(grid) * len(decks.GRID_RUNS):
         raise ValueError(f"{len(grid_runs)} grid runs, expected {len(grid) * len(decks.GRID_RUNS)}")
-    others = [r for r in runs if r[0] == "other"]
+    corner_runs = {r[0]: r[3] for r in runs if r[0] in decks.CORNER_RUNS}
+    corner_count = sum(1 for r in runs if r[0] in decks.CORNER_RUNS)
     sample_runs = [r for r in runs if r[0].startswith("sample")]
-    if len(others) != 1 or len(sample_runs) != SAMPLES * (1 + len(decks.EXTREMES)):
+    if corner_count != len(decks.CORNER_RUNS) or len(corner_runs) != len(decks.CORNER_RUNS) \
+            or len(sample_runs) != SAMPLES * (1 + len(decks.EXTREMES)):
         raise ValueError("the grid deck's corner or sample runs are incomplete")
     system_runs = simulate.read_runs(system_log)
     if len(system_runs) != 1 or len(system_runs[0][3]) != aro_puf.RINGS:
@@ -247,7 +254,7 @@ def main():
     idle = simulate.read_idle(idle_log, aro_puf.RINGS, aro_puf.STAGES)
 
     # fit, then compare the drift with the samples
-    model = build_model(env, found, grid_runs, others[0], systematic, idle, vth, noise, slew, 0.0)
+    model = build_model(env, found, grid_runs, corner_runs, systematic, idle, vth, noise, slew, 0.0)
     drift_rms, rows = drift_comparison(model, sample_runs, samples, mine)
     model["drift_error_pct"] = drift_rms
     (folder / "model.json").write_text(json.dumps(model, indent=1))

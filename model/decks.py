@@ -23,7 +23,13 @@ GRID_RUNS = {
     "tgp_foot": (("tg_p", 1), ("footer", 1)),
     "nominal": (None, None),
 }
-CORNER_RUN = (("pullup", 1), ("tap", 1))
+# Roles shifted at the corner's own point only, whose small terms keep that value over the
+# grid. The wider stage 0 nfet moved the period by 9.3 ps for 30 mV at tt, half as much as
+# a stage 5 or 9 nfet (19.9 and 20.1 ps), so it has a role of its own.
+CORNER_RUNS = {
+    "other": (("pullup", 1), ("tap", 1)),
+    "stage0": (("inv_n0", 1), None),
+}
 
 def inverter(name, source, output, wp, wn, supply="vdd"):
     """Two kit devices with junction areas, as the benches' own drivers."""

@@ -11,9 +11,7 @@ NUMBER = re.compile(r"^([-+0-9.eE]+)(k|u|n|p|f|m)?$")
 SCALE = {None: 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # Threshold roles whose sensitivity the bench measures
-# The stage 0 nfet is wider, but a device's share of the delay change per volt hardly
-# depends on its width, so it counts with the other stage nfets.
-ROLES = ("inv_p", "inv_n", "tg_n", "tg_p", "pullup", "footer", "tap")
+ROLES = ("inv_p", "inv_n", "inv_n0", "tg_n", "tg_p", "pullup", "footer", "tap")
 
 MODELS = {
     "sky130_fd_pr__pfet_01v8": "pfet",
@@ -67,7 +65,7 @@ def role_of(kind, drain, gate, source):
     if gate_local and gate_local.startswith("in"):
         if kind == "pfet":
             return "inv_p"
-        return "inv_n"
+        return "inv_n0" if gate_local == "in0" else "inv_n"
     if gate.startswith(("CHAIN_EN", "CLOSE_EN")):
         return "tg_p" if kind == "pfet" else "tg_n"
     raise ValueError(f"no role for a {kind} with drain {drain}, gate {gate}, source {source}")
@@ -150,6 +148,17 @@ def threshold_sigma(kind, width, length):
     if kind == "lvt":
         return 5.456e-3 / area ** 0.5
     raise ValueError(f"unknown device kind {kind!r}")
+
+
+def stage_of(device):
+    """Stage index of a ring device, from the first stage net on its terminals."""
+    for net in (device.gate, device.drain, device.source):
+        match = RING_NET.match(net)
+        if match:
+            found = re.match(r"(?:in|out)(\d+)$", match.group(2))
+            if found:
+                return int(found.group(1))
+    return None
 
 
 def instance(device, holder="xpair0"):

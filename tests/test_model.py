@@ -33,6 +33,7 @@ def synthetic(sigma_v=0.0, drift_pct=0.0, offset=0.0, jitter_s=0.0):
         "quadratic": {aro_puf.grid_key(p): dict(quadratic) for p in GRID},
         "device_sigma": {role: [sigma_v if role == "inv_n" else 0.0] for role in ROLES},
         "device_area": {role: [0.063] * 13 for role in ROLES},
+        "device_stage": {role: list(range(13)) for role in ROLES},
         "idle_input_v": [[1.8] * 13 for _ in range(16)], "vdd": 1.8, "temp": 25.0,
         "pfet_threshold_v": 0.75, "pfet_oxide_nm": 4.23,
         "stage_jitter_s": jitter_s, "drift_error_pct": drift_pct,
@@ -178,7 +179,9 @@ def test_roles_and_ring_check():
     found = devices.read_devices(text)
     roles = sorted((d.ring, d.role) for d in found)
     assert roles.count((0, "inv_p")) == 2
-    assert roles.count((0, "inv_n")) == 2
+    assert roles.count((0, "inv_n")) == 1 and (0, "inv_n0") in roles
+    stages = sorted(devices.stage_of(d) for d in found if d.ring == 0 and d.role == "inv_p")
+    assert stages == [0, 1]
     assert (0, "footer") in roles and (0, "tap") in roles
     assert devices.threshold_sigma("pfet", 0.84, 0.15) == pytest.approx(5.856e-3 / math.sqrt(0.126))
     assert devices.threshold_sigma("nfet", 0.42, 0.15) == pytest.approx(0.0554, abs=0.001)

@@ -123,7 +123,7 @@ In that run the oscillating benches took about 3.5 Newton iterations for each ti
 | 1. ngspice's device bypass, which skips a device whose terminal voltages have not moved | System bench at tt, same tree, with and without `.options bypass=1` | 607 to 473 CPU seconds, the same counts (39 and 39) and tap periods within 0.004%. Kept in the system, response and swap benches, which count edges; the swap bench still gives 1 edge. Not kept in the powerdown bench, where bypass with 1 ns steps gave a deficit of 0.47818 V against 0.46797 V with 1 ns steps alone, nor in the offset bench, where it moved the worst pair difference from 0.0134% to 0.0209% at tt. In the wakeup bench at tt it took 138 against 147 CPU seconds, within the spread of repeated runs, and moved T_settle by 0.17%, so it was not kept there either |
 | 2. Steps of up to 1 ns (powerdown, array_powerdown) or 20 ns (idle) once the rings have stopped | Each bench at its corner, same tree, with and without the longer step | Powerdown at tt: 0.46801 to 0.46797 V, 128 to 35 CPU seconds. Array_powerdown at tt: 0.46788 to 0.46782 V, analysis 149 to 31 seconds. Idle at ff_hot: 1.8526 uA both, 241 to 39 CPU seconds |
 | 3. Solver settings of the system bench | The tt system deck of the CI run of commit 5e544b9, cut at 350 ns and run with ngspice outside the sign-off, and the system bench at tt with steps of up to 1 ns | Gear integration: 44,671 iterations against 31,880 with the trapezoidal rule. Four times as many Newton iterations allowed for each point (itl4 = 40), with bypass: the same 32,552 iterations and 2,358 rejected points as with bypass alone, so the rejected points fail on truncation error and not on convergence. Steps of at most 40 ps, with bypass: 526 rejected points against 2,358, but 9,483 accepted against 6,816, and 33,064 iterations against 32,552. No counter bits bridged back to voltages: the same iterations as with them. Steps of up to 1 ns in the whole system bench: 7% fewer iterations (58,702 against 62,948 in the CI run of commit 633096b), but the co-simulation reported twice that ngspice's time was behind the sequencer's (once in the CI run), and a larger rejected step risks the time reversal of failure 7, so it was not kept |
-| 4. Steps of up to 200 ps in the system and response benches, as in the swap bench | Both benches at every corner and sample on the tree of commit bbacaed, eight runs in parallel | The system bench at tt took 11,826 time points and 573 CPU seconds, and the response samples 20,432 to 21,054 points and 1,001 to 1,022 CPU seconds, no less than the CI run of commit 633096b at 100 ps (473 and 848 to 914 seconds), because the truncation error and not the largest step sets the step while the rings run. Every row held. Not kept |
+| 4. Steps of up to 200 ps in the system and response benches, as in the swap bench | Both benches at every corner and sample on the tree of commit bbacaed, eight runs in parallel | The system bench at tt took 11,826 time points and 573 CPU seconds, and the response samples 20,432 to 21,054 points and 1,001 to 1,022 CPU seconds, no less than the CI run of commit 633096b at 100 ps (473 and 848 to 914 seconds). The first response sample took 21,272 points at 100 ps in the CI run of commit 954612c, so the larger limit hardly lengthened the steps, which the truncation error sets while the rings run. Every row held. Not kept |
 
 The CI run of commit 633096b, with attempts 1 and 2 in place, took 138 CPU minutes and 25 minutes 35 seconds on 8 cores. The system and response benches take 83 of those minutes. Their length is set by the plan (WINDOW_LOG2 of 4 and 5, five corners and three samples) and their time step by the oscillating rings, so the budget of 120 CPU minutes stays missed, and the row ci_cpu stands in signoff/pending. The same commit's CI held to 2 cores took 71 minutes 29 seconds of wall time and 137 CPU minutes. The CI run of commit 5c7da4d took 175 CPU minutes for the same iterations (within 1%), on a machine that evaluated devices about 30% slower that day, so CPU minutes from different days compare only through the iteration counts.
 
@@ -142,8 +142,9 @@ The model bench (model/bench.py) takes its parameters from the extracted array a
 | Problem | Cause | Fix |
 |---|---|---|
 | A grid of transients of the whole extracted array with all 16 rings running would have taken about 25 CPU minutes a corner | One transient of the array with its tap loads took 37 ms for each time point (3.4 Newton iterations of 11 ms), and 30 transients of about 90 ns were needed | The grid runs one pair, cut from the extracted netlist with every net of the other rings and pairs on VSS, as they sit idle and static while a pair runs in the macro (142 MOSFETs, 26 MIM capacitors and their extracted capacitances). The 8 pairs run together only once, at the corner's own point, for the systematic term of each pair |
-| The first noise run took 5 minutes and gave no figure | A DC sweep of one stage input inside the chained ring put every following stage at its trip point too, and the operating points failed to converge | .noise runs on one stage built from the kit's devices at the ring's sizes, with the extracted capacitance of its output and of the next stage's input, in a deck of its own |
+| The first noise run took 5 minutes and gave no figure | A DC sweep of one stage input inside the chained ring, forced through 1 ohm, ended in failed gmin stepping and "too many iterations without convergence" at the operating point. Which stage failed to converge was not traced | .noise runs on one stage built from the kit's devices at the ring's sizes, with the extracted capacitance of its output and of the next stage's input, in a deck of its own |
 | The predicted drift of the pair difference missed the transistor samples by 0.239% RMS (limit 0.05%) | Shifts of 20 mV, one period timed at 100 ps steps, and frequency terms linear in the threshold shifts | See the attempts below |
+| The stage 0 nfet was first counted with the other stage nfets, on the reasoning that a device's share of the delay change hardly depends on its width | A run of pair 3 at tt (commit 9afcf5e) that shifted one nfet of ring 7 by 30 mV at a time moved the period by 9.3 ps for the 1.26 um stage 0 nfet, against 19.9 and 20.1 ps for the 0.42 um nfets of stages 5 and 9 | The stage 0 nfet has a role of its own, shifted at the corner's own point |
 | Role sensitivities jumped between neighbouring grid points, and a footer shift of 30 mV made both rings of the pair 0.3% faster at -40 C | At steps of up to 100 ps the step sequence, not the circuit, moved the timed period. With ring 7's stage nfets shifted by 0, 0.5, 1, 2, 4 and 8 mV, the unshifted ring 6 moved between 122.37 and 122.62 MHz at 1.8 V and -40 C. At 50 ps it held between 122.508 and 122.530 MHz, and the pair difference rose steadily (0.047, 0.096, 0.188, 0.355, 0.743%) | Steps of up to 50 ps |
 
 | Attempt | Change | RMS drift error at tt |
@@ -154,7 +155,7 @@ The model bench (model/bench.py) takes its parameters from the extracted array a
 
 ### 11. Planted controller fault
 
-The circuit fault that moves a figure of the model is a controller slip: CHAIN_EN_B of one pair is driven from the decoder output instead of from CHAIN_EN, so it follows CHAIN_EN. Aimed first at pair 4, it was not caught. The powerdown bench at tt gave 0.468 V, the same as the design, because the bench enables pair 3 and pair 4 never leaves its idle state, where every input already sits high. Aimed at pair 3, which the powerdown bench and the model's idle run both disable, the idle inputs of pair 3 stay where the disable left them. The powerdown bench then gave 0.821 V at tt and 1.244 V at ss_cold (limit 0.85 V), run with `signoff sim` on a patched copy of the tree.
+The circuit fault that moves a figure of the model is a controller slip: CHAIN_EN_B of one pair is driven from the decoder output instead of from CHAIN_EN, so it follows CHAIN_EN. Aimed first at pair 4, it was not caught. The powerdown bench at tt gave 0.468 V, the same as the design. That bench enables only pair 3, so pair 4 is never disabled from a running state. Its idle levels were not probed. Aimed at pair 3, which the powerdown bench and the model's idle run both disable, the idle inputs of pair 3 stay where the disable left them. The powerdown bench then gave 0.821 V at tt and 1.244 V at ss_cold (limit 0.85 V), run with `signoff sim` on a patched copy of the tree.
 
 ### 12. Sequencer flow at the slow corner
 
