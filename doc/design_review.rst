@@ -131,4 +131,4 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - The system and response transients ran 26 to 33% past the end of their evaluation.
      - medium
      - Both transients stop when `done` rises. The benches that count edges use ngspice's device bypass, and the benches that wait on idle rings take longer steps once the rings stop (design notes, failure 8).
-     - The CPU table of the README, from a whole clean-clone run of commit 954612c: 136 CPU minutes and 27 minutes of wall time with the model, flow and four faults. Two side-by-side runs of commit 4da3205 took 178 and 156 CPU minutes for the same iterations on a slower machine state, the second held to 2 cores (79 minutes of wall time), so the row ci_cpu stands in signoff/pending.
+     - The CPU table of the README, from a whole clean-clone run of commit 954612c: 136 CPU minutes and 27 minutes of wall time with the model, flow and four faults. Runs of commits 4da3205 and 413446a took 156 to 230 CPU minutes for the same iterations on slower machine states, one held to 2 cores (79 minutes of wall time), so the row ci_cpu stands in signoff/pending.

@@ -23,7 +23,7 @@ athwart-ring is a hard macro that gives an 8-bit physical unclonable function re
 
 ## Results
 
-Figures from the CI run of `.ci/run` in a clean clone of commit 954612c, with an empty HOME (every process held to 6 cores with taskset, beside another CI run on the other 2). Both configurations gave SIGNOFF PASS. The ring array is drawn by layout/aro_array.py, passes DRC (the kit's KLayout deck and Magic) with no error and matches its schematic in LVS, and every core bench simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
+Figures from the CI run of `.ci/run` in a clean clone of commit 413446a, with an empty HOME (on all 8 cores). Both configurations gave SIGNOFF PASS. The ring array is drawn by layout/aro_array.py, passes DRC (the kit's KLayout deck and Magic) with no error and matches its schematic in LVS, and every core bench simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -37,10 +37,10 @@ Figures from the CI run of `.ci/run` in a clean clone of commit 954612c, with an
 | Faster ring frequency | at most 250 MHz | 195.1 MHz | ff_cold | extracted array | met |
 | Counter result against ring edges in its window (system bench) | at most 1 count | 0 | every corner | extracted array, sequencer in d_cosim | met |
 | Response bit, counts and tie flag (three mismatch samples) | pass | pass | tt | extracted array, sequencer in d_cosim | met |
-| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 2.04% | ff_hot | model | met |
-| Stability, stretch | at most 3% | 2.04% | ff_hot | model | met (stretch) |
-| Stability after the ten-year NBTI shift, stretch | at most 6% | 2.35% | ff_hot | model | met (stretch) |
-| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 49.94 to 49.96% | every corner | model | met |
+| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 1.81% | ff_hot | model | met |
+| Stability, stretch | at most 3% | 1.81% | ff_hot | model | met (stretch) |
+| Stability after the ten-year NBTI shift, stretch | at most 6% | 1.88% | ff_hot | model | met (stretch) |
+| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 50.00 to 50.01% | every corner | model | met |
 | Model against transistors, ring frequency at the corner's own supply and temperature | at most 2% | 0.23% | ss_cold | model against extracted array | met |
 | Logic bench failures | 0 | 0 | once | logic in Icarus | met |
 | Unknown output bits after reset, CLK_A and CLK_B idle | 0 | 0 | once | logic in Icarus | met |
@@ -51,13 +51,13 @@ Figures from the CI run of `.ci/run` in a clean clone of commit 954612c, with an
 | Swap of a pair's rings, with one ring of each pair slowed | at most 1 edge | 1 | tt | extracted array | met (own row) |
 | T_settle over chain settling, both enables | at least 2 | 2.23 | ss_cold | extracted array | met (own row) |
 | Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.013% | tt | extracted array | met (own row) |
-| RMS error of the model's pair-difference drift against transistor samples | at most 0.05% | 0.039% | ff_hot | model against extracted array | met (own row) |
+| RMS error of the model's pair-difference drift against transistor samples | at most 0.05% | 0.043% | ff_hot | model against extracted array | met (own row) |
 
 All four planted faults of this tree are caught: a pull-up drawn without its lvt implant fails LVS of the array, a multiplexer that swaps the two rings of pair 3 fails the pair swap row, a controller that drives pair 3's CHAIN_EN_B from its decoder output fails the power-down row (it also leaves the model's idle bias of pair 3 at its disabled levels), and a sequencer with its compare inverted fails the logic bench.
 
-The jitter, from .noise and so an estimate, is 1.5 to 10.5 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model's own prediction at the four supply and temperature extremes at tt is beside the recorded `make flips` result in the datasheet. `make flips`, run outside CI on commit 072aff5, measured a residual drift of at most 0.083% of frequency on 60 transistor samples, and the model, on its drift comparison with two samples, is within 0.039% RMS of the transistors.
+The jitter, from .noise and so an estimate, is 1.5 to 10.5 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model's own prediction at the four supply and temperature extremes at tt is beside the recorded `make flips` result in the datasheet. `make flips`, run outside CI on commit 072aff5, measured a residual drift of at most 0.083% of frequency on 60 transistor samples, and the model, on its drift comparison with two samples, is within 0.043% RMS of the transistors.
 
-The whole CI run took 27 minutes 24 seconds of wall time and 136 CPU minutes (the user and system time of every process that it started), inside the plan's 150 CPU minutes for the whole CI with the model, flow and faults. The margin depends on the machine's state, though. Two CI runs of the previous commit 4da3205, which has the same benches, were made side by side, one held to 6 cores and one to 2. Both exited 0 with both configurations at SIGNOFF PASS. They took 178 CPU minutes (35 minutes 19 seconds of wall time) and 156 CPU minutes (79 minutes 11 seconds of wall time on 2 cores, inside CI's limit of 120 minutes), because every ngspice run was 25 to 35% slower for the same work: the first response sample did the same 21,272 steps in 922 CPU seconds against 683. The plan's earlier budget of 120 CPU minutes stays missed, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The table gives each bench's CPU time in the run of commit 954612c, from the CPU seconds that each ngspice run prints (for the model bench, the elapsed time of its four single-thread ngspice runs; for the flow, the user and system time of its processes).
+The whole CI run of commit 413446a took 38 minutes 3 seconds of wall time and 230 CPU minutes on 8 cores (the user and system time of every process that it started). The CI run of commit 954612c, whose benches differ only in the model's stage 0 role, took 27 minutes 24 seconds and 136 CPU minutes. The work was the same: the first response sample did the same 21,272 steps in 1,104 CPU seconds against 683, so the machine ran every ngspice run about 60% slower in the later run. Two runs of commit 4da3205, side by side on 6 and 2 cores, took 178 and 156 CPU minutes; the 2-core run took 79 minutes 11 seconds of wall time and exited 0 with both configurations at SIGNOFF PASS. The plan's 150 CPU minutes for the whole CI is met only on the faster machine state, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The table gives each bench's CPU time in the run of commit 954612c, from the CPU seconds that each ngspice run prints (for the model bench, the elapsed time of its four single-thread ngspice runs; for the flow, the user and system time of its processes).
 
 | Configuration | Bench | Runs | CPU minutes | CPU seconds a run |
 |---|---|---|---|---|

@@ -33,11 +33,11 @@ The sequencer's full register and state description is in the sequencer document
 
 ![Wake-up of pair 6 at tt](wakeup_tt.png)
 
-The plot shows the wakeup bench at tt, with the extracted array, from CI run of commit 954612c, clean clone. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 85 to 95 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+The plot shows the wakeup bench at tt, with the extracted array, from CI run of commit 413446a, clean clone. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 85 to 95 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
 
 ## Electrical characteristics
 
-Every figure below comes from `CI run of commit 954612c, clean clone`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). The ring array is drawn, and every bench of the core simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are simulated as schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because the periphery is schematic, so the Source column gives where each figure really comes from.
+Every figure below comes from `CI run of commit 413446a, clean clone`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). The ring array is drawn, and every bench of the core simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are simulated as schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because the periphery is schematic, so the Source column gives where each figure really comes from.
 
 The pair sigma of the mismatch row and every flip figure rest on the kit's own mismatch model as ngspice simulates it: a threshold shift only, drawn per device with the kit's coefficients (about 56 mV at 0.42/0.15 um for an nfet_01v8). The kit varies no current factor, so neither does the model.
 
@@ -51,10 +51,10 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 | mismatch | at least 0.5 | % | 2.063 (sigma of 30 samples) |  |  |  |  | schematic |
 | active_current | at most 400 | uA | 361.8 |  |  |  |  | extracted array, schematic periphery |
 | idle_current | at most 20 | uA |  |  |  |  | 1.853 | extracted array, schematic periphery |
-| stability | at most 6 | % | 1.25 | 0.7875 | 0.7625 | 1.988 | 2.038 | model, fitted to the extracted array |
-| uniqueness | at least 45, at most 55 | % | 49.95 | 49.94 | 49.94 | 49.96 | 49.96 | model, fitted to the extracted array |
-| stability_stretch (stretch) | at most 3 | % | 1.25 | 0.7875 | 0.7625 | 1.988 | 2.038 | model, fitted to the extracted array |
-| aged_stability_stretch (stretch) | at most 6 | % | 1.387 | 0.8 | 1.025 | 2.1 | 2.35 | model, fitted to the extracted array |
+| stability | at most 6 | % | 1.075 | 0.95 | 0.9 | 1.788 | 1.812 | model, fitted to the extracted array |
+| uniqueness | at least 45, at most 55 | % | 50 | 50 | 50 | 50.01 | 50 | model, fitted to the extracted array |
+| stability_stretch (stretch) | at most 3 | % | 1.075 | 0.95 | 0.9 | 1.788 | 1.812 | model, fitted to the extracted array |
+| aged_stability_stretch (stretch) | at most 6 | % | 1.2 | 0.9625 | 1.137 | 1.625 | 1.875 | model, fitted to the extracted array |
 | model_agreement | at most 2 | % | 0.0315 | 0.2329 | 0.0137 | 0.0288 | 0.076 | model, fitted to the extracted array |
 | function | at most 1 | counts | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
 | function_tt | at least 1 | pass | 1 (worst of 3 samples) |  |  |  |  | extracted array, schematic periphery |
@@ -71,7 +71,7 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 | pair_swap | at most 1 | edges | 1 |  |  |  |  | extracted array, schematic periphery |
 | wakeup_margin | at least 2 | ratio | 7.435 | 2.234 | 7.03 | 7.874 | 4.3 | extracted array, schematic periphery |
 | wakeup_edges_mismatch | at least 1, at most 1 | edges |  | 1 (worst of 3 samples) |  |  |  | extracted array, schematic periphery |
-| model_drift | at most 0.05 | % | 0.03041 | 0.02278 | 0.02157 | 0.0375 | 0.03891 | model, fitted to the extracted array |
+| model_drift | at most 0.05 | % | 0.0297 | 0.02891 | 0.02855 | 0.04174 | 0.04251 | model, fitted to the extracted array |
 
 ## Model
 
@@ -84,26 +84,26 @@ Jitter is an estimate from .noise, because ngspice's devices are silent in a tra
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Period jitter, estimate from .noise | ps | 3.91 | 6.329 | 10.5 | 1.54 | 2.069 |
-| RMS error of the predicted pair-difference drift | % | 0.03041 | 0.02278 | 0.02157 | 0.0375 | 0.03891 |
+| RMS error of the predicted pair-difference drift | % | 0.0297 | 0.02891 | 0.02855 | 0.04174 | 0.04251 |
 | Largest idle PMOS gate-source voltage, end of a 2 us idle | V | 0.3834 | 0.5582 | 0.3261 | 0.4191 | 0.0345 |
 | Largest idle deficit 200 ns after disable, model's idle run | V | 0.4669 | 0.6195 | 0.4296 | 0.4919 | 0.2613 |
 | Ring 7 in the grid run against the 8-pair run | % | 0.00084 | 0.00043 | 0.00014 | 0.00564 | 0.00111 |
-| CPU seconds of the model's own statistics | s | 0.4 | 0.4 | 0.5 | 0.7 | 0.6 |
+| CPU seconds of the model's own statistics | s | 0.6 | 0.8 | 0.8 | 1.3 | 1 |
 
 ![Nominal ring frequency against temperature at tt](model_frequency_tt.png)
 
 ![Flip share over supply and temperature at tt](model_flips_tt.png)
 
-The plots come from the tt model run of `CI run of commit 954612c, clean clone`, made by `make plots`.
+The plots come from the tt model run of `CI run of commit 413446a, clean clone`, made by `make plots`.
 
 At tt the model also gives its flip share at the four extremes of the range beside the recorded `make flips` run on transistors (60 fixed-seed samples of two schematic rings, commit 072aff5):
 
 | VDD (V) | Temp (C) | make flips, flipped pairs | make flips, Gaussian share | Model, 1000 chips |
 |---|---|---|---|---|
-| 1.62 | -40 | 0 of 60 | 1.23% | 0.59% |
+| 1.62 | -40 | 0 of 60 | 1.23% | 0.73% |
 | 1.62 | 125 | 0 of 60 | 0.79% | 0.62% |
-| 1.98 | -40 | 1 of 60 | 0.77% | 1.18% |
-| 1.98 | 125 | 0 of 60 | 0.83% | 1.05% |
+| 1.98 | -40 | 1 of 60 | 0.77% | 1.07% |
+| 1.98 | 125 | 0 of 60 | 0.83% | 0.94% |
 
 ## Other figures
 

@@ -127,7 +127,7 @@ In that run the oscillating benches took about 3.5 Newton iterations for each ti
 
 The CI run of commit 633096b, with attempts 1 and 2 in place, took 138 CPU minutes and 25 minutes 35 seconds on 8 cores. The system and response benches take 83 of those minutes. Their length is set by the plan (WINDOW_LOG2 of 4 and 5, five corners and three samples) and their time step by the oscillating rings, so the budget of 120 CPU minutes stays missed, and the row ci_cpu stands in signoff/pending. The same commit's CI held to 2 cores took 71 minutes 29 seconds of wall time and 137 CPU minutes. The CI run of commit 5c7da4d took 175 CPU minutes for the same iterations (within 1%), on a machine that evaluated devices about 30% slower that day, so CPU minutes from different days compare only through the iteration counts.
 
-With the model, flow and four faults added, the CI run of commit 954612c took 136 CPU minutes and 27 minutes 24 seconds of wall time on 6 cores. Two runs of commit 4da3205, made side by side on 6 and 2 cores, took 178 and 156 CPU minutes. Their ngspice runs did the same steps and iterations as those of commit 954612c, 25 to 35% slower (the first response sample took 21,272 steps in 922 against 683 CPU seconds), so the difference is the machine's, not the benches'.
+With the model, flow and four faults added, the CI run of commit 954612c took 136 CPU minutes and 27 minutes 24 seconds of wall time on 6 cores. Two runs of commit 4da3205, made side by side on 6 and 2 cores, took 178 and 156 CPU minutes. Their ngspice runs did the same steps and iterations as those of commit 954612c, 25 to 35% slower (the first response sample took 21,272 steps in 922 against 683 CPU seconds), so the difference is the machine's, not the benches'. The CI run of commit 413446a took 230 CPU minutes and 38 minutes 3 seconds on 8 cores, its first response sample the same 21,272 steps in 1,104 CPU seconds.
 
 ### 9. Systematic pair offset of the extracted array
 
