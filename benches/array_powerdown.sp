@@ -5,8 +5,8 @@
 vsupply vdd 0 {vdd}
 
 * pair 3 wakes in two phases and sleeps at once, from sources with 200 ps edges
-vchain chain_n 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 85n 0 85.2n {vdd})
-vclose close_n 0 pwl(0 {vdd} 25n {vdd} 25.2n 0 85n 0 85.2n {vdd})
+vchain chain_n 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 95n 0 95.2n {vdd})
+vclose close_n 0 pwl(0 {vdd} 25n {vdd} 25.2n 0 95n 0 95.2n {vdd})
 vidle idle_n 0 {vdd}
 
 * kit inverters drive every enable, each with its wire beyond the array
@@ -147,19 +147,25 @@ save v(vdd) v(chain_en3) v(tap6) v(tap7)
 + v(xarray.xring15.in0) v(xarray.xring15.in1) v(xarray.xring15.in2) v(xarray.xring15.in3) v(xarray.xring15.in4) v(xarray.xring15.in5) v(xarray.xring15.in6) v(xarray.xring15.in7) v(xarray.xring15.in8) v(xarray.xring15.in9) v(xarray.xring15.in10) v(xarray.xring15.in11) v(xarray.xring15.in12)
 * Steps of up to 1 ns once the rings have stopped: at tt the deficit moved from
 * 0.46788 to 0.46782 V and the analysis from 149 to 31 seconds.
-tran 50p 300n 0 1n
+tran 50p 310n 0 1n
 
-* check that both rings of pair 3 ran, since their taps move only while closed
 let half = v(vdd)[0] / 2
-meas tran ran_a when v(tap6)=$&half rise=3
-meas tran ran_b when v(tap7)=$&half rise=3
 
-* take every stage input 200 ns after CHAIN_EN3 falls
+* take every stage input 200 ns after CHAIN_EN3 falls, and the highest over those 200 ns
 * The probes are listed by name, because signoff maps literal probe names onto
 * the extracted netlist and not names built from loop variables.
 meas tran disable when v(chain_en3)=$&half fall=1
 let probe_time = disable + 200e-9
+
+* check that both rings of pair 3 ran, since their taps move only while closed
+let ran_a = -1
+let ran_b = -1
+meas tran ran_a when v(tap6)=$&half rise=3 to=$&disable
+meas tran ran_b when v(tap7)=$&half rise=3 to=$&disable
+
 let worst = -1
+let highest = -1
+let highest_late = -1
 let missing = 0
 foreach probe v(xarray.xring0.in0) v(xarray.xring0.in1) v(xarray.xring0.in2) v(xarray.xring0.in3) v(xarray.xring0.in4) v(xarray.xring0.in5) v(xarray.xring0.in6) v(xarray.xring0.in7) v(xarray.xring0.in8) v(xarray.xring0.in9) v(xarray.xring0.in10) v(xarray.xring0.in11) v(xarray.xring0.in12)
 + v(xarray.xring1.in0) v(xarray.xring1.in1) v(xarray.xring1.in2) v(xarray.xring1.in3) v(xarray.xring1.in4) v(xarray.xring1.in5) v(xarray.xring1.in6) v(xarray.xring1.in7) v(xarray.xring1.in8) v(xarray.xring1.in9) v(xarray.xring1.in10) v(xarray.xring1.in11) v(xarray.xring1.in12)
@@ -178,13 +184,21 @@ foreach probe v(xarray.xring0.in0) v(xarray.xring0.in1) v(xarray.xring0.in2) v(x
 + v(xarray.xring14.in0) v(xarray.xring14.in1) v(xarray.xring14.in2) v(xarray.xring14.in3) v(xarray.xring14.in4) v(xarray.xring14.in5) v(xarray.xring14.in6) v(xarray.xring14.in7) v(xarray.xring14.in8) v(xarray.xring14.in9) v(xarray.xring14.in10) v(xarray.xring14.in11) v(xarray.xring14.in12)
 + v(xarray.xring15.in0) v(xarray.xring15.in1) v(xarray.xring15.in2) v(xarray.xring15.in3) v(xarray.xring15.in4) v(xarray.xring15.in5) v(xarray.xring15.in6) v(xarray.xring15.in7) v(xarray.xring15.in8) v(xarray.xring15.in9) v(xarray.xring15.in10) v(xarray.xring15.in11) v(xarray.xring15.in12)
   let level = -1
+  let peak = -1
   meas tran level find $probe at=$&probe_time
-  if level < 0
+  meas tran peak max $probe from=$&disable to=$&probe_time
+  if level < 0 | peak < 0
     let missing = missing + 1
   end
   let deficit = v(vdd)[0] - level
   if deficit > worst
     let worst = deficit
+  end
+  if peak > highest
+    let highest = peak
+  end
+  if level > highest_late
+    let highest_late = level
   end
 end
 
@@ -192,10 +206,20 @@ end
 if missing > 0
   echo "error: $&missing stage inputs were not measured"
 else
+  let over_peak_v = highest - v(vdd)[0]
+  let over_v = highest_late - v(vdd)[0]
   let disable_ns = disable * 1e9
   echo "deficit_v = $&worst"
+  echo "over_peak_v = $&over_peak_v"
+  echo "over_v = $&over_v"
   echo "disable_ns = $&disable_ns"
 end
+let disable_ns = disable * 1e9
+let ran_a_ns = ran_a * 1e9
+let ran_b_ns = ran_b * 1e9
+echo "event disable $&disable_ns"
+echo "event ran_a $&ran_a_ns"
+echo "event ran_b $&ran_b_ns"
 rusage all
 .endc
 .end

@@ -186,15 +186,15 @@ def count_edges(t, v, vdd, t_from, t_to, edge="rise"):
     return int(np.count_nonzero((times >= t_from) & (times <= t_to)))
 
 
-def frequency(t, v, vdd, t_from, t_to):
-    """Mean frequency from the rising 50% crossings within [t_from, t_to]."""
+def frequency(t, v, vdd, t_from, t_to, periods=2):
+    """Mean frequency from the rising 50% crossings within [t_from, t_to], over at least `periods` periods."""
     t, v = _waveform(t, v)
     if vdd <= 0:
         raise ValueError("vdd must be positive")
     times = crossings(t, v, 0.5 * vdd, "rise")
     times = times[(times >= t_from) & (times <= t_to)]
-    if times.size < 3:
-        raise ValueError(f"{times.size} rising crossings in the interval, at least 3 needed")
+    if times.size < periods + 1:
+        raise ValueError(f"{times.size} rising crossings in the interval, at least {periods + 1} needed")
     return (times.size - 1) / (times[-1] - times[0])
 
 

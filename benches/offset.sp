@@ -16,18 +16,33 @@ save v(en) v(vdd) v(clk_a) v(clk_b)
 tran 50p 885n
 
 * time five periods of each ring, from the third edge after each enable
+* Every edge is looked for inside its own pair's enable and preset to -1, so
+* that a dead pair can neither borrow the next pair's edges nor keep the last ones.
 let half = v(vdd)[0] / 2
 let pair = 0
 while pair < 8
-  let from_time = pair * 110e-9 + 5e-9
-  meas tran start_a when v(clk_a)=$&half rise=3 from=$&from_time
-  meas tran stop_a when v(clk_a)=$&half rise=8 from=$&from_time
-  meas tran start_b when v(clk_b)=$&half rise=3 from=$&from_time
-  meas tran stop_b when v(clk_b)=$&half rise=8 from=$&from_time
-  let freq_a = 5 / (stop_a - start_a) / 1e6
-  let freq_b = 5 / (stop_b - start_b) / 1e6
-  echo "event freq_a_$&pair $&freq_a"
-  echo "event freq_b_$&pair $&freq_b"
+  let opens = pair * 110e-9 + 5e-9
+  let closes = opens + 95e-9
+  let start_a = -1
+  let stop_a = -1
+  let start_b = -1
+  let stop_b = -1
+  meas tran start_a when v(clk_a)=$&half rise=3 from=$&opens to=$&closes
+  meas tran stop_a when v(clk_a)=$&half rise=8 from=$&opens to=$&closes
+  meas tran start_b when v(clk_b)=$&half rise=3 from=$&opens to=$&closes
+  meas tran stop_b when v(clk_b)=$&half rise=8 from=$&opens to=$&closes
+  let opens_ns = opens * 1e9
+  let closes_ns = closes * 1e9
+  let start_a_ns = start_a * 1e9
+  let stop_a_ns = stop_a * 1e9
+  let start_b_ns = start_b * 1e9
+  let stop_b_ns = stop_b * 1e9
+  echo "event opens_$&pair $&opens_ns"
+  echo "event closes_$&pair $&closes_ns"
+  echo "event start_a_$&pair $&start_a_ns"
+  echo "event stop_a_$&pair $&stop_a_ns"
+  echo "event start_b_$&pair $&start_b_ns"
+  echo "event stop_b_$&pair $&stop_b_ns"
   let pair = pair + 1
 end
 rusage all

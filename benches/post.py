@@ -11,6 +11,7 @@ import measure
 import runstats
 
 RING_STAGES = 13
+WAKEUP_PERIODS = 4
 
 
 def read_events(text):
@@ -67,10 +68,10 @@ def wakeup_figures(events, data, rings):
         for start, stop in windows:
             edges = max(edges, measure.travelling_edges(time, outputs, vdd, start, stop).median)
 
-    # take the faster ring's frequency in the first enable
+    # take the faster ring's frequency in the first enable, over four periods or more
     start, stop = windows[0]
-    ring_mhz = max(measure.frequency(time, data["v(clk_a)"], vdd, start, stop),
-                   measure.frequency(time, data["v(clk_b)"], vdd, start, stop)) / 1e6
+    ring_mhz = max(measure.frequency(time, data["v(clk_a)"], vdd, start, stop, WAKEUP_PERIODS),
+                   measure.frequency(time, data["v(clk_b)"], vdd, start, stop, WAKEUP_PERIODS)) / 1e6
     return {"first_edge_ns": first_edge_ns, "edges": edges, "ring_mhz": ring_mhz}
 
 
@@ -119,15 +120,36 @@ def footer_figures(events, data, footer):
     return {"footer_peak_mv": 1e3 * peak, "footer_mean_mv": 1e3 * mean}
 
 
-def offset_figures(events, pairs=8):
-    """Largest systematic pair difference, in percent of the pair's mean frequency."""
+def offset_figures(events, pairs=8, periods=5):
+    """Largest systematic pair difference, in percent of the pair's mean frequency.
+
+    Each ring's edges must lie inside its own pair's enable, so a dead pair or
+    one whose edges came from the next enable fails here.
+    """
     worst = 0.0
     for pair in range(pairs):
-        freq_a, freq_b = need(events, f"freq_a_{pair}", f"freq_b_{pair}")
-        if freq_a <= 0 or freq_b <= 0:
-            raise ValueError(f"pair {pair} has no frequency")
+        opens, closes = need(events, f"opens_{pair}", f"closes_{pair}")
+        frequencies = []
+        for side in ("a", "b"):
+            start, stop = need(events, f"start_{side}_{pair}", f"stop_{side}_{pair}")
+            if not opens < start < stop <= closes:
+                raise ValueError(f"ring {side.upper()} of pair {pair} has no edges inside its enable "
+                                 f"({start:g} to {stop:g} ns against {opens:g} to {closes:g} ns)")
+            frequencies.append(periods / (stop - start) * 1e3)
+        freq_a, freq_b = frequencies
         worst = max(worst, abs(200 * (freq_a - freq_b) / (freq_a + freq_b)))
     return {"pair_diff_pct": worst}
+
+
+def run_check(events, end, *names):
+    """Times at which each ring made its checked edge, which must come before `end`."""
+    (limit,) = need(events, end)
+    figures = {}
+    for name, value in zip(names, need(events, *names)):
+        if not 0 < value < limit:
+            raise ValueError(f"run check {name} failed: {value:g} ns against {end} at {limit:g} ns")
+        figures[f"{name}_ns"] = value
+    return figures
 
 
 def edges_in_window(time, clock, window, vdd):
@@ -255,7 +277,11 @@ def main(bench):
         figures.update(swap_figures(read_events(log), data))
     elif bench == "offset":
         figures.update(offset_figures(read_events(log)))
-    elif bench not in ("powerdown", "mismatch", "active", "idle"):
+    elif bench in ("powerdown", "array_powerdown", "idle"):
+        figures.update(run_check(read_events(log), "disable", "ran_a", "ran_b"))
+    elif bench == "active":
+        figures.update(run_check(read_events(log), "end", "start_a", "stop_a", "ran_b"))
+    elif bench not in ("mismatch", "periphery"):
         raise SystemExit(f"post: unknown bench {bench!r}")
 
     for name, value in figures.items():

@@ -1,8 +1,8 @@
 * Power-down of the ring array
 .include $ROOT/benches/core.inc
 
-* one enable of pair 3
-venable en_drive 0 pulse(0 {vdd} 5n 100p 100p 60n 1u)
+* one enable of pair 3, long enough for three periods of the slowest ring
+venable en_drive 0 pulse(0 {vdd} 5n 100p 100p 90n 1u)
 vpair0 pair0_drive 0 {vdd}
 vpair1 pair1_drive 0 {vdd}
 vpair2 pair2_drive 0 0
@@ -50,17 +50,19 @@ set num_threads=1
 
 * Steps of up to 1 ns once the rings have stopped: at tt the deficit moved from
 * 0.46801 to 0.46797 V and the run from 128 to 35 CPU seconds.
-tran 50p 280n 0 1n
+tran 50p 310n 0 1n
 
 * find the disable edge at the core input
 let half = v(vdd)[0] / 2
-meas tran disable_ns when v(en)=$&half fall=1
-let probe_time = disable_ns + 200e-9
+meas tran disable when v(en)=$&half fall=1
+let probe_time = disable + 200e-9
 
-* take the worst stage input 200 ns later
+* take the worst stage input 200 ns later, and the highest over those 200 ns
 * The probes are written out by name, because names built from loop variables do not
 * reach the drawn array's nets.
 let worst = -1
+let highest = -1
+let highest_late = -1
 let missing = 0
 foreach probe v(xarray.xring0.in0) v(xarray.xring0.in1) v(xarray.xring0.in2) v(xarray.xring0.in3) v(xarray.xring0.in4) v(xarray.xring0.in5) v(xarray.xring0.in6) v(xarray.xring0.in7) v(xarray.xring0.in8) v(xarray.xring0.in9) v(xarray.xring0.in10) v(xarray.xring0.in11) v(xarray.xring0.in12)
 + v(xarray.xring1.in0) v(xarray.xring1.in1) v(xarray.xring1.in2) v(xarray.xring1.in3) v(xarray.xring1.in4) v(xarray.xring1.in5) v(xarray.xring1.in6) v(xarray.xring1.in7) v(xarray.xring1.in8) v(xarray.xring1.in9) v(xarray.xring1.in10) v(xarray.xring1.in11) v(xarray.xring1.in12)
@@ -79,28 +81,47 @@ foreach probe v(xarray.xring0.in0) v(xarray.xring0.in1) v(xarray.xring0.in2) v(x
 + v(xarray.xring14.in0) v(xarray.xring14.in1) v(xarray.xring14.in2) v(xarray.xring14.in3) v(xarray.xring14.in4) v(xarray.xring14.in5) v(xarray.xring14.in6) v(xarray.xring14.in7) v(xarray.xring14.in8) v(xarray.xring14.in9) v(xarray.xring14.in10) v(xarray.xring14.in11) v(xarray.xring14.in12)
 + v(xarray.xring15.in0) v(xarray.xring15.in1) v(xarray.xring15.in2) v(xarray.xring15.in3) v(xarray.xring15.in4) v(xarray.xring15.in5) v(xarray.xring15.in6) v(xarray.xring15.in7) v(xarray.xring15.in8) v(xarray.xring15.in9) v(xarray.xring15.in10) v(xarray.xring15.in11) v(xarray.xring15.in12)
   let level = -1
+  let peak = -1
   meas tran level find $probe at=$&probe_time
-  if level < 0
+  meas tran peak max $probe from=$&disable to=$&probe_time
+  if level < 0 | peak < 0
     let missing = missing + 1
   end
   let deficit = v(vdd)[0] - level
   if deficit > worst
     let worst = deficit
   end
+  if peak > highest
+    let highest = peak
+  end
+  if level > highest_late
+    let highest_late = level
+  end
 end
 
 * check that the pair ran before the disable
-meas tran ran_a when v(clk_a)=$&half rise=3
-meas tran ran_b when v(clk_b)=$&half rise=3
+let disable_ns = disable * 1e9
+let ran_a = -1
+let ran_b = -1
+meas tran ran_a when v(clk_a)=$&half rise=3 to=$&disable
+meas tran ran_b when v(clk_b)=$&half rise=3 to=$&disable
 
 * print figures, none if a probe failed
 if missing > 0
   echo "error: $&missing stage inputs were not measured"
 else
-  let disable_ns = disable_ns * 1e9
+  let over_peak_v = highest - v(vdd)[0]
+  let over_v = highest_late - v(vdd)[0]
   echo "deficit_v = $&worst"
+  echo "over_peak_v = $&over_peak_v"
+  echo "over_v = $&over_v"
   echo "disable_ns = $&disable_ns"
 end
+let ran_a_ns = ran_a * 1e9
+let ran_b_ns = ran_b * 1e9
+echo "event disable $&disable_ns"
+echo "event ran_a $&ran_a_ns"
+echo "event ran_b $&ran_b_ns"
 rusage all
 .endc
 .end

@@ -2,7 +2,9 @@
 .include $ROOT/benches/core.inc
 
 * two enables with a 10 ns gap, pair 6 selected
-venable en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 85n {vdd} 85.1n 0 95n 0 95.1n {vdd})
+* The first enable lasts 130 ns, so that four periods of the slowest ring (62 MHz at
+* ss_cold with wire resistance) fit after its first edge with 20% to spare.
+venable en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 135n {vdd} 135.1n 0 145n 0 145.1n {vdd})
 vpair0 pair0_drive 0 0
 vpair1 pair1_drive 0 {vdd}
 vpair2 pair2_drive 0 {vdd}
@@ -20,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 50p 175n
+tran 50p 215n
 
 * time the enables at the core input
 let half = v(vdd)[0] / 2

@@ -19,7 +19,7 @@ def control_section():
     return match.group(0)
 
 
-def run(tmp_path, levels, skip=()):
+def run(tmp_path, levels, skip=(), taps=f"pulse(0 {VDD} 30n 100p 100p 4.9n 10n 5)"):
     """Run the bench's measurement on sources in place of the array.
 
     levels maps (ring, stage) to a PWL string; other inputs sit at 1.5 V.
@@ -28,7 +28,7 @@ def run(tmp_path, levels, skip=()):
     lines = ["* measurement check", f"vsupply vdd 0 {VDD}",
              f"vchain chain_en3 0 pwl(0 {VDD} 85n {VDD} 85.2n 0)"]
     for tap in ("tap6", "tap7"):
-        lines.append(f"v{tap} {tap} 0 pulse(0 {VDD} 30n 100p 100p 4.9n 10n 5)")
+        lines.append(f"v{tap} {tap} 0 {taps}")
     for ring in range(RINGS):
         for stage in range(STAGES):
             if (ring, stage) in skip:
@@ -64,3 +64,34 @@ def test_missing_input_gives_no_figure(tmp_path):
     output = run(tmp_path, {}, skip={(7, 3)})
     assert figure(output, "deficit_v") is None
     assert "stage inputs were not measured" in output
+
+
+def test_highest_input_over_vdd(tmp_path):
+    # one input jumps to 2.0 V at the disable and decays to 1.85 V at the probe time
+    output = run(tmp_path, {(5, 2): "pwl(0 1.5 85.2n 1.5 86n 2.0 285n 1.85 310n 1.85)"})
+    print(f"overshoot: peak {figure(output, 'over_peak_v')}, late {figure(output, 'over_v')}")
+    assert figure(output, "over_peak_v") == pytest.approx(0.2, abs=2e-3)
+    assert figure(output, "over_v") == pytest.approx(0.05, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, last", [(1.95, 1.85), (1.85, 1.95)])
+def test_highest_of_first_and_last(tmp_path, first, last):
+    output = run(tmp_path, {(0, 0): f"dc {first}", (RINGS - 1, STAGES - 1): f"dc {last}"})
+    assert figure(output, "over_v") == pytest.approx(max(first, last) - VDD, abs=1e-3)
+    assert figure(output, "over_peak_v") == pytest.approx(max(first, last) - VDD, abs=1e-3)
+
+
+def test_run_check_events(tmp_path):
+    output = run(tmp_path, {})
+    events = dict(re.findall(r"^event (\w+) (\S+)$", output, re.M))
+    print(f"run check events: {events}")
+    assert float(events["ran_a"]) == pytest.approx(50.0, abs=0.1)
+    assert float(events["ran_b"]) == pytest.approx(50.0, abs=0.1)
+    assert float(events["disable"]) == pytest.approx(85.1, abs=0.1)
+
+
+def test_run_check_after_disable(tmp_path):
+    # taps that start after the disable leave the preset -1 ns
+    output = run(tmp_path, {}, taps="pulse(0 1.8 90n 100p 100p 4.9n 10n 5)")
+    events = dict(re.findall(r"^event (\w+) (\S+)$", output, re.M))
+    assert float(events["ran_a"]) < 0 and float(events["ran_b"]) < 0

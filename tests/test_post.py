@@ -243,6 +243,16 @@ def test_wakeup_ring_frequency(frequencies):
     assert figures["ring_mhz"] == pytest.approx(140.0, rel=1e-9)
 
 
+def test_wakeup_span_too_short():
+    data = wakeup_data()
+    t = data["time"]
+    data["v(clk_a)"] = clock(t, 140e6, 6 * NS, pulses=4) + clock(t, 170e6, 71 * NS)
+    data["v(clk_b)"] = clock(t, 125e6, 6 * NS, pulses=4) + clock(t, 170e6, 71 * NS)
+    print("wakeup: three periods in the first enable must raise")
+    with pytest.raises(ValueError, match="at least 5"):
+        post.wakeup_figures(wakeup_events(), data, RINGS)
+
+
 @pytest.mark.parametrize("name", sorted(wakeup_events()))
 def test_wakeup_missing_event(name):
     events = wakeup_events()
@@ -262,13 +272,17 @@ def test_wakeup_missing_waveform():
 
 # offset_figures
 
-def offset_events(differences):
-    """Pairs around 100 MHz, each split by the given difference in MHz."""
+def offset_events(differences, start=20.0):
+    """Pairs around 100 MHz, each split by the given difference in MHz, five periods from `start` ns into each enable."""
     events = {}
     for pair in range(8):
         difference = differences.get(pair, 0.0)
-        events[f"freq_a_{pair}"] = (100.0 + difference / 2) * 1e6
-        events[f"freq_b_{pair}"] = (100.0 - difference / 2) * 1e6
+        opens = 5.0 + 110.0 * pair
+        events[f"opens_{pair}"] = opens
+        events[f"closes_{pair}"] = opens + 95.0
+        for side, frequency in (("a", 100.0 + difference / 2), ("b", 100.0 - difference / 2)):
+            events[f"start_{side}_{pair}"] = opens + start
+            events[f"stop_{side}_{pair}"] = opens + start + 5e3 / frequency
     return events
 
 
@@ -283,18 +297,19 @@ def offset_events(differences):
 def test_offset_worst_pair(differences, answer):
     figures = post.offset_figures(offset_events(differences))
     print(f"offset: differences {differences} MHz at 100 MHz give {figures['pair_diff_pct']:.6f} %")
-    assert figures["pair_diff_pct"] == pytest.approx(answer, rel=1e-12, abs=1e-12)
+    assert figures["pair_diff_pct"] == pytest.approx(answer, rel=1e-9, abs=1e-9)
 
 
 def test_offset_percent_of_mean():
-    events = offset_events({})
-    events["freq_a_5"], events["freq_b_5"] = 150e6, 50e6
-    print("offset: 150 and 50 MHz differ by 100 % of their mean")
-    assert post.offset_figures(events)["pair_diff_pct"] == pytest.approx(100.0, rel=1e-12)
+    events = offset_events({}, start=10.0)
+    events["stop_a_5"] = events["start_a_5"] + 5e3 / 200.0
+    events["stop_b_5"] = events["start_b_5"] + 5e3 / (200.0 / 3)
+    print("offset: 200 and 66.7 MHz differ by 100 % of their mean")
+    assert post.offset_figures(events)["pair_diff_pct"] == pytest.approx(100.0, rel=1e-9)
 
 
-@pytest.mark.parametrize("name, value", [("freq_a_7", None), ("freq_b_0", None),
-                                         ("freq_a_4", 0.0), ("freq_b_2", -1e8)])
+@pytest.mark.parametrize("name, value", [("start_a_7", None), ("stop_b_0", None), ("opens_3", None),
+                                         ("closes_6", None), ("start_a_4", -1.0), ("stop_b_2", -1.0)])
 def test_offset_bad_pair(name, value):
     events = offset_events({})
     if value is None:
@@ -304,6 +319,46 @@ def test_offset_bad_pair(name, value):
     print(f"offset: {name} = {value} must raise")
     with pytest.raises(ValueError):
         post.offset_figures(events)
+
+
+def test_offset_dead_pair():
+    events = offset_events({})
+    for side in ("a", "b"):
+        events[f"start_{side}_4"] = events[f"stop_{side}_4"] = -1.0
+    print("offset: pair 4 never ran, its edges stay at the preset -1 ns")
+    with pytest.raises(ValueError, match="pair 4"):
+        post.offset_figures(events)
+
+
+@pytest.mark.parametrize("shift", [-30.0, 60.0])
+def test_offset_edges_outside_enable(shift):
+    events = offset_events({})
+    events["start_b_2"] += shift
+    events["stop_b_2"] += shift
+    print(f"offset: pair 2's ring B edges moved by {shift} ns, out of its enable")
+    with pytest.raises(ValueError, match="pair 2"):
+        post.offset_figures(events)
+
+
+# run_check
+
+def test_run_check_times():
+    events = {"disable": 95.0, "ran_a": 41.0, "ran_b": 43.5}
+    figures = post.run_check(events, "disable", "ran_a", "ran_b")
+    print(f"run check: {figures}")
+    assert figures == {"ran_a_ns": 41.0, "ran_b_ns": 43.5}
+
+
+@pytest.mark.parametrize("events, reason", [
+    ({"disable": 95.0, "ran_b": 43.5}, "ran_a"),
+    ({"disable": 95.0, "ran_a": -1.0, "ran_b": 43.5}, "ran_a"),
+    ({"disable": 95.0, "ran_a": 41.0, "ran_b": 96.0}, "ran_b"),
+    ({"ran_a": 41.0, "ran_b": 43.5}, "disable"),
+])
+def test_run_check_fails(events, reason):
+    print(f"run check: {events} must raise on {reason}")
+    with pytest.raises(ValueError, match=reason):
+        post.run_check(events, "disable", "ran_a", "ran_b")
 
 
 # edges_in_window
