@@ -28,7 +28,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "li1": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
 }
 PIN, LABEL = 16, 5
@@ -49,6 +50,10 @@ ISLAND = 0.5              # met3 landing of the top-plate stack
 ISLAND_TO_MIM = 1.34      # unrelated met3 to capm, Magic capm.11
 PLANE_HOLE = 0.4          # wide met3 to unrelated met3
 PAD = 0.175               # half length of a met1 pad or stub end
+WIDE_SPACE = 0.4          # met4 to met4 wider than 3 um
+VIA4 = 0.8
+VIA4_LANDING = 1.18       # met4 around a via4
+STRAP = 3.2               # met5 supply strap width
 LINE = 0.13               # half width of a met1 pad or stub
 
 
@@ -197,6 +202,13 @@ class Plan:
         self.plane_via = mim_gap - self.height if mim_gap > self.height else mim_gap
         self.spare = self.row2 + 0.55
 
+        # run a met4 VDD strip down the slice between the last slice's MIM and this
+        # slice's MIM island, dropped to the met2 VDD track once a stage clear of the island
+        self.strip_left = self.mim_left + MIM_SIDE - self.width + WIDE_SPACE
+        self.strip_right = self.stack - ISLAND / 2 - WIDE_SPACE
+        self.strip_via = snap(self.vdd - 0.55)
+        self.drop_row = self.row1 + 1.83
+
         # stack the foot downwards, ring return over footer over tap gate
         self.return_row = -0.35
         self.footer_sources = (self.return_row - 0.5, self.return_row - 0.5 - 4 * ROW)
@@ -217,6 +229,7 @@ class Plan:
         self.close_contact = (self.tap_p_bottom + self.tap_n_top) / 2
         self.tap_row = self.tap_n_bottom - 0.35
         self.bottom = self.tap_row - 0.6
+        self.foot_strap = (self.bottom + 0) / 2
 
         # close the head
         self.return_top = STAGES * self.height + 0.3
@@ -321,11 +334,19 @@ def draw_stage(library, plan, name, inverter_n_w, pullup_w):
         for row in range(count):
             paint.square("via3", p.mim_left + start + column * 0.4, p.mim_bottom + start + row * 0.4, 0.2)
 
-    # open the VSS plane around the island and tie it to the VSS track
+    # drop the met4 VDD strip onto the met2 VDD track through a met3 bar
+    paint.box("met4", p.strip_left, 0, p.strip_right, p.height)
+    paint.square("via2", p.vdd, p.drop_row, 0.2)
+    paint.square("met2", p.vdd, p.drop_row, 0.28, 0.37)
+    paint.box("met3", p.strip_via - ISLAND / 2, p.drop_row - ISLAND / 2, p.vdd + ISLAND / 2, p.drop_row + ISLAND / 2)
+    paint.square("via3", p.strip_via, p.drop_row, 0.2)
+
+    # open the VSS plane around the island and the VDD bar and tie it to the VSS track
     plane = gdstk.rectangle((0, 0), (p.plane_right, p.height))
-    opening = gdstk.rectangle((p.stack - p.hole, p.row1 - p.hole), (p.stack + p.hole, p.row1 + p.hole))
+    openings = [gdstk.rectangle((p.stack - p.hole, p.row1 - p.hole), (p.stack + p.hole, p.row1 + p.hole)),
+                gdstk.rectangle((p.strip_via - p.hole, p.drop_row - p.hole), (p.vdd + p.hole, p.drop_row + p.hole))]
     number, datatype = LAYERS["met3"]
-    for polygon in gdstk.boolean(plane, opening, "not", layer=number, datatype=datatype):
+    for polygon in gdstk.boolean(plane, openings, "not", layer=number, datatype=datatype):
         cell.add(polygon)
     for x in (p.vss, p.shield):
         paint.square("via2", x, p.plane_via, 0.2)
@@ -430,6 +451,11 @@ def draw_slice(library, plan, first, stage):
             paint.square("via2", x, y, 0.2)
             paint.square("met2", x, y, 0.28, 0.37)
 
+    # land the foot's VSS strap on the plane
+    paint.square("via3", p.vss, p.foot_strap, 0.2)
+    paint.square("met4", p.vss, p.foot_strap, VIA4_LANDING)
+    paint.square("via4", p.vss, p.foot_strap, VIA4)
+
     # run each met2 track from its lowest drop to the head
     starts = {p.clear_b: p.close_contact, p.chain_b: 0, p.vdd: p.tap_p_middle, p.vfoot: p.footer_drain,
               p.chain: p.footer_contact, p.clear: 0, p.vss: p.tap_n_middle, p.ret: p.return_row,
@@ -489,11 +515,24 @@ def draw_array(library, plan, ring_slice):
             paint.via(x + column, tie_row)
         paint.box("met1", x + p.clear_b, tie_row - LINE, x + p.shield, tie_row + LINE)
 
-    # label the ports, taps at the bottom edge and supplies on their strap and plane
+    # strap VDD on met5 across the stages, with vias onto every ring's strip, and VSS across the foot
+    # Every ring takes its supply straight from the straps, so no ring of a pair sits
+    # further along a strap from the pins than the other.
+    right = slices * p.width + p.strip_left
+    vdd_straps = [(index + 0.5) * STAGES * p.height / 3 for index in range(3)]
+    for y in vdd_straps:
+        paint.box("met5", 0, y - STRAP / 2, right, y + STRAP / 2)
+        for ring in range(1, RINGS + 1):
+            x = snap(ring * p.width + (p.strip_left + p.strip_right) / 2)
+            for offset in (-0.8, 0.8):
+                paint.square("via4", x, y + offset, VIA4)
+    paint.box("met5", 0, p.foot_strap - STRAP / 2, right, p.foot_strap + STRAP / 2)
+
+    # label the ports, taps at the bottom edge and supplies on met5 at the left edge
     for ring in range(RINGS):
         paint.label(f"TAP{ring}", "met2", (1 + ring) * p.width + p.middle_x, p.bottom + 0.15, 0.26, 0.3)
-    paint.label("VDD", "met1", first_ring + 0.5, rows["VDD"], 0.6, 0.3)
-    paint.label("VSS", "met3", p.width / 2, p.bottom + 0.3, 0.6, 0.5)
+    paint.label("VDD", "met5", STRAP / 2, vdd_straps[0], STRAP, STRAP)
+    paint.label("VSS", "met5", STRAP / 2, p.foot_strap, STRAP, STRAP)
     return cell
 
 

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "aro_array.py"
-METALS = {68, 69, 70, 71}
+METALS = {68, 69, 70, 71, 72}
 PIN, LABEL = 16, 5
 RINGS, STAGES = 16, 13
 
@@ -91,3 +91,21 @@ def test_taps_and_enables_alike(library):
             offsets.add(round(where[f"{name}{pair}"][0] - middle, 3))
         assert len(offsets) == 1, name
         assert abs(offsets.pop()) < pitch, name
+
+
+def test_supply_straps(library):
+    top = cells(library)["aro_array"]
+    where = {label.text: label for label in top.labels if label.texttype == LABEL}
+    assert where["VDD"].layer == 72 and where["VSS"].layer == 72
+
+    # every ring slice, and no dummy, takes VDD from each met5 strap through its own vias
+    origins = sorted(reference.origin[0] for reference in top.references)
+    pitch = origins[1] - origins[0]
+    vias = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == (71, 44)]
+    slices = {}
+    for via in vias:
+        (x0, _), (x1, _) = via.bounding_box()
+        slices.setdefault(int(((x0 + x1) / 2 - origins[0]) // pitch), []).append(via)
+    print(f"supply: {len(vias)} via4 in the top cell over slices {sorted(slices)}")
+    assert sorted(slices) == list(range(1, RINGS + 1))
+    assert len({len(found) for found in slices.values()}) == 1
