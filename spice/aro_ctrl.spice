@@ -38,20 +38,20 @@ xnlt2 pair_t2 pair_b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 * 6.3 um PMOS pull-ups in the inverters, at 0.42 um width, set T_settle. The
 * reset devices are short.
 xpdly1_0 dly_b1 en_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xndly1_0 dly_b1 en_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpdlyi1 dly_a1 dly_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndly1_0 dly_b1 en_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdlyi1 dly_a1 dly_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xndlyi1 dly_a1 dly_b1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdly2_0 dly_b2 en_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdly2_1 dly_b2 dly_a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xndly2_1 dly_b2 dly_a1 dly_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndly2_1 dly_b2 dly_a1 dly_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xndly2_0 dly_s2 en_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpdlyi2 dly_a2 dly_b2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdlyi2 dly_a2 dly_b2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xndlyi2 dly_a2 dly_b2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdly3_0 dly_b3 en_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdly3_1 dly_b3 dly_a2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xndly3_1 dly_b3 dly_a2 dly_s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xndly3_1 dly_b3 dly_a2 dly_s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xndly3_0 dly_s3 en_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpdlyi3 dly_a3 dly_b3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdlyi3 dly_a3 dly_b3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xndlyi3 dly_a3 dly_b3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * square up the slow ramp, short devices at small width
@@ -85,8 +85,10 @@ xndec0_3 dec0_s2 pair_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 * chain enables, 2/4 into 24 gate nfets, 2 footers and wire (about 40 fF)
 xpce0 CHAIN_EN0 chain_b0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce0 CHAIN_EN0 chain_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.5/3 into 24 gate pfets, 24 pull-ups and wire (about 32 fF)
-xpceb0 CHAIN_EN_B0 CHAIN_EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
+* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
+* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
+xpceb0 CHAIN_EN_B0 CHAIN_EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb0 CHAIN_EN_B0 CHAIN_EN0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -95,8 +97,10 @@ xpcl0_0 cl0_m chain_b0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 xpcl0_1 CLOSE_EN0 close_b cl0_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xncl0_0 CLOSE_EN0 chain_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncl0_1 CLOSE_EN0 close_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1/2 into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
-xpclb0 CLOSE_EN_B0 CLOSE_EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 um nfet for the wake edge into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
+* The 0.42/0.3 um pfet slows the disable edge only as far as the stage 0 pull-up allows,
+* since that pull-up must lift in0 again within a 10 ns EN low.
+xpclb0 CLOSE_EN_B0 CLOSE_EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnclb0 CLOSE_EN_B0 CLOSE_EN0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * selects, 0.64/1.26 into 2 multiplexer gates and wire
 xpselb0 SEL_B0 CLOSE_EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
@@ -117,8 +121,10 @@ xndec1_3 dec1_s2 pair_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 * chain enables, 2/4 into 24 gate nfets, 2 footers and wire (about 40 fF)
 xpce1 CHAIN_EN1 chain_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce1 CHAIN_EN1 chain_b1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.5/3 into 24 gate pfets, 24 pull-ups and wire (about 32 fF)
-xpceb1 CHAIN_EN_B1 CHAIN_EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
+* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
+* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
+xpceb1 CHAIN_EN_B1 CHAIN_EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb1 CHAIN_EN_B1 CHAIN_EN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -126,8 +132,10 @@ xpcl1_0 cl1_m chain_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 xpcl1_1 CLOSE_EN1 close_b cl1_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xncl1_0 CLOSE_EN1 chain_b1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncl1_1 CLOSE_EN1 close_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1/2 into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
-xpclb1 CLOSE_EN_B1 CLOSE_EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 um nfet for the wake edge into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
+* The 0.42/0.3 um pfet slows the disable edge only as far as the stage 0 pull-up allows,
+* since that pull-up must lift in0 again within a 10 ns EN low.
+xpclb1 CLOSE_EN_B1 CLOSE_EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnclb1 CLOSE_EN_B1 CLOSE_EN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * selects, 0.64/1.26 into 2 multiplexer gates and wire
 xpselb1 SEL_B1 CLOSE_EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
@@ -148,8 +156,10 @@ xndec2_3 dec2_s2 pair_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 * chain enables, 2/4 into 24 gate nfets, 2 footers and wire (about 40 fF)
 xpce2 CHAIN_EN2 chain_b2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce2 CHAIN_EN2 chain_b2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.5/3 into 24 gate pfets, 24 pull-ups and wire (about 32 fF)
-xpceb2 CHAIN_EN_B2 CHAIN_EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
+* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
+* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
+xpceb2 CHAIN_EN_B2 CHAIN_EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb2 CHAIN_EN_B2 CHAIN_EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -157,8 +167,10 @@ xpcl2_0 cl2_m chain_b2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 xpcl2_1 CLOSE_EN2 close_b cl2_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xncl2_0 CLOSE_EN2 chain_b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncl2_1 CLOSE_EN2 close_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1/2 into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
-xpclb2 CLOSE_EN_B2 CLOSE_EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 um nfet for the wake edge into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
+* The 0.42/0.3 um pfet slows the disable edge only as far as the stage 0 pull-up allows,
+* since that pull-up must lift in0 again within a 10 ns EN low.
+xpclb2 CLOSE_EN_B2 CLOSE_EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnclb2 CLOSE_EN_B2 CLOSE_EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * selects, 0.64/1.26 into 2 multiplexer gates and wire
 xpselb2 SEL_B2 CLOSE_EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
@@ -179,8 +191,10 @@ xndec3_3 dec3_s2 pair_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 * chain enables, 2/4 into 24 gate nfets, 2 footers and wire (about 40 fF)
 xpce3 CHAIN_EN3 chain_b3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce3 CHAIN_EN3 chain_b3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.5/3 into 24 gate pfets, 24 pull-ups and wire (about 32 fF)
-xpceb3 CHAIN_EN_B3 CHAIN_EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
+* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
+* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
+xpceb3 CHAIN_EN_B3 CHAIN_EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb3 CHAIN_EN_B3 CHAIN_EN3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -188,8 +202,10 @@ xpcl3_0 cl3_m chain_b3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 xpcl3_1 CLOSE_EN3 close_b cl3_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xncl3_0 CLOSE_EN3 chain_b3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncl3_1 CLOSE_EN3 close_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1/2 into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
-xpclb3 CLOSE_EN_B3 CLOSE_EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 um nfet for the wake edge into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
+* The 0.42/0.3 um pfet slows the disable edge only as far as the stage 0 pull-up allows,
+* since that pull-up must lift in0 again within a 10 ns EN low.
+xpclb3 CLOSE_EN_B3 CLOSE_EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnclb3 CLOSE_EN_B3 CLOSE_EN3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * selects, 0.64/1.26 into 2 multiplexer gates and wire
 xpselb3 SEL_B3 CLOSE_EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
@@ -210,8 +226,10 @@ xndec4_3 dec4_s2 pair_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 * chain enables, 2/4 into 24 gate nfets, 2 footers and wire (about 40 fF)
 xpce4 CHAIN_EN4 chain_b4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce4 CHAIN_EN4 chain_b4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.5/3 into 24 gate pfets, 24 pull-ups and wire (about 32 fF)
-xpceb4 CHAIN_EN_B4 CHAIN_EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
+* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
+* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
+xpceb4 CHAIN_EN_B4 CHAIN_EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb4 CHAIN_EN_B4 CHAIN_EN4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -219,8 +237,10 @@ xpcl4_0 cl4_m chain_b4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 xpcl4_1 CLOSE_EN4 close_b cl4_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xncl4_0 CLOSE_EN4 chain_b4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncl4_1 CLOSE_EN4 close_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1/2 into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
-xpclb4 CLOSE_EN_B4 CLOSE_EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 um nfet for the wake edge into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
+* The 0.42/0.3 um pfet slows the disable edge only as far as the stage 0 pull-up allows,
+* since that pull-up must lift in0 again within a 10 ns EN low.
+xpclb4 CLOSE_EN_B4 CLOSE_EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnclb4 CLOSE_EN_B4 CLOSE_EN4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * selects, 0.64/1.26 into 2 multiplexer gates and wire
 xpselb4 SEL_B4 CLOSE_EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
@@ -241,8 +261,10 @@ xndec5_3 dec5_s2 pair_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 * chain enables, 2/4 into 24 gate nfets, 2 footers and wire (about 40 fF)
 xpce5 CHAIN_EN5 chain_b5 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce5 CHAIN_EN5 chain_b5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.5/3 into 24 gate pfets, 24 pull-ups and wire (about 32 fF)
-xpceb5 CHAIN_EN_B5 CHAIN_EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
+* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
+* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
+xpceb5 CHAIN_EN_B5 CHAIN_EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb5 CHAIN_EN_B5 CHAIN_EN5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -250,8 +272,10 @@ xpcl5_0 cl5_m chain_b5 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 xpcl5_1 CLOSE_EN5 close_b cl5_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xncl5_0 CLOSE_EN5 chain_b5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncl5_1 CLOSE_EN5 close_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1/2 into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
-xpclb5 CLOSE_EN_B5 CLOSE_EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 um nfet for the wake edge into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
+* The 0.42/0.3 um pfet slows the disable edge only as far as the stage 0 pull-up allows,
+* since that pull-up must lift in0 again within a 10 ns EN low.
+xpclb5 CLOSE_EN_B5 CLOSE_EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnclb5 CLOSE_EN_B5 CLOSE_EN5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * selects, 0.64/1.26 into 2 multiplexer gates and wire
 xpselb5 SEL_B5 CLOSE_EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
@@ -272,8 +296,10 @@ xndec6_3 dec6_s2 pair_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 * chain enables, 2/4 into 24 gate nfets, 2 footers and wire (about 40 fF)
 xpce6 CHAIN_EN6 chain_b6 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce6 CHAIN_EN6 chain_b6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.5/3 into 24 gate pfets, 24 pull-ups and wire (about 32 fF)
-xpceb6 CHAIN_EN_B6 CHAIN_EN6 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
+* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
+* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
+xpceb6 CHAIN_EN_B6 CHAIN_EN6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb6 CHAIN_EN_B6 CHAIN_EN6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -281,8 +307,10 @@ xpcl6_0 cl6_m chain_b6 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 xpcl6_1 CLOSE_EN6 close_b cl6_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xncl6_0 CLOSE_EN6 chain_b6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncl6_1 CLOSE_EN6 close_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1/2 into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
-xpclb6 CLOSE_EN_B6 CLOSE_EN6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 um nfet for the wake edge into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
+* The 0.42/0.3 um pfet slows the disable edge only as far as the stage 0 pull-up allows,
+* since that pull-up must lift in0 again within a 10 ns EN low.
+xpclb6 CLOSE_EN_B6 CLOSE_EN6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnclb6 CLOSE_EN_B6 CLOSE_EN6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * selects, 0.64/1.26 into 2 multiplexer gates and wire
 xpselb6 SEL_B6 CLOSE_EN6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
@@ -303,8 +331,10 @@ xndec7_3 dec7_s2 pair_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 * chain enables, 2/4 into 24 gate nfets, 2 footers and wire (about 40 fF)
 xpce7 CHAIN_EN7 chain_b7 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce7 CHAIN_EN7 chain_b7 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1.5/3 into 24 gate pfets, 24 pull-ups and wire (about 32 fF)
-xpceb7 CHAIN_EN_B7 CHAIN_EN7 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
+* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
+* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
+xpceb7 CHAIN_EN_B7 CHAIN_EN7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb7 CHAIN_EN_B7 CHAIN_EN7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -312,8 +342,10 @@ xpcl7_0 cl7_m chain_b7 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.1
 xpcl7_1 CLOSE_EN7 close_b cl7_m VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xncl7_0 CLOSE_EN7 chain_b7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xncl7_1 CLOSE_EN7 close_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 1/2 into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
-xpclb7 CLOSE_EN_B7 CLOSE_EN7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1 um nfet for the wake edge into 2 gate pfets, 2 pull-ups, 2 tap gates and wire
+* The 0.42/0.3 um pfet slows the disable edge only as far as the stage 0 pull-up allows,
+* since that pull-up must lift in0 again within a 10 ns EN low.
+xpclb7 CLOSE_EN_B7 CLOSE_EN7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnclb7 CLOSE_EN_B7 CLOSE_EN7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * selects, 0.64/1.26 into 2 multiplexer gates and wire
 xpselb7 SEL_B7 CLOSE_EN7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
