@@ -4,11 +4,20 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/aro_puf.toml
 ARRAY_CONFIG = signoff/aro_array.toml
+PERIPHERY_CONFIG = signoff/aro_periphery.toml
 LOGIC = logic/aro_counter.sv logic/aro_seq.sv logic/aro_seq_cosim.sv
 
-.PHONY: all logic layout layout-plot results signoff test pytest tables plots datasheet flips crossings clean
+.PHONY: all requirements logic layout layout-plot results signoff test pytest tables plots datasheet flips crossings resistance clean
 
 all: results
+
+# Python packages that the project imports, installed once when any is missing
+requirements: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # sequencer images for d_cosim, one per window length
 logic: build/logic/aro_seq_w4 build/logic/aro_seq_w5
@@ -17,17 +26,18 @@ build/logic/aro_seq_w%: $(LOGIC)
 	@mkdir -p build/logic
 	iverilog -g2012 -s aro_seq_cosim -Paro_seq_cosim.WINDOW_LOG2=$* -o $@ $(LOGIC)
 
-# drawn ring array, built and never committed
-layout: build/layout/aro_array.gds
+# drawn array and periphery, built and never committed
+BLOCKS = aro_array aro_mux aro_buffer aro_ctrl
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/aro_array.gds: layout/aro_array.py
-	$(PYTHON) layout/aro_array.py --out $@
+build/layout/%.gds: layout/%.py layout/aro_array.py | requirements
+	$(PYTHON) layout/$*.py --out $@
 
 # typical-corner results in one parallel run, idle current at its own corner, one table
 TYPICAL_BENCHES = powerdown wakeup mismatch active offset swap system response model logic flow
 JOBS ?= $(shell nproc)
 
-results: logic layout
+results: requirements logic layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt -j $(JOBS) --out build/results/typical
 	$(SIGNOFF) sim $(CONFIG) idle --corner ff_hot --out build/results/idle
 	$(PYTHON) tools/results_table.py build/results/typical/spec/table.md build/results/idle/spec/table.md
@@ -35,9 +45,10 @@ results: logic layout
 # whole sign-off, every corner and sample
 signoff: logic layout
 	$(SIGNOFF) run $(ARRAY_CONFIG)
+	$(SIGNOFF) run $(PERIPHERY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-pytest: logic
+pytest: requirements logic
 	$(PYTHON) -m pytest -v tests
 
 # the CI entry point
@@ -45,6 +56,7 @@ test: pytest layout
 	@echo "--- open items (signoff/pending)"
 	@cat signoff/pending
 	$(SIGNOFF) run $(ARRAY_CONFIG)
+	$(SIGNOFF) run $(PERIPHERY_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # response flips on transistors at tt process, outside CI
@@ -57,20 +69,29 @@ flips:
 crossings: logic
 	$(SIGNOFF) sim benches/crossings.toml wakeup powerdown mismatch --out build/crossings
 
+# timing, supply drop and offset with the array's wire resistance, outside CI
+RC_CONFIG = signoff/resistance/aro_puf_rc.toml
+resistance: logic layout
+	$(SIGNOFF) sim $(RC_CONFIG) supply_drop offset --corner tt --out build/resistance/tt
+	$(SIGNOFF) sim $(RC_CONFIG) wakeup powerdown --corner tt,ss_cold,ff_cold --out build/resistance/timing
+
 tables:
 	$(PYTHON) sizing/make_tables.py
 
 # picture of the drawn array, with klayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-layout-plot: doc/aro_array.png
+layout-plot: doc/aro_array.png doc/aro_periphery.png
 
 doc/aro_array.png: build/layout/aro_array.gds layout/plot_array.py
 	$(LAYOUT_PYTHON) layout/plot_array.py $< $@
 
+doc/aro_periphery.png: build/layout/aro_buffer.gds build/layout/aro_mux.gds build/layout/aro_ctrl.gds layout/plot_periphery.py
+	$(LAYOUT_PYTHON) layout/plot_periphery.py $(filter %.gds,$^) $@
+
 # datasheet plots and datasheet from a whole sign-off run
 SPEC ?= build/signoff/aro_puf/spec
 RUN_NAME ?= signoff run signoff/aro_puf.toml
-plots:
+plots: requirements
 	$(PYTHON) tools/plot_wakeup.py $(SPEC)/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
 	  "Two enables of pair 6 with 10 ns low between, tt, extracted array ($(RUN_NAME))"
 	$(PYTHON) tools/plot_model.py $(SPEC)/model/tt doc/model_frequency_tt.png doc/model_flips_tt.png "$(RUN_NAME)"

@@ -132,3 +132,38 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - medium
      - Both transients stop when `done` rises. The benches that count edges use ngspice's device bypass, and the benches that wait on idle rings take longer steps once the rings stop (design notes, failure 8).
      - The CPU table of the README, from a whole clean-clone run of commit 954612c: 136 CPU minutes and 27 minutes of wall time with the model, flow and four faults. Runs of commits 4da3205 and 413446a took 156 to 230 CPU minutes for the same iterations on slower machine states, one held to 2 cores (79 minutes of wall time), so the row ci_cpu stands in signoff/pending.
+   * - 19
+     - The array's VDD arrived through one 0.3 um met1 strap fed from its left end and a 0.26 um met2 track in each slice, so ring 2p+1 sat one strap segment further from the pin than ring 2p in every pair, invisible to a capacitance-only extraction, and no supply pin sat on an upper metal.
+     - high
+     - Every slice carries a met4 VDD strip, dropped onto its met2 VDD track once a stage, and three met5 VDD straps feed every ring's strip through its own vias. A met5 VSS strap crosses the foot. The VDD and VSS pins are on met5 at the array's left edge.
+     - The supply_drop bench (largest static and switching drop at a stage of pair 7) and the offset bench, both on the resistance-extracted array in signoff/resistance/aro_puf_rc.toml (`make resistance`), before and after the grid (design notes, failure 14). The test_supply_straps layout test: every ring slice and no dummy takes VDD through its own vias.
+   * - 20
+     - The ageing law of the model was not the cited one, and each corner was aged at its own supply and temperature.
+     - high
+     - Not fixed yet: it belongs to the model repairs, which follow the drawn periphery.
+     - Not covered yet. The model row and its stretch rows still use the earlier law.
+   * - 21
+     - The model agreement row could not fail for one ring, because each ring's systematic term came from the run that it was compared with.
+     - medium
+     - Not fixed yet: it belongs to the model repairs.
+     - Not covered yet.
+   * - 22
+     - After a disable, 11 or 12 of the 208 stage inputs sat above VDD, by up to 0.21 V at ff_cold, with no row to bound them.
+     - medium
+     - CHAIN_EN_B now rises through a 0.42/2 um pfet and CLOSE_EN_B through a 0.42/0.3 um pfet, while their falling, wake-up edges keep their nfets. Runs that changed one pfet at a time located the overshoot in these two rising edges. A slower CLOSE_EN_B was tried and failed the wake-up margin (design notes, failure 13).
+     - The powerdown_overshoot row (powerdown.over_v, the highest stage input above VDD 200 ns after EN falls, at most 0.1 V at every corner). The powerdown and array_powerdown benches also print over_peak_v, the highest input over those 200 ns; the array bench drives its enables from kit inverters and so shows the array alone.
+   * - 23
+     - A failed measurement could pass: the offset bench read every pair's edges with no bound, and the run checks of the active, idle and powerdown benches were measured and never read.
+     - medium
+     - Each pair's edges in the offset bench are searched inside its own enable and preset to -1, and the post-processing fails unless they lie inside it. The run checks are passed to benches/post.py, which fails unless both rings made their checked edge before the disable or the end of the run. The powerdown enable is now 90 ns and the array_powerdown and active runs are longer, for the slowest ring with resistance extracted.
+     - tests/test_post.py (a dead pair, a pair whose edges lie outside its enable, a missing or late run check) and tests/test_array_powerdown.py (the run check events and a ring that starts after the disable).
+   * - 24
+     - The model put its worst flips at the extreme where the transistors have their fewest.
+     - high
+     - Not fixed yet: it belongs to the model repairs.
+     - Not covered yet.
+   * - 25
+     - The capacitance-only extraction hid about a tenth of the ring's delay, and at ss_cold with resistance extracted the wakeup bench's first enable left too few clock edges to measure the frequency, so its rows went unmeasured.
+     - medium
+     - The wakeup bench's first enable lasts 130 ns, and its post-processing needs at least four periods of each clock in that enable. The timing rows were run on the resistance-extracted array, and the datasheet gives the ring frequency with both extractions.
+     - tests/test_post.py (a first enable with three periods must fail). The wakeup and powerdown benches on signoff/resistance/aro_puf_rc.toml at tt, ss_cold and ff_cold, recorded in the design notes (failure 14).

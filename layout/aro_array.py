@@ -283,7 +283,13 @@ def draw_stage(library, plan, name, inverter_n_w, pullup_w):
         paint.box("met1", x - side * PAD, y - LINE, x + side * (TRACK + PAD), y + LINE)
 
     # tie the sources to VDD and the footer node
-    contact_row(paint, p.p_right - INVERTER_P_W, p.p_right, p.row0)
+    # Strap the pfet source row on met1 through every other licon, because along li1
+    # alone the far contacts sat up to about 0.26 kohm from the VDD track.
+    sources = contact_row(paint, p.p_right - INVERTER_P_W, p.p_right, p.row0)
+    strapped = [x for x in sources[::-2] if abs(x - p.vdd) > 0.36]
+    for x in strapped:
+        paint.mcon(snap(x), p.row0)
+    paint.box("met1", min(strapped) - PAD, p.row0 - LINE, p.vdd + PAD, p.row0 + LINE)
     paint.stack(p.vdd, p.row0)
     contact_row(paint, p.n_left, p.n_left + inverter_n_w, p.row0)
     paint.stack(p.vfoot, p.row0)
@@ -293,9 +299,10 @@ def draw_stage(library, plan, name, inverter_n_w, pullup_w):
     narrow_n = min(inverter_n_w, GATE_N_W)
     p_out = contact_row(paint, p.p_right - narrow_p, p.p_right, p.row1)
     n_out = contact_row(paint, p.n_left, p.n_left + narrow_n, p.row1)
-    paint.mcon(max(p_out), p.row1)
+    for x in p_out[::-2]:
+        paint.mcon(snap(x), p.row1)
     paint.mcon(min(n_out), p.row1)
-    paint.box("met1", max(p_out) - PAD, p.row1 - LINE, min(n_out) + PAD, p.row1 + LINE)
+    paint.box("met1", min(p_out[::-2]) - PAD, p.row1 - LINE, min(n_out) + PAD, p.row1 + LINE)
     paint.via(p.stack, p.row1)
     paint.via2(p.stack, p.row1)
     paint.via3(p.stack, p.row1)

@@ -252,7 +252,7 @@ def slew_lines(supply, ring):
     ]
 
 
-def idle_netlist(header, netlist, root, pair=3):
+def idle_netlist(header, netlist, root, pair=3, enable_ns=30.0):
     """The whole core, disabled by its controller after one enable of a pair."""
     bits = [(pair >> bit) & 1 for bit in range(3)]
     lines = [
@@ -269,7 +269,7 @@ def idle_netlist(header, netlist, root, pair=3):
         "vsupply_ctrl vdd_ctrl 0 {vdd}",
         "",
         "* inputs through the bench's own drivers",
-        "venable en_source 0 pwl(0 0 5n 0 5.1n {vdd} 35n {vdd} 35.1n 0)",
+        f"venable en_source 0 pwl(0 0 5n 0 5.1n {{vdd}} {5 + enable_ns:g}n {{vdd}} {5.1 + enable_ns:g}n 0)",
         inverter("en1", "en_source", "en_mid", 0.84, 0.42, "vdd_ctrl").rstrip(),
         inverter("en2", "en_mid", "en", 1.68, 0.84, "vdd_ctrl").rstrip(),
     ]

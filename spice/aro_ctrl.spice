@@ -12,9 +12,9 @@
 * EN input, 0.42/0.84 keeps the pin load near 2 fF
 xpenb en_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xnenb en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* internal EN, 1.5/3 for the 8 decoder gates and the wake delay (about 40 fF)
-xpeni en_i en_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xneni en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* internal EN, 2/4 for the 8 decoder gates, the wake delay and a 150 um bus (about 80 fF)
+xpeni en_i en_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xneni en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * pair literals
 * The complement inverter is small to keep the pin load light. The true
@@ -34,9 +34,10 @@ xnlt2 pair_t2 pair_b2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 
 * wake delay
 * Every gate takes en_i, so the delay resets within a gate delay when EN
-* falls. Only the rising wave is slow: 1.5 um NMOS pull-downs in the gates and
-* 6.3 um PMOS pull-ups in the inverters, at 0.42 um width, set T_settle. The
-* reset devices are short.
+* falls. Only the rising wave is slow: 1.3 um NMOS pull-downs in the gates and
+* 5.4 um PMOS pull-ups in the inverters, at 0.42 um width, set T_settle. The
+* reset devices are short. The lengths are set on the extracted netlist, whose
+* wire makes T_settle about 30% longer than here (23.5 against 17.4 ns at ss_cold).
 xpdly1_0 dly_b1 en_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xndly1_0 dly_b1 en_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpdlyi1 dly_a1 dly_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -161,6 +161,24 @@ The circuit fault that moves a figure of the model is a controller slip: CHAIN_E
 
 The flow first used the kit's ss_100C_1v60 library as its slow corner and gave 0.607 ns of setup slack there. Timed on the same routed block, the ss_n40C_1v60 library gave 0.303 ns, on the path from counter B's enable through its carry logic, because the cells are slower cold (design review finding 11). The flow now repairs and reports at ss_n40C_1v60, which gave 0.387 ns.
 
+### 13. Held inputs above VDD after a disable
+
+The powerdown bench prints the highest stage input of the sixteen rings above VDD 200 ns after EN falls (over_v) and its peak over those 200 ns (over_peak_v), and the project holds over_v at 0.1 V at every corner (row powerdown_overshoot). With the controller as it stood (commit b4f59c2, array as drawn then), `signoff sim signoff/aro_puf.toml powerdown` gave 0.177 V at tt and 0.214 V at ff_cold, with the peak hardly higher, so the charge stays on the inputs. The runs below changed one driver of the controller at a time, in copies of its schematic, with everything else equal. Only the rising, disable edges of CHAIN_EN_B and CLOSE_EN_B were slowed; their falling, wake-up edges keep their nfets.
+
+| Attempt | CHAIN_EN_B pfet | CLOSE_EN_B pfet | over_v | Settle ratio at ss_cold (limit 2) |
+|---|---|---|---|---|
+| first cut | 3/0.15 um | 2/0.15 um | 0.177 V tt, 0.214 V ff_cold | 2.37 |
+| 1 | 0.42/0.6 um | 2/0.15 um | 0.091 V tt, 0.148 V ff_cold | not run |
+| 2 | 0.42/2 um | 2/0.15 um | 0.051 V tt, 0.082 V ss_cold, 0.084 V ss_hot, 0.149 V ff_cold, 0.003 V ff_hot | 2.41 |
+| 3 | 0.42/0.6 um | 0.42/0.6 um | 0.091 V tt, 0.112 V ff_cold | not run |
+| 4 | 0.42/2 um | 0.42/2 um | 0.058 V tt, 0.062 V ss_cold, 0.065 V ff_cold, 0.009 V ff_hot | 1.00 |
+| 5 | 0.42/2 um | 0.42/1 um | 0.069 V ff_cold | 1.18 |
+| 6 | 0.42/2 um | 0.42/0.6 um | 0.083 V ff_cold | 1.66 |
+| 7 | 0.42/2 um | 0.42/2 um, with a 1/0.15 um nfet follower from VDD gated by the decoder output | 0.110 V ff_cold | 1.04 |
+| 8, kept | 0.42/2 um | 0.42/0.3 um | 0.095 V ff_cold | 2.21 |
+
+The rising edge of CHAIN_EN_B sets most of the overshoot (attempts 1 and 2), and the rest at ff_cold follows the rising edge of CLOSE_EN_B (attempts 2 to 4). A slow CLOSE_EN_B, however, breaks the wake-up margin after the bench's 10 ns EN low: the chain of attempt 4 took 21.3 ns to settle at ss_cold against 9.2 ns. The follower of attempt 7, which lifts CLOSE_EN_B quickly to a threshold below VDD, helped neither figure, so the stage 0 pull-up needs the top of the CLOSE_EN_B swing early, and that is the part whose speed also sets the overshoot. Attempt 8 keeps both figures inside their limits, with little margin at ff_cold. Every run here is `signoff sim` of the powerdown or wakeup bench at one corner on the schematic controller; the figures with the drawn controller are in the CI run.
+
 ## Crossings of the ranges
 
 The shortest whole-core benches were run once outside CI at corners that cross the ranges. The supply crossings below were run on the first cut, with the schematic array, by `signoff sim signoff/aro_puf.toml BENCH --corner CORNER --at vdd=V`, and every row held.
