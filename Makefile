@@ -35,12 +35,15 @@ build/layout/%.gds: layout/%.py layout/aro_array.py | requirements
 
 # typical-corner results in one parallel run, idle current at its own corner, one table
 TYPICAL_BENCHES = powerdown wakeup mismatch active offset swap system response model logic flow
+PERIPHERY_BENCHES = periphery_aro_mux periphery_aro_buffer periphery_aro_ctrl
 JOBS ?= $(shell nproc)
 
 results: requirements logic layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt -j $(JOBS) --out build/results/typical
 	$(SIGNOFF) sim $(CONFIG) idle --corner ff_hot --out build/results/idle
-	$(PYTHON) tools/results_table.py build/results/typical/spec/table.md build/results/idle/spec/table.md
+	$(SIGNOFF) sim $(PERIPHERY_CONFIG) $(PERIPHERY_BENCHES) --corner tt -j $(JOBS) --out build/results/periphery
+	$(PYTHON) tools/results_table.py build/results/typical/spec/table.md build/results/idle/spec/table.md \
+	  build/results/periphery/spec/table.md
 
 # whole sign-off, every corner and sample
 signoff: logic layout
@@ -67,7 +70,7 @@ flips:
 
 # corners crossed with the passives' own corners, outside CI
 crossings: logic
-	$(SIGNOFF) sim benches/crossings.toml wakeup powerdown mismatch --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml wakeup powerdown mismatch $(PERIPHERY_BENCHES) --out build/crossings
 
 # timing, supply drop and offset with the array's wire resistance, outside CI
 RC_CONFIG = signoff/resistance/aro_puf_rc.toml

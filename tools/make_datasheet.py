@@ -8,6 +8,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+import gdstk
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MODEL_FIGURES = {
@@ -19,6 +21,11 @@ MODEL_FIGURES = {
     "model_cpu_s": ("CPU seconds of the model's own statistics", "s"),
 }
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+# Figures with the array's wire resistance, from runs outside CI; written in by hand after each such run
+RESISTANCE = """
+RESISTANCE_TABLE
+"""
 
 HEAD = """# ARO-PUF macro datasheet
 
@@ -55,7 +62,7 @@ The sequencer's full register and state description is in the sequencer document
 
 ![Wake-up of pair 6 at tt](wakeup_tt.png)
 
-The plot shows the wakeup bench at tt, with the extracted array, from {run}. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 85 to 95 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+The plot shows the wakeup bench at tt, with the extracted array, from {run}. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
 
 """
 
@@ -73,7 +80,7 @@ def bench_sources():
     """Source of each bench's figures: extracted array, schematic, model or logic."""
     with open(ROOT / "signoff" / "aro_puf.toml", "rb") as handle:
         config = tomllib.load(handle)
-    drawn = any(cell.get("name") == "aro_array" and cell.get("layout") for cell in config.get("cell", []))
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
     sources = {}
     for bench in config.get("bench", []):
         name = bench["name"]
@@ -85,7 +92,9 @@ def bench_sources():
             sources[name] = "OpenROAD flow, routed sequencer"
         elif "deck" in bench:
             deck = (ROOT / bench["deck"]).read_text()
-            if drawn and ("core.inc" in deck or "macro.inc" in deck):
+            if {"aro_array", "aro_mux", "aro_buffer", "aro_ctrl"} <= drawn and "core.inc" in deck:
+                sources[name] = "extracted core"
+            elif "aro_array" in drawn and ("core.inc" in deck or "macro.inc" in deck):
                 sources[name] = "extracted array, schematic periphery"
             else:
                 sources[name] = "schematic"
@@ -132,6 +141,93 @@ def read_model_figures(spec_folder):
             raise SystemExit(f"{log} lacks " + ", ".join(missing))
         figures[corner] = found
     return figures
+
+
+def log_figures(spec_folder, bench, run):
+    """The `name = value` figures that one run of a bench printed, its post-processing included."""
+    log = Path(spec_folder) / bench / run / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"{log} is missing")
+    found = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def log_figure(spec_folder, bench, run, name):
+    found = log_figures(spec_folder, bench, run)
+    if name not in found:
+        raise SystemExit(f"{bench} {run} printed no {name}")
+    return found[name]
+
+
+def sample_runs(spec_folder, bench, corner):
+    runs = sorted(path.name for path in (Path(spec_folder) / bench).glob(f"{corner}_sample_*"))
+    if not runs:
+        raise SystemExit(f"{bench} has no samples at {corner}")
+    return runs
+
+
+def other_figures(spec, array_spec):
+    """Figures that the benches print beside their rows, each from its own run of the sign-off."""
+    def series(folder, bench, name, digits=3):
+        return ", ".join(f"{log_figure(folder, bench, corner, name):.{digits}f}" for corner in CORNERS)
+
+    mismatch = [log_figure(spec, "mismatch", run, "pair_diff_pct") for run in sample_runs(spec, "mismatch", "tt")]
+    ratios = [log_figure(spec, "wakeup", run, "settle_ratio") for run in sample_runs(spec, "wakeup", "ss_cold")]
+    counts = [log_figure(spec, "system", corner, name) for corner in CORNERS for name in ("count_a", "count_b")]
+    tt, ff_hot = (log_figures(spec, "wakeup", corner) for corner in ("tt", "ff_hot"))
+    corners = ", ".join(CORNERS)
+    rows = [
+        ("Power-down deficit of the array alone (array_powerdown row, at most 0.85 V)",
+         series(array_spec, "array_powerdown", "deficit_v") + " V", corners, "array_powerdown bench, extracted array"),
+        ("Highest stage input above VDD 200 ns after disable, array alone with kit drivers",
+         series(array_spec, "array_powerdown", "over_v") + " V", corners, "array_powerdown bench, extracted array"),
+        ("Highest stage input above VDD within 200 ns of disable, whole core",
+         series(spec, "powerdown", "over_peak_v") + " V", corners, "powerdown bench, extracted core"),
+        ("Mean pair frequency difference (design review, finding 5)",
+         f"{sum(mismatch) / len(mismatch):+.3f}% over {len(mismatch)} samples", "tt", "mismatch bench, schematic rings"),
+        ("T_settle over chain settling, both enables, in the mismatch samples",
+         f"{min(ratios):.2f} to {max(ratios):.2f} in {len(ratios)} samples", "ss_cold", "wakeup bench, extracted core"),
+        ("Footer bounce while a ring runs, peak and mean",
+         f"{tt['footer_peak_mv']:.1f} and {tt['footer_mean_mv']:.1f} mV; "
+         f"{ff_hot['footer_peak_mv']:.1f} and {ff_hot['footer_mean_mv']:.1f} mV", "tt; ff_hot", "wakeup bench, extracted core"),
+        ("Controller current while idle (own supply, outside the idle row)",
+         f"{log_figure(spec, 'idle', 'ff_hot', 'ctrl_ua'):.2f} uA", "ff_hot", "idle bench, extracted core"),
+        ("Controller current while a pair runs",
+         f"{log_figure(spec, 'active', 'tt', 'ctrl_ua'):.3f} uA", "tt", "active bench, extracted core"),
+        ("Counts of a pair in the system bench (WINDOW_LOG2 = 4, 50 MHz clock)",
+         f"{min(counts):.0f} to {max(counts):.0f}", "every corner", "system bench, extracted core"),
+        ("Residual drift of the pair difference and its Gaussian flip share, worst extreme",
+         "0.083% and 1.23% (1.62 V, -40 C)", "tt process", "`make flips`, 60 samples, schematic rings, commit 072aff5"),
+    ]
+    lines = ["| Figure | Value | Corner | Source |", "|---|---|---|---|"]
+    lines += [f"| {what} | {value} | {where} | {source} |" for what, value, where, source in rows]
+    return "\n".join(lines)
+
+
+def array_size():
+    """Width and height of the drawn array, from its GDS."""
+    path = ROOT / "build" / "layout" / "aro_array.gds"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing; run make layout")
+    (x0, y0), (x1, y1) = gdstk.read_gds(str(path)).top_level()[0].bounding_box()
+    return f"{x1 - x0:.2f} by {y1 - y0:.2f}"
+
+
+def periphery_table(periphery_spec):
+    """Rows of the drawn periphery's own configuration."""
+    path = ROOT / "signoff" / "aro_periphery.toml"
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    values = read_values(Path(periphery_spec) / "values.csv")
+    sources = {bench: "extracted block" for bench in ("periphery_aro_mux", "periphery_aro_buffer", "periphery_aro_ctrl")}
+    return rows_table(rows, values, sources)
 
 
 FLIPS_LINE = re.compile(r"^model: make flips at (\S+) V (\S+) C recorded (\d+ of \d+), Gaussian (\S+)%; population (\S+)%$")
@@ -189,7 +285,7 @@ def model_table(figures):
 
 BODY = """## Electrical characteristics
 
-Every figure below comes from `{run}`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). The ring array is drawn, and every bench of the core simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are simulated as schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because the periphery is schematic, so the Source column gives where each figure really comes from.
+Every figure below comes from `{run}`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the estimated wire loads between blocks. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
 
 The pair sigma of the mismatch row and every flip figure rest on the kit's own mismatch model as ngspice simulates it: a threshold shift only, drawn per device with the kit's coefficients (about 56 mV at 0.42/0.15 um for an nfet_01v8). The kit varies no current factor, so neither does the model.
 
@@ -217,29 +313,31 @@ At tt the model also gives its flip share at the four extremes of the range besi
 
 {flips}
 
+## Drawn periphery
+
+The multiplexer, the buffer and the controller are signed off on their own in `{periphery_run}`, with one row on each block's extracted netlist (DRC and LVS clean). The periphery document describes their floorplans.
+
+{periphery}
+
 ## Other figures
 
-These come from the CI run of commit 633096b, whose layout and benches this run shares, from the benches' own printed figures, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
+These come from the benches' own printed figures in `{run}` and `{array_run}`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
 
-| Figure | Value | Corner | Source |
-|---|---|---|---|
-| Power-down deficit of the array alone (array_powerdown row, at most 0.85 V) | 0.468, 0.618, 0.431, 0.492 and 0.263 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
-| Mean pair frequency difference (design review, finding 5) | -0.060% over 30 samples | tt | mismatch bench, schematic rings |
-| Ring frequency range at the corners | 69.6 to 195.1 MHz | ss_cold to ff_cold | wakeup bench, extracted array |
-| T_settle over chain settling, both enables | 2.23 (2.20 to 2.26 in three mismatch samples) | ss_cold | wakeup bench, extracted array |
-| Footer bounce while a ring runs, peak and mean | 44.2 and 17.4 mV; 60.8 and 30.1 mV | tt; ff_hot | wakeup bench, extracted array |
-| Controller current while idle (own supply, outside the idle row) | 8.8 uA | ff_hot | idle bench, extracted array |
-| Controller current while a pair runs | 0.05 uA | tt | active bench, extracted array |
-| Counts of a pair in the system bench (WINDOW_LOG2 = 4, 50 MHz clock) | 23 to 62 | ss_cold to ff_cold | system bench, extracted array |
-| Residual drift of the pair difference and its Gaussian flip share, worst extreme | 0.083% and 1.23% (1.62 V, -40 C) | tt process | `make flips`, 60 samples, schematic rings, commit 072aff5 |
+{other}
 
-The active current of 362 uA at tt meets the specification's 400 uA but is above the plan's budget of 340 uA, because the ring stage is wider. The project's pair offset row is met on the extracted array with the shield between slices (0.013% against 0.02%, pair 0 beside a dummy).
+## Wire resistance
+
+CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI), the figures below were measured once; the design notes (failure 14) give them before and after the supply grid.
+
+{resistance}
 
 ## Layout
 
 ![Drawn ring array](aro_array.png)
 
-The drawn array is 171.81 by 72.75 um: sixteen ring slices at a 9.46 um pitch with a dummy slice at each end. The array layout document describes the slice.
+The drawn array is {array_size} um: sixteen ring slices at a 9.46 um pitch with a dummy slice at each end, its supply on met5 straps. The array layout document describes the slice.
+
+![Drawn buffer, multiplexer and controller](aro_periphery.png)
 """
 
 
@@ -247,12 +345,24 @@ def main():
     parser = argparse.ArgumentParser(description="write the datasheet from a sign-off run")
     parser.add_argument("spec_folder", help="spec folder of the run, holding values.csv")
     parser.add_argument("run_name", help="how the datasheet names the run")
+    parser.add_argument("--array-spec", help="spec folder of the array's run (default: beside the macro's)")
+    parser.add_argument("--periphery-spec", help="spec folder of the periphery's run (default: beside the macro's)")
     args = parser.parse_args()
     spec = Path(args.spec_folder)
+    array_spec = Path(args.array_spec or spec.parent.parent / "aro_array" / "spec")
+    periphery_spec = Path(args.periphery_spec or spec.parent.parent / "aro_periphery" / "spec")
     values = read_values(spec / "values.csv")
     rows = read_rows(ROOT / "signoff" / "aro_puf.limits.toml")
-    text = HEAD.format(run=args.run_name)
-    text += BODY.format(run=args.run_name, rows=rows_table(rows, values, bench_sources()),
+    run = args.run_name
+    array_run = run.replace("aro_puf", "aro_array")
+    periphery_run = run.replace("aro_puf", "aro_periphery")
+    text = HEAD.format(run=run)
+    text += BODY.format(run=run, array_run=array_run, periphery_run=periphery_run,
+                        rows=rows_table(rows, values, bench_sources()),
+                        periphery=periphery_table(periphery_spec),
+                        other=other_figures(spec, array_spec),
+                        resistance=RESISTANCE.strip(),
+                        array_size=array_size(),
                         model=model_table(read_model_figures(spec)), flips=flips_table(spec))
     print(text, end="")
 

@@ -83,20 +83,21 @@ The whole CI run of commit 413446a took 38 minutes 3 seconds of wall time and 23
 
 ## Commands
 
-You need ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts with Yosys and KLayout (found through `FLOW_HOME`), the SKY130 kit (found through `PDK_ROOT`), Python 3 with NumPy, pytest and gdstk, and `signoff`, the project's sign-off command, which runs Magic, Netgen and KLayout for the drawn array. `signoff` holds every figure to the specification and ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), and CI prints that list.
+You need ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts with Yosys and KLayout (found through `FLOW_HOME`), the SKY130 kit (found through `PDK_ROOT`), Python 3 with pip, and `signoff`, the project's sign-off command, which runs Magic, Netgen and KLayout for the drawn blocks. `signoff` holds every figure to the specification and ends with a verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), and CI prints that list. The Python packages that the project imports are pinned in requirements.txt, and `make` and `make test` install them with pip when any is missing.
 
 | Command | What it runs |
 |---|---|
-| `make` | Builds the sequencer and the layout, runs every bench at the typical corner in one parallel `signoff sim` call and the idle bench at ff_hot, and prints one results table (about 15 minutes on 8 cores) |
-| `make test` | The CI job: the project's own tests, then `signoff run signoff/aro_array.toml` and `signoff run signoff/aro_puf.toml`, each whole, at every corner and mismatch sample |
+| `make` | Installs the Python packages, builds the sequencer and the four layouts, runs every bench at the typical corner in one parallel `signoff sim` call and the idle bench at ff_hot, and prints one results table |
+| `make test` | The CI job: the project's own tests, then `signoff run` on signoff/aro_array.toml, signoff/aro_periphery.toml and signoff/aro_puf.toml, each whole, at every corner and mismatch sample |
 | `make signoff` | The whole sign-off alone |
 | `make tables` | Regenerates the device sizing tables |
-| `make plots` | Redraws the datasheet's wake-up and model plots from the last sign-off run (needs matplotlib) |
+| `make plots` | Redraws the datasheet's wake-up and model plots from the last sign-off run |
 | `make datasheet` | Writes doc/datasheet.md from the last sign-off run (`SPEC` and `RUN_NAME` name another run) |
-| `make layout` | Draws the ring array into build/layout/aro_array.gds |
-| `make layout-plot` | Redraws doc/aro_array.png from the GDS (needs klayout's Python module, found through `PYTHON_EXE`) |
+| `make layout` | Draws the ring array, the multiplexer, the buffer and the controller into build/layout/ |
+| `make layout-plot` | Redraws doc/aro_array.png and doc/aro_periphery.png from the GDS files (needs klayout's Python module, found through `PYTHON_EXE`) |
 | `make flips` | Measures response flips on transistors at tt process, 60 fixed-seed samples at enrollment and the four supply and temperature extremes (outside CI) |
 | `make crossings` | Runs the wakeup, powerdown and mismatch benches at corners that cross the devices' and the passives' corners (outside CI) |
+| `make resistance` | Runs the supply drop, offset, wakeup and powerdown benches with the array's wire resistance extracted (signoff/resistance/aro_puf_rc.toml, outside CI, about an hour on 8 cores) |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -108,9 +109,9 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | logic/ | aro_seq, aro_counter and the d_cosim top |
 | model/ | The response model (aro_puf.py) and its bench, which fits it to the extracted array at each corner |
 | flow/ | The OpenROAD flow settings, constraints and script for the sequencer |
-| benches/ | Plain ngspice decks, one for each row, their post-processing in Python, the logic testbenches and the flow bench |
+| benches/ | Plain ngspice decks, one for each row, their post-processing in Python, the supply drop bench, the logic testbenches and the flow bench |
 | sizing/ | The gm/ID and delay table deck and its generator |
-| layout/ | The gdstk script that draws the ring array, and its plot script |
-| signoff/ | The sign-off configurations of the macro and of the drawn array, the copied locked limits and the pending list |
-| doc/ | Datasheet, design notes, design review, sizing tables and the array layout |
-| tests/ | pytest tests of the measurements, the model, the MOSFET budget and the logic, the planted faults (tests/faults) and the test inputs (tests/cases) |
+| layout/ | The gdstk scripts that draw the ring array, the multiplexer, the buffer and the controller, and their plot scripts |
+| signoff/ | The sign-off configurations of the macro, the drawn array and the drawn periphery, the copied locked limits and the pending list; signoff/resistance/ holds the configuration with the array's wire resistance, which CI does not run |
+| doc/ | Datasheet, design notes, design review, sizing tables, the array and periphery documents and their layout pictures |
+| tests/ | pytest tests of the measurements, the layouts, the model, the MOSFET budget and the logic, the planted faults (tests/faults) and the test inputs (tests/cases) |

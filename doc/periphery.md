@@ -1,6 +1,6 @@
 # Controller, multiplexer and buffer
 
-These notes cover the first transistor-level cut of `aro_ctrl`, `aro_mux` and `aro_buffer`. All three are static CMOS built from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with junction areas and perimeters on every device.
+These notes cover `aro_ctrl`, `aro_mux` and `aro_buffer`. All three are static CMOS built from `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with junction areas and perimeters on every device, and all three are drawn (section Layout). The Results section keeps the figures of the first transistor-level cut, with schematic blocks and estimated wire loads; the drawn blocks' figures are in the datasheet.
 
 | Cell | MOSFETs |
 |---|---|
@@ -11,22 +11,24 @@ These notes cover the first transistor-level cut of `aro_ctrl`, `aro_mux` and `a
 
 ## Controller
 
-EN and the three PAIR bits enter through small inverters, so each pin loads the driving cell with about 2 fF. An internal EN (`en_i`, 1.5/3 um) feeds the eight decoder gates and the wake delay. Every pair has its own slice:
+EN and the three PAIR bits enter through small inverters, so each pin loads the driving cell with about 2 fF. An internal EN (`en_i`, 2/4 um) feeds the eight decoder gates and the wake delay. Every pair has its own slice:
 
 | Node | Gate | Size (n/p, um) | Load it was sized for |
 |---|---|---|---|
 | `chain_b<p>` | NAND4 of `en_i` and the three literals | 1.5 / 0.84 | chain driver and close gate |
 | `CHAIN_EN<p>` | inverter of `chain_b<p>` | 2 / 4 | 24 gate nfets, 2 footers, wire (about 40 fF) |
-| `CHAIN_EN_B<p>` | inverter of `CHAIN_EN<p>` | 1.5 / 3 | 24 gate pfets, 24 lvt pull-ups, wire (about 32 fF) |
+| `CHAIN_EN_B<p>` | inverter of `CHAIN_EN<p>` | 1.5 / 0.42 with L = 2 | 24 gate pfets, 24 lvt pull-ups, wire (about 112 fF drawn) |
 | `CLOSE_EN<p>` | NOR2 of `chain_b<p>` and `close_b` | 1 / 4 (series) | 2 gate nfets, wire, two inverters |
-| `CLOSE_EN_B<p>` | inverter of `CLOSE_EN<p>` | 1 / 2 | 2 gate pfets, 2 pull-ups, 2 tap gates, wire |
+| `CLOSE_EN_B<p>` | inverter of `CLOSE_EN<p>` | 1 / 0.42 with L = 0.3 | 2 gate pfets, 2 pull-ups, 2 tap gates, wire |
 | `SEL_B<p>`, `SEL<p>` | two inverters after `CLOSE_EN<p>` | 0.64 / 1.26 | 2 multiplexer gates, wire |
 
 The close gate takes the decoder output rather than the delayed enable, so when EN falls `CLOSE_EN` drops together with `CHAIN_EN` (it falls 12 to 20 ps earlier at every corner). `PARK` is the buffered `close_b`, because exactly one pair is decoded at any time and so no pair is in its close phase exactly when `close_b` is high.
 
+The pfets of the `CHAIN_EN_B` and `CLOSE_EN_B` inverters are long and narrow, so both signals rise slowly when EN falls (22 to 58 ns for `CHAIN_EN_B` from 10 to 90%), while their falling, wake-up edges keep their nfets. With fast rises the stage inputs that were high were left up to 0.21 V above VDD after a disable (design notes, failure 13).
+
 ### Wake delay
 
-The wake delay is three stage pairs. Each pair is a gate with `en_i` as one input (the first is an inverter of `en_i`) followed by an inverter. Only the rising wave is slow: the gates pull down through a 0.42/1.5 um NMOS and the inverters pull up through a 0.42/6.3 um PMOS, while the devices that reset the chain are short. When EN falls, every gate output rises within one gate delay and the whole chain is back at rest within about 1 ns. Two short inverters square up the slow ramp, and a 2/2 um NAND2 with `en_i` drives `close_b` into the eight close gates.
+The wake delay is three stage pairs. Each pair is a gate with `en_i` as one input (the first is an inverter of `en_i`) followed by an inverter. Only the rising wave is slow: the gates pull down through a 0.42/1.3 um NMOS and the inverters pull up through a 0.42/5.4 um PMOS, while the devices that reset the chain are short. When EN falls, every gate output rises within one gate delay and the whole chain is back at rest within about 1 ns. Two short inverters square up the slow ramp, and a 2/2 um NAND2 with `en_i` drives `close_b` into the eight close gates.
 
 T_settle must be at least twice the chain settling time at every corner and at most 25 ns at ss_cold. Note that at ss_cold the open chain takes 9.4 ns to settle, not 13 stage delays (6.3 ns). The lvt pull-ups leave the idle inputs at about 0.97 V there, so the first stages start from a weak fight. The delay is therefore set against the settling time measured at each corner.
 
@@ -94,11 +96,25 @@ Idle testbench, ff_hot, 10 us after disable:
 | two rings of the pair | 18.5 nA |
 | `aro_ctrl` (own supply) | 8.6 uA |
 
+## Layout
+
+Each block is drawn by a short gdstk script in layout/, from its device sizes as named constants, and signed off in signoff/aro_periphery.toml with one row on each block alone. The three are placed around the array: the controller above its head, where the enables enter, and the multiplexer below its foot, where the taps leave.
+
+![The drawn buffer, multiplexer and controller, from the bottom](aro_periphery.png)
+
+doc/aro_periphery.png is generated by layout/plot_periphery.py from the three GDS files (`make layout-plot`).
+
+| Block | Size | Floorplan | Row on the block alone |
+|---|---|---|---|
+| `aro_mux` | 170.28 x 6.47 um | One switch column drawn once, two to a pair cell stepped eight times at twice the array's slice pitch, so each tap enters from the top straight above its gate in the array's tap order. OUT_A and OUT_B run the whole width between VSS shields and swap rows twice, so both see the same neighbours. The park devices sit at the right end at the column pitch | The capacitance on tap 2p against tap 2p+1 with pair p selected (at most 0.03 fF) and the delay from tap 2p to OUT_A against tap 2p+1 to OUT_B (at most 1 ps), worst pair and edge |
+| `aro_buffer` | 3.52 x 4.42 um | One cell, used for both clocks in one orientation, stage 1 in four fingers. IN at the top edge, OUT at the bottom, VDD and VSS straps along the edges | Clock edge into a dfrtp_1 clock pin and 50 fF (at most 300 ps), and the settled output within 10% of each rail |
+| `aro_ctrl` | 151.36 x 22.70 um | One pair slice drawn once and stepped eight times at the array's pair pitch (18.92 um), its six outputs on the bottom edge. The pair code is chosen by one via for each bit onto eight literal buses. EN input, literals, wake delay, close gate and park driver in one row above | The wake edges of the selected pair's enables into two rings and the array's wire (at most 0.5 ns), and T_settle at ss_cold (20 to 25 ns) |
+
+The estimated wire loads between blocks stay in spice/aro_periphery.spice until the core is assembled: 5 fF on each enable, 10 fF on each select and on PARK, 14 fF on each tap and 10 fF on each multiplexer output. Inside the blocks the extraction gives the wiring, for example about 34 fF on each multiplexer output bus, against the 10 fF once estimated for the whole output.
+
 ## Open points
 
 - The controller leaks 8.6 uA at ff_hot while idle. It has its own supply in the idle row, but the figure is not small next to the 6 uA budget of the rest. It was not broken down by device, but the wide decoder and driver devices are the likely source.
 - From the EN pin, the enables fall 4 gate delays late (0.28 to 0.55 ns). These are the two input inverters, the decoder and the driver. The wake delay itself resets within one gate delay of `en_i`.
 - The last clock pulse before EN falls can be short, down to 0.68 ns wide at ff_cold. The sequencer's handshake stops the counters before EN falls, but the ring-domain synchroniser flops still see this pulse.
-- The wire loads (20 fF on controller outputs and taps, 10 fF on the multiplexer outputs) are estimates until the array is drawn.
-- T_settle has not been run with mismatch.
 - The PMOS gates of the buffer's first stage and of the controller sit at 0 V while idle. Neither is part of the response.
