@@ -7,8 +7,8 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-# layers to show, leaving out the met3 plane that would hide the rest
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (71, 20), (89, 44), (125, 44)}
+# layers to show, leaving out the met3 plane that would hide the rest; met4 and met5 carry the supply grid
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (71, 20), (72, 20), (89, 44), (125, 44)}
 
 
 def main():

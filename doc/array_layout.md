@@ -36,10 +36,16 @@ The sixteen ring slices sit side by side in one orientation, ring 2p to the left
 |---|---|---|
 | CHAIN_EN0 to 7, CHAIN_EN_B0 to 7, CLOSE_EN0 to 7, CLOSE_EN_B0 to 7 | met1 | Straps above the head, midway between the pair's two slices |
 | TAP0 to TAP15 | met2 | Bottom edge, one per ring slice |
-| VDD | met1 | Strap above the head, over all ring slices |
-| VSS | met3 | The plane, which covers the array |
+| VDD | met5 | Three straps across the stages, pin at the left edge |
+| VSS | met5 | One strap across the foot, pin at the left edge |
 
 Pins are drawn on datatype 16 and labels on datatype 5 of their metal.
+
+## Supply
+
+VSS is the met3 plane, which carries the MIM bottom plates and reaches every tap and source through the slice's VSS and shield tracks. VDD reaches each slice on three paths in parallel: the met2 VDD track of the slice, a met4 strip 2.8 um wide beside it (between the previous slice's MIM and this slice's MIM island), joined to the track once a stage through a met3 bar in a hole of the plane, and the met1 strap over the head. Three met5 straps, 3.2 um wide, cross the stages and land on every ring slice's met4 strip through two via4 cuts each, so every ring takes its supply straight from the straps and no ring of a pair sits further from the pins than the other. A met5 strap across the foot lands on the plane in every slice. You reach the macro's supply on met5, which is free above the MIM stack; the pins are at the left edge of the straps. Within each stage the pfet source row and the output row are strapped on met1 through every other licon.
+
+CI extracts capacitance only. The supply and the timing with wire resistance are checked by `make resistance`, outside CI (design notes, failure 14).
 
 ## Dummy slices
 
@@ -47,7 +53,7 @@ A dummy is the ring slice itself. Shapes in the top cell tie every net of the du
 
 ## Checks
 
-`signoff run signoff/aro_array.toml` runs the kit's KLayout deck and Magic's full rules, the Magic and Netgen match, the capacitance extraction and the array_powerdown row on the extracted array. The row's bench (benches/array_powerdown.sp) drives every enable through sky130_fd_sc_hd__inv_4 from sources with 200 ps edges, loads every tap with the multiplexer (aro_mux) and 15 fF of wire, wakes pair 3 in two phases and disables it at 85 ns, and measures the largest VDD minus stage input over all 208 stages 200 ns after CHAIN_EN3 falls. The planted fault tests/faults/pullup_without_lvt.patch drops the lvtn implant and is caught by LVS. The CI run of commit 633096b gave these deficits.
+`signoff run signoff/aro_array.toml` runs the kit's KLayout deck and Magic's full rules, the Magic and Netgen match, the capacitance extraction and the array_powerdown row on the extracted array. The row's bench (benches/array_powerdown.sp) drives every enable through sky130_fd_sc_hd__inv_4 from sources with 200 ps edges, loads every tap with the multiplexer (aro_mux) and 15 fF of wire, wakes pair 3 in two phases and disables it at 95 ns, requires both rings of pair 3 to have made three tap edges before the disable, and measures the largest VDD minus stage input over all 208 stages 200 ns after CHAIN_EN3 falls. It also prints the highest stage input above VDD at that time (over_v) and over the 200 ns (over_peak_v), with no row, because its kit inverters raise CHAIN_EN_B faster than the controller does. The planted fault tests/faults/pullup_without_lvt.patch drops the lvtn implant and is caught by LVS. The CI run of commit 633096b gave these deficits.
 
 | Corner | Power-down deficit (limit 0.85 V) |
 |---|---|
@@ -61,5 +67,4 @@ A dummy is the ring slice itself. Shapes in the top cell tie every net of the du
 
 The extracted netlist is flat. A schematic net such as xring3/in5 becomes xring3_in5. signoff maps a probe written as in the schematic (v(xarray.xring3.in5)) onto that name only when the deck itself instantiates the drawn cell, and only where the name is written out in the deck. Names built from loop variables (`v(xarray.xring{$ring}.in{$stage})`) are not mapped, so the array bench lists its 208 probes by name. A probe through another subcircuit, such as v(xcore.xarray.xring3.in5) in the macro's benches, is not mapped either, and ngspice then reports no such vector.
 
-In an array_powerdown run made while the array was drawn, with an earlier stage sizing, the inputs of the just-disabled stages that were high rose above VDD after the disable (1.94 V at ss_cold, with VDD at 1.62 V), where the schematic then stayed at or below VDD. With the present sizes the CI run of commit 633096b shows 11 or 12 of the 208 stage inputs above VDD 200 ns after the disable at every corner, by 0.18 V at tt, 0.14 V at ss_cold, 0.05 V at ss_hot, 0.20 V at ff_cold (2.18 V) and 0.004 V at ff_hot. The same bench at ff_cold with the schematic array (`signoff sim signoff/aro_array.toml array_powerdown --corner ff_cold --schematic`, commit f7c9907) gives 12 inputs above VDD and 2.21 V at most, so the overshoot comes from the circuit and not from the layout. These are inputs that were high when their stage was opened; what lifts them above VDD, and how long they stay there, has not been isolated or measured. No row of the specification bounds this voltage.
-
+After a disable, the stage inputs that were high rise above VDD when the gate pfets open. Runs of the whole core that slowed only the rising edge of CHAIN_EN_B or of CLOSE_EN_B in the controller located the cause in those two edges, and the controller now raises both slowly (design notes, failure 13). The project holds the highest input at 0.1 V above VDD 200 ns after the disable in the whole core (row powerdown_overshoot). The array bench alone, with its fast kit drivers, still shows the first cut's overshoot.
