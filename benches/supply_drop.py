@@ -20,6 +20,8 @@ STAGES = 13
 ENABLE_NS = 80.0
 # rings of the pair run from about 35 ns after EN at the slowest corner
 WINDOW_NS = (45.0, 85.0)
+# ring frequency over four periods, from the second to the sixth rising clock crossing, inside 85 ns at tt
+FREQUENCY_RISES = (2, 6)
 DROP_LINE = re.compile(r"^drop (\d+) (\d+) (\S+) (\S+)\s*$")
 SUPPLY = re.compile(r"^VDD(__\w+)?$")
 GATE = re.compile(r"^xring(\d+)_in(\d+)(__\w+)?$")
@@ -51,10 +53,17 @@ def drop_deck(header, netlist, root, supplies):
     text, _ = decks.idle_netlist(header, netlist, root, PAIR, ENABLE_NS)
     text = text[:text.rindex(".save")]
     probes = {key: f"v(xarray.{net})" for key, net in sorted(supplies.items())}
-    lines = [".save v(vdd) " + " ".join(sorted(set(probes.values()))), "",
+    lines = [".save v(vdd) v(clk_a) v(clk_b) " + " ".join(sorted(set(probes.values()))), "",
              ".control", "set num_threads=1", "set noaskquit",
              f"tran 50p {WINDOW_NS[1]}n",
-             "let supply = v(vdd)[0]"]
+             "let supply = v(vdd)[0]",
+             "let half = supply / 2"]
+    first, last = FREQUENCY_RISES
+    for side in "ab":
+        lines += [f"let first_{side} = -1", f"let last_{side} = -1",
+                  f"meas tran first_{side} when v(clk_{side})=$&half rise={first}",
+                  f"meas tran last_{side} when v(clk_{side})=$&half rise={last}",
+                  f"echo \"ring {side} $&first_{side} $&last_{side}\""]
     for (ring, stage), probe in probes.items():
         lines += [f"meas tran mean_{ring}_{stage} avg {probe} from={WINDOW_NS[0]}n to={WINDOW_NS[1]}n",
                   f"meas tran low_{ring}_{stage} min {probe} from={WINDOW_NS[0]}n to={WINDOW_NS[1]}n",
@@ -86,6 +95,26 @@ def read_drops(text, rings):
     return static[0], switching[1]
 
 
+def read_frequencies(text):
+    """Both rings' frequencies in Hz, from the `ring` lines of a log (two crossing times each)."""
+    found = {}
+    first, last = FREQUENCY_RISES
+    for line in text.splitlines():
+        if not line.startswith("ring "):
+            continue
+        words = line.split()
+        if len(words) != 4 or words[1] not in "ab":
+            raise ValueError(f"garbled ring line: {line!r}")
+        start, end = simulate.value(words[2], line), simulate.value(words[3], line)
+        if start <= 0 or end <= start:
+            raise ValueError(f"ring {words[1]} made fewer than {last} rising clock crossings: {line!r}")
+        found[words[1]] = (last - first) / (end - start)
+    missing = [side for side in "ab" if side not in found]
+    if missing:
+        raise ValueError(f"the log lacks the ring line of clock {missing[0]}")
+    return found["a"], found["b"]
+
+
 def main():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
@@ -104,7 +133,9 @@ def main():
     # print the figures in mV
     static, switching = read_drops(log, rings)
     figures = runstats.parse_rusage(log)
+    ring_a, ring_b = read_frequencies(log)
     figures.update({"static_drop_mv": 1e3 * static, "switching_drop_mv": 1e3 * switching,
+                    "ring_a_mhz": ring_a / 1e6, "ring_b_mhz": ring_b / 1e6,
                     "supply_nets": len(set(supplies.values()))})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -78,3 +78,27 @@ def test_read_drops_missing_stage():
     print("supply drop: a missing stage must raise")
     with pytest.raises(ValueError, match="1 stages"):
         supply_drop.read_drops(text, RINGS)
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_read_frequencies(order):
+    lines = {"a": "ring a 3e-08 7e-08", "b": "ring b 2.5e-08 7.5e-08"}
+    text = "\n".join(lines[side] for side in order) + "\n"
+    ring_a, ring_b = supply_drop.read_frequencies(text)
+    print(f"supply drop: ring a {ring_a / 1e6} MHz, ring b {ring_b / 1e6} MHz")
+    assert ring_a == pytest.approx(100e6)
+    assert ring_b == pytest.approx(80e6)
+
+
+@pytest.mark.parametrize("text", [
+    "ring a 3e-08 7e-08\n",
+    "ring a 3e-08 7e-08\nring b -1 -1\n",
+    "ring a 3e-08 7e-08\nring b 2.5e-08 -1\n",
+    "ring a 7e-08 3e-08\nring b 2.5e-08 7.5e-08\n",
+    "ring a 3e-08\nring b 2.5e-08 7.5e-08\n",
+    "ring a 3e-08 7e-08\nring b 2.5e-08 first_b\n",
+])
+def test_read_frequencies_fails(text):
+    print(f"supply drop: {text.strip()!r} must raise")
+    with pytest.raises(ValueError):
+        supply_drop.read_frequencies(text)
