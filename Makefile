@@ -96,7 +96,7 @@ SPEC ?= build/signoff/aro_puf/spec
 RUN_NAME ?= signoff run signoff/aro_puf.toml
 plots: requirements
 	$(PYTHON) tools/plot_wakeup.py $(SPEC)/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
-	  "Two enables of pair 6 with 10 ns low between, tt, extracted array ($(RUN_NAME))"
+	  "Pair 6 at tt, extracted core ($(RUN_NAME))"
 	$(PYTHON) tools/plot_model.py $(SPEC)/model/tt doc/model_frequency_tt.png doc/model_flips_tt.png "$(RUN_NAME)"
 
 datasheet:

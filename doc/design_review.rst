@@ -116,7 +116,7 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - T_settle against chain settling was set at typical MIM capacitance, with 3% of margin at ss_cold, so a slow mismatch sample could close the ring before the chain settled.
      - medium
      - The chain settling of the selected pair is measured in the core at each corner's own resistors and capacitors and printed beside T_settle. Stage 0's nfet, which the runs showed to be the slow stage, is 1.26 um.
-     - The wakeup_margin row (T_settle at least twice the settling over both enables, at every corner), the wakeup_edges_mismatch row (three samples at ss_cold, one travelling edge in each), and `make crossings` with ff devices and high capacitors (design notes, failure 3 and crossings).
+     - The wakeup_margin row (T_settle at least twice the settling over both enables, at every corner), the wakeup_edges_mismatch row (three samples at ss_cold, one travelling edge in each), and `make crossings` with ff devices and high capacitors (design notes, failure 3 and crossings). The wakeup_margin row judges the nominal runs only; with the drawn core, the third mismatch sample at ss_cold gives 1.95, and the shortfall stands in signoff/pending as wakeup_margin_mismatch (design notes, failure 19).
    * - 16
      - With process fixed, the pair difference drifted by 0.22% of frequency at 1.62 V and -40 C, about 3.7% of bits before ageing.
      - high
@@ -135,8 +135,8 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
    * - 19
      - The array's VDD arrived through one 0.3 um met1 strap fed from its left end and a 0.26 um met2 track in each slice, so ring 2p+1 sat one strap segment further from the pin than ring 2p in every pair, invisible to a capacitance-only extraction, and no supply pin sat on an upper metal.
      - high
-     - Every slice carries a met4 VDD strip, dropped onto its met2 VDD track once a stage, and three met5 VDD straps feed every ring's strip through its own vias. A met5 VSS strap crosses the foot. The VDD and VSS pins are on met5 at the array's left edge.
-     - The supply_drop bench (largest static and switching drop at a stage of pair 7) and the offset bench, both on the resistance-extracted array in signoff/resistance/aro_puf_rc.toml (`make resistance`), before and after the grid (design notes, failure 14). The test_supply_straps layout test: every ring slice and no dummy takes VDD through its own vias.
+     - Every slice carries a met4 VDD strip, dropped onto its met2 VDD track once a stage, and three met5 VDD straps feed every ring's strip through its own vias. A met5 VSS strap crosses the foot. The VDD and VSS pins are on met5 at the array's left edge. Within each stage the pfet source row and the output row are strapped on met1.
+     - The supply_drop bench (largest static and switching drop at a stage of pair 7) and the offset bench, both on the resistance-extracted array in signoff/resistance/aro_puf_rc.toml (`make resistance`), before and after the grid (design notes, failure 14). The test_supply_straps layout test: every ring slice and no dummy takes VDD through its own vias. The static drop meets the plan's 5 mV; the switching drop (31.0 mV at best) does not, and stands in signoff/pending as supply_switching_drop with its three attempts. With wire resistance the pair offset row is missed (0.0242% at pair 0 with the grid, 0.0320% before it) and stands in signoff/pending as pair_offset_resistance (design notes, failure 18).
    * - 20
      - The ageing law of the model was not the cited one, and each corner was aged at its own supply and temperature.
      - high
@@ -165,5 +165,5 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
    * - 25
      - The capacitance-only extraction hid about a tenth of the ring's delay, and at ss_cold with resistance extracted the wakeup bench's first enable left too few clock edges to measure the frequency, so its rows went unmeasured.
      - medium
-     - The wakeup bench's first enable lasts 130 ns, and its post-processing needs at least four periods of each clock in that enable. The timing rows were run on the resistance-extracted array, and the datasheet gives the ring frequency with both extractions.
+     - The wakeup bench's first enable lasts 130 ns, and its post-processing needs at least four periods of each clock in that enable. The timing rows were run on the resistance-extracted array, and the datasheet gives the ring frequency with both extractions. Each stage's pfet source row and output row are strapped on met1. Runs with one group of nets' wire resistance shorted at a time put the largest measured share in the footer nodes (5.1% of the ring frequency at tt), through each slice's 0.26 um met2 footer track; widening that track is not done yet, and the wire resistance still slows the ring by about a tenth.
      - tests/test_post.py (a first enable with three periods must fail). The wakeup and powerdown benches on signoff/resistance/aro_puf_rc.toml at tt, ss_cold and ff_cold, recorded in the design notes (failure 14).

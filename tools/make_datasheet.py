@@ -22,10 +22,30 @@ MODEL_FIGURES = {
 }
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
-# Figures with the array's wire resistance, from runs outside CI; written in by hand after each such run
-RESISTANCE = """
-RESISTANCE_TABLE
-"""
+# Figures with the array's wire resistance, from the `make resistance` runs outside CI (design notes,
+# failure 14), written in by hand after each such run: (words, bench, figure, corner, digits, unit)
+# with the first layout's figure (commit 552bc97) and the last layout's (supply grid and met1 straps)
+RESISTANCE = [
+    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "tt", 2, "MHz", "106.08", "107.07"),
+    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "ss_cold", 2, "MHz", "62.15", "62.84"),
+    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "ff_cold", 2, "MHz", "166.79", "169.17"),
+    ("Wake-up time to the later first counter edge", "wakeup", "first_edge_ns", "tt", 2, "ns", "21.95", "21.85"),
+    ("Wake-up time to the later first counter edge", "wakeup", "first_edge_ns", "ss_cold", 2, "ns", "36.37", "36.16"),
+    ("T_settle over chain settling", "wakeup", "settle_ratio", "tt", 2, "", "2.92", "2.91"),
+    ("T_settle over chain settling", "wakeup", "settle_ratio", "ss_cold", 2, "", "4.52", "5.22"),
+    ("Systematic pair offset, all eight pairs", "offset", "pair_diff_pct", "tt", 4, "%", "0.0320", "0.0242"),
+    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "tt", 3, "V", "not run", "0.485"),
+    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "ss_cold", 3, "V", "not run", "0.632"),
+    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "ff_cold", 3, "V", "not run", "0.501"),
+    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "tt", 3, "V", "not run", "0.057"),
+    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "ss_cold", 3, "V", "not run", "0.063"),
+    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "ff_cold", 3, "V", "not run", "0.092"),
+]
+# The supply drop needs the wire resistance, so it has no capacitance-only figure
+SUPPLY_DROP = [
+    ("Largest static supply drop at a stage of pair 7", "tt", "mV", "21.4", "1.18"),
+    ("Largest switching supply drop at a stage of pair 7 (goal 5 mV, pending)", "tt", "mV", "107.4", "31.0"),
+]
 
 HEAD = """# ARO-PUF macro datasheet
 
@@ -62,7 +82,7 @@ The sequencer's full register and state description is in the sequencer document
 
 ![Wake-up of pair 6 at tt](wakeup_tt.png)
 
-The plot shows the wakeup bench at tt, with the extracted array, from {run}. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+The plot shows the wakeup bench at tt, with the extracted core (array, multiplexer, buffers and controller), from {run}. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
 
 """
 
@@ -92,7 +112,9 @@ def bench_sources():
             sources[name] = "OpenROAD flow, routed sequencer"
         elif "deck" in bench:
             deck = (ROOT / bench["deck"]).read_text()
-            if {"aro_array", "aro_mux", "aro_buffer", "aro_ctrl"} <= drawn and "core.inc" in deck:
+            if {"aro_array", "aro_mux", "aro_buffer", "aro_ctrl"} <= drawn and "macro.inc" in deck:
+                sources[name] = "extracted core, sequencer in d_cosim"
+            elif {"aro_array", "aro_mux", "aro_buffer", "aro_ctrl"} <= drawn and "core.inc" in deck:
                 sources[name] = "extracted core"
             elif "aro_array" in drawn and ("core.inc" in deck or "macro.inc" in deck):
                 sources[name] = "extracted array, schematic periphery"
@@ -145,17 +167,21 @@ def read_model_figures(spec_folder):
 
 def log_figures(spec_folder, bench, run):
     """The `name = value` figures that one run of a bench printed, its post-processing included."""
-    log = Path(spec_folder) / bench / run / "run.log"
+    folder = Path(spec_folder) / bench / run
+    log = folder / "run.log"
     if not log.is_file():
         raise SystemExit(f"{log} is missing")
     found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+    for path in (log, folder / "post.log"):
+        if not path.is_file():
+            continue
+        for line in path.read_text().splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
     return found
 
 
@@ -208,6 +234,18 @@ def other_figures(spec, array_spec):
     ]
     lines = ["| Figure | Value | Corner | Source |", "|---|---|---|---|"]
     lines += [f"| {what} | {value} | {where} | {source} |" for what, value, where, source in rows]
+    return "\n".join(lines)
+
+
+def resistance_table(spec):
+    """Figures with both extractions: capacitance only from the run, wire resistance as recorded."""
+    lines = ["| Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid and straps |",
+             "|---|---|---|---|---|"]
+    for words, bench, name, corner, digits, unit, first, last in RESISTANCE:
+        label = f"{words} ({unit})" if unit else words
+        lines.append(f"| {label} | {corner} | {log_figure(spec, bench, corner, name):.{digits}f} | {first} | {last} |")
+    for words, corner, unit, first, last in SUPPLY_DROP:
+        lines.append(f"| {words} ({unit}) | {corner} | not measured | {first} | {last} |")
     return "\n".join(lines)
 
 
@@ -327,7 +365,7 @@ These come from the benches' own printed figures in `{run}` and `{array_run}`, a
 
 ## Wire resistance
 
-CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI), the figures below were measured once; the design notes (failure 14) give them before and after the supply grid.
+CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner on the trees of commits 7d7a178 to 8e39eef, whose benches and configuration of these benches do not differ), the figures below were measured once on the first layout of the array (commit 552bc97) and once on the last, with its supply grid and met1 straps. The capacitance-only column is `{run}`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failure 14) give each run and the search for where the resistance sits; the wire resistance slows the ring of the last layout by 8 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up and power-down rows hold, and the pair offset row (at most 0.02%) does not: it stands in the pending list with its best figure.
 
 {resistance}
 
@@ -361,7 +399,7 @@ def main():
                         rows=rows_table(rows, values, bench_sources()),
                         periphery=periphery_table(periphery_spec),
                         other=other_figures(spec, array_spec),
-                        resistance=RESISTANCE.strip(),
+                        resistance=resistance_table(spec),
                         array_size=array_size(),
                         model=model_table(read_model_figures(spec)), flips=flips_table(spec))
     print(text, end="")

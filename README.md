@@ -23,61 +23,72 @@ athwart-ring is a hard macro that gives an 8-bit physical unclonable function re
 
 ## Results
 
-Figures from the CI run of `.ci/run` in a clean clone of commit 413446a, with an empty HOME (on all 8 cores). Both configurations gave SIGNOFF PASS. The ring array is drawn by layout/aro_array.py, passes DRC (the kit's KLayout deck and Magic) with no error and matches its schematic in LVS, and every core bench simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
+Figures from the CI run of `.ci/run` in a clean clone of commit e631906, with an empty HOME, on 3 of the machine's 8 cores. All three configurations gave SIGNOFF PASS. Every block of the analog core is drawn: the ring array, the multiplexer, the buffers and the controller each pass DRC (the kit's KLayout deck and Magic) with no error and match their schematics in LVS, and every core bench simulates the four extracted netlists (capacitance only), with estimated wire loads between the blocks. In the Source column, "extracted core" means these four blocks extracted. The mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Power-down deficit, 200 ns after disable, whole core | at most 0.85 V | 0.620 V | ss_cold | extracted array | met |
-| Power-down deficit, array alone (aro_array configuration) | at most 0.85 V | 0.618 V | ss_cold | extracted array | met |
-| Wake-up time to the later first counter edge | at most 50 ns | 33.3 ns | ss_hot | extracted array | met |
-| Travelling edges after each enable, also after a 10 ns EN low | exactly 1 | 1 | every corner, and 3 mismatch samples at ss_cold (own row) | extracted array | met |
+| Power-down deficit, 200 ns after disable, whole core | at most 0.85 V | 0.632 V | ss_cold | extracted core | met |
+| Power-down deficit, array alone (aro_array configuration) | at most 0.85 V | 0.619 V | ss_cold | extracted array, kit inverters as drivers | met |
+| Highest stage input above VDD, 200 ns after disable | at most 0.1 V | 0.079 V | ff_cold | extracted core | met (own row) |
+| Wake-up time to the later first counter edge | at most 50 ns | 35.2 ns | ss_cold | extracted core | met |
+| Travelling edges after each enable, also after a 10 ns EN low | exactly 1 | 1 | every corner, and 3 mismatch samples at ss_cold (own row) | extracted core | met |
 | Pair mismatch sigma, 30 fixed-seed samples | at least 0.5% | 2.06% | tt | schematic rings | met |
-| Active current, two rings, multiplexer, buffers | at most 400 uA | 362 uA | tt | extracted array | met |
-| Idle current, 10 us after disable | at most 20 uA | 1.85 uA | ff_hot | extracted array | met |
-| Faster ring frequency | at most 250 MHz | 195.1 MHz | ff_cold | extracted array | met |
-| Counter result against ring edges in its window (system bench) | at most 1 count | 0 | every corner | extracted array, sequencer in d_cosim | met |
-| Response bit, counts and tie flag (three mismatch samples) | pass | pass | tt | extracted array, sequencer in d_cosim | met |
-| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 1.81% | ff_hot | model | met |
-| Stability, stretch | at most 3% | 1.81% | ff_hot | model | met (stretch) |
-| Stability after the ten-year NBTI shift, stretch | at most 6% | 1.88% | ff_hot | model | met (stretch) |
-| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 50.00 to 50.01% | every corner | model | met |
-| Model against transistors, ring frequency at the corner's own supply and temperature | at most 2% | 0.23% | ss_cold | model against extracted array | met |
+| Active current, two rings, multiplexer, buffers | at most 400 uA | 377 uA | tt | extracted core | met |
+| Idle current, 10 us after disable | at most 20 uA | 2.35 uA | ff_hot | extracted core | met |
+| Faster ring frequency | at most 250 MHz | 191.2 MHz | ff_cold | extracted core | met |
+| Counter result against ring edges in its window (system bench) | at most 1 count | 0 | every corner | extracted core, sequencer in d_cosim | met |
+| Response bit, counts and tie flag (three mismatch samples) | pass | pass | tt | extracted core, sequencer in d_cosim | met |
+| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 1.64% | tt | model | met |
+| Stability, stretch | at most 3% | 1.64% | tt | model | met (stretch) |
+| Stability after the ten-year NBTI shift, stretch | at most 6% | 1.56% | tt | model | met (stretch) |
+| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 49.99 to 50.00% | every corner | model | met |
+| Model against transistors, ring frequency at the corner's own supply and temperature | at most 2% | 0.22% | ss_cold | model against extracted array | met |
 | Logic bench failures | 0 | 0 | once | logic in Icarus | met |
 | Unknown output bits after reset, CLK_A and CLK_B idle | 0 | 0 | once | logic in Icarus | met |
 | Detailed-route violations of the sequencer | 0 | 0 | once | OpenROAD flow, sky130hd | met |
 | Setup and hold slack at the slow corner (ss_n40C_1v60, 5% derate) | at least 0 | 0.387 and 0.652 ns | once | OpenROAD flow, sky130hd | met |
 | Setup and hold slack at the fast corner (ff_n40C_1v95, 5% derate) | at least 0 | 2.959 and 0.193 ns | once | OpenROAD flow, sky130hd | met |
-| Counter clock edges against the selected ring's own tap | at most 1 edge | 0 | every corner | extracted array | met (own row) |
-| Swap of a pair's rings, with one ring of each pair slowed | at most 1 edge | 1 | tt | extracted array | met (own row) |
-| T_settle over chain settling, both enables | at least 2 | 2.23 | ss_cold | extracted array | met (own row) |
-| Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.013% | tt | extracted array | met (own row) |
-| RMS error of the model's pair-difference drift against transistor samples | at most 0.05% | 0.043% | ff_hot | model against extracted array | met (own row) |
+| Counter clock edges against the selected ring's own tap | at most 1 edge | 0 | every corner | extracted core | met (own row) |
+| Swap of a pair's rings, with one ring of each pair slowed | at most 1 edge | 0 | tt | extracted core | met (own row) |
+| T_settle over chain settling, both enables | at least 2 | 2.25 | ss_cold | extracted core | met (own row) |
+| Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.0179% | tt | extracted core | met (own row) |
+| RMS error of the model's pair-difference drift against transistor samples | at most 0.05% | 0.036% | tt | model against extracted array | met (own row) |
+| Multiplexer: tap 2p against tap 2p+1 capacitance, pair p selected | at most 0.03 fF | 0.0071 fF | ff_cold | extracted multiplexer (aro_periphery) | met (own row) |
+| Multiplexer: tap 2p to OUT_A against tap 2p+1 to OUT_B delay | at most 1 ps | 0.51 ps | ss_cold | extracted multiplexer (aro_periphery) | met (own row) |
+| Buffer: 10-90% edge into a counter clock pin and 50 fF | at most 300 ps | 237 ps | ss_hot | extracted buffer (aro_periphery) | met (own row) |
+| Controller: slowest wake edge of a pair's enables into the array's load | at most 0.5 ns | 0.478 ns | ss_hot | extracted controller (aro_periphery) | met (own row) |
+| Controller: T_settle | 20 to 25 ns | 23.52 ns | ss_cold | extracted controller (aro_periphery) | met (own row) |
 
-All four planted faults of this tree are caught: a pull-up drawn without its lvt implant fails LVS of the array, a multiplexer that swaps the two rings of pair 3 fails the pair swap row, a controller that drives pair 3's CHAIN_EN_B from its decoder output fails the power-down row (it also leaves the model's idle bias of pair 3 at its disabled levels), and a sequencer with its compare inverted fails the logic bench.
+Outside CI, with the array's wire resistance extracted as well (`make resistance`, design notes, failure 14), the wake-up and power-down rows hold, the ring runs 8 to 12% slower than in the table, and the pair offset row is missed: 0.0242% at pair 0. It stands in signoff/pending as pair_offset_resistance, beside the supply's switching drop (31.0 mV against a goal of 5 mV) and the CPU total (ci_cpu).
 
-The jitter, from .noise and so an estimate, is 1.5 to 10.5 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model's own prediction at the four supply and temperature extremes at tt is beside the recorded `make flips` result in the datasheet. `make flips`, run outside CI on commit 072aff5, measured a residual drift of at most 0.083% of frequency on 60 transistor samples, and the model, on its drift comparison with two samples, is within 0.043% RMS of the transistors.
+All four planted faults of this tree are caught in that run: a pull-up drawn without its lvt implant fails LVS of the array; a multiplexer whose schematic and drawing both swap the two rings of pair 3 fails the pair swap row (6 edges at tt); a controller whose schematic and drawing both drive pair 3's CHAIN_EN_B from its decoder output fails the power-down row (0.96, 1.38 and 1.03 V at tt, ss_cold and ss_hot) and leaves the model's idle bias of pair 3 at its disabled levels; and a sequencer with its compare inverted fails the logic bench.
 
-The whole CI run of commit 413446a took 38 minutes 3 seconds of wall time and 230 CPU minutes on 8 cores (the user and system time of every process that it started). The CI run of commit 954612c, whose benches differ only in the model's stage 0 role, took 27 minutes 24 seconds and 136 CPU minutes. The work was the same: the first response sample did the same 21,272 steps in 1,104 CPU seconds against 683, so the machine ran every ngspice run about 60% slower in the later run. Two runs of commit 4da3205, side by side on 6 and 2 cores, took 178 and 156 CPU minutes; the 2-core run took 79 minutes 11 seconds of wall time and exited 0 with both configurations at SIGNOFF PASS. The plan's 150 CPU minutes for the whole CI is met only on the faster machine state, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The table gives each bench's CPU time in the run of commit 954612c, from the CPU seconds that each ngspice run prints (for the model bench, the elapsed time of its four single-thread ngspice runs; for the flow, the user and system time of its processes).
+The jitter, from .noise and so an estimate, is 1.6 to 10.7 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model's own prediction at the four supply and temperature extremes at tt is beside the recorded `make flips` result in the datasheet. `make flips`, run outside CI on commit 072aff5, measured a residual drift of at most 0.083% of frequency on 60 transistor samples, and the model, on its drift comparison with two samples, is within 0.036% RMS of the transistors.
 
-| Configuration | Bench | Runs | CPU minutes | CPU seconds a run |
-|---|---|---|---|---|
-| aro_array | array_powerdown | 5 corners | 2.8 | 23 to 65 |
-| aro_array | planted fault pullup_without_lvt (LVS only) | LVS | 0.0 | seconds |
-| aro_puf | active | tt | 1.2 | 69 to 69 |
-| aro_puf | flow | once | 2.8 | 170 to 170 |
-| aro_puf | idle | ff_hot | 0.6 | 33 to 33 |
-| aro_puf | logic | once | 0.1 | under 10 s |
-| aro_puf | mismatch | 30 samples at tt | 7.4 | 14 to 16 |
-| aro_puf | model | 5 corners | 18.0 | 174 to 259 |
-| aro_puf | offset | tt | 8.9 | 536 to 536 |
-| aro_puf | powerdown | 5 corners | 3.3 | 24 to 80 |
-| aro_puf | response | 3 samples at tt | 35.4 | 683 to 722 |
-| aro_puf | swap | tt | 2.7 | 162 to 162 |
-| aro_puf | system | 5 corners | 31.7 | 235 to 560 |
-| aro_puf | wakeup | 5 corners and 3 samples at ss_cold | 14.9 | 100 to 137 |
-| aro_puf | planted fault chain_b_from_decoder | powerdown, 5 corners | 3.9 | 23 to 70 |
-| aro_puf | planted fault mux_pair_swap | swap, tt | 2.6 | 155 to 155 |
-| aro_puf | planted fault seq_compare_inverted | logic, once | 0.1 | under 10 s |
+The CI of commit e631906 and that of commit 552bc97, whose array alone was drawn, ran side by side in clean clones on the same machine on the same day, each held to 3 of the 8 cores, while two single-core ngspice runs outside CI used two others. Commit 552bc97 took 58 minutes 24 seconds of wall time and 161.6 CPU minutes (the user and system time of every process that it started); commit e631906 took 67 minutes 1 second and 181.3 CPU minutes, 12.2% more, over the 10% that the drawn periphery may add. The longer enables of the wakeup, powerdown and active benches, which give the slowest ring with wire resistance its edges (design notes, failure 15), add 22%, 29% and 13% of time steps to those benches; the periphery's own configuration adds 3.2 CPU minutes; and the time of a step of the whole-core benches rose by 4 to 15%. The mismatch bench, whose deck and steps are the same in both and which holds no periphery, took 24% longer a step in the later run, so part of the difference is the machine's. Earlier runs of this machine varied from 136 to 230 CPU minutes for the same iterations. No attempt has recovered the excess yet, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The table gives each bench's CPU time, from the CPU seconds that each ngspice run prints (tools/ci_cpu.py); the flow's figure is the user and system time of its processes.
+
+| Configuration | Bench | Runs | CPU minutes, 552bc97 | CPU minutes, e631906 | CPU seconds a run, e631906 |
+|---|---|---|---|---|---|
+| aro_array | array_powerdown | 5 corners | 3.1 | 3.6 | 30 to 78 |
+| aro_array | planted fault pullup_without_lvt (LVS only) | LVS | no ngspice run | no ngspice run | |
+| aro_periphery | periphery_aro_mux | 5 corners | | 1.1 | 11 to 15 |
+| aro_periphery | periphery_aro_buffer | 5 corners | | 0.1 | 1 |
+| aro_periphery | periphery_aro_ctrl | 5 corners | | 2.0 | 23 to 25 |
+| aro_puf | active | tt | 1.1 | 1.7 | 105 |
+| aro_puf | flow | once | 3.4 | 3.3 | 196 |
+| aro_puf | idle | ff_hot | 0.6 | 0.7 | 41 |
+| aro_puf | logic | once | not counted (Icarus) | not counted (Icarus) | |
+| aro_puf | mismatch | 30 samples at tt | 7.1 | 8.8 | 15 to 20 |
+| aro_puf | model | 5 corners | 20.1 | 21.9 | up to 206 |
+| aro_puf | offset | tt | 10.6 | 12.1 | 729 |
+| aro_puf | powerdown | 5 corners | 3.5 | 4.9 | 33 to 128 |
+| aro_puf | response | 3 samples at tt | 42.5 | 43.1 | 824 to 923 |
+| aro_puf | swap | tt | 3.2 | 3.7 | 220 |
+| aro_puf | system | 5 corners | 41.1 | 41.5 | 314 to 771 |
+| aro_puf | wakeup | 5 corners and 3 samples at ss_cold | 16.0 | 22.0 | 117 to 205 |
+| aro_puf | planted fault chain_b_from_decoder | powerdown, 5 corners | 5.2 | 7.1 | 43 to 156 |
+| aro_puf | planted fault mux_pair_swap | swap, tt | 3.9 | 2.9 | 177 |
+| aro_puf | planted fault seq_compare_inverted | logic, once | not counted (Icarus) | not counted (Icarus) | |
 
 `make`, tried in a clean clone of commit 76786c5 with its processes held to 6 cores, ran every bench at the typical corner in one `signoff sim` call and the idle bench at ff_hot, and printed one results table after 16 minutes 18 seconds.
 
@@ -97,7 +108,7 @@ You need ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts with 
 | `make layout-plot` | Redraws doc/aro_array.png and doc/aro_periphery.png from the GDS files (needs klayout's Python module, found through `PYTHON_EXE`) |
 | `make flips` | Measures response flips on transistors at tt process, 60 fixed-seed samples at enrollment and the four supply and temperature extremes (outside CI) |
 | `make crossings` | Runs the wakeup, powerdown and mismatch benches at corners that cross the devices' and the passives' corners (outside CI) |
-| `make resistance` | Runs the supply drop, offset, wakeup and powerdown benches with the array's wire resistance extracted (signoff/resistance/aro_puf_rc.toml, outside CI, about an hour on 8 cores) |
+| `make resistance` | Runs the supply drop, offset, wakeup and powerdown benches with the array's wire resistance extracted (signoff/resistance/aro_puf_rc.toml, outside CI; the offset bench alone takes about two hours of one core) |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -111,6 +122,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | flow/ | The OpenROAD flow settings, constraints and script for the sequencer |
 | benches/ | Plain ngspice decks, one for each row, their post-processing in Python, the supply drop bench, the logic testbenches and the flow bench |
 | sizing/ | The gm/ID and delay table deck and its generator |
+| tools/ | The results table, the datasheet and its plots, `make flips`, the CPU count of a sign-off run by bench (ci_cpu.py) and the netlist copy with chosen nets' wire resistance shorted (short_resistors.py) |
 | layout/ | The gdstk scripts that draw the ring array, the multiplexer, the buffer and the controller, and their plot scripts |
 | signoff/ | The sign-off configurations of the macro, the drawn array and the drawn periphery, the copied locked limits and the pending list; signoff/resistance/ holds the configuration with the array's wire resistance, which CI does not run |
 | doc/ | Datasheet, design notes, design review, sizing tables, the array and periphery documents and their layout pictures |

@@ -33,11 +33,11 @@ The sequencer's full register and state description is in the sequencer document
 
 ![Wake-up of pair 6 at tt](wakeup_tt.png)
 
-The plot shows the wakeup bench at tt, with the extracted array, from CI run of commit 413446a, clean clone. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 85 to 95 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+The plot shows the wakeup bench at tt, with the extracted core (array, multiplexer, buffers and controller), from clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
 
 ## Electrical characteristics
 
-Every figure below comes from `CI run of commit 413446a, clean clone`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). The ring array is drawn, and every bench of the core simulates its extracted netlist (capacitance only). The controller, multiplexer and buffers are simulated as schematics with junction areas and estimated wire loads, and the mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because the periphery is schematic, so the Source column gives where each figure really comes from.
+Every figure below comes from `clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the estimated wire loads between blocks. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
 
 The pair sigma of the mismatch row and every flip figure rest on the kit's own mismatch model as ngspice simulates it: a threshold shift only, drawn per device with the kit's coefficients (about 56 mV at 0.42/0.15 um for an nfet_01v8). The kit varies no current factor, so neither does the model.
 
@@ -45,20 +45,20 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|
-| powerdown | at most 0.85 | V | 0.4679 | 0.6196 | 0.4309 | 0.4911 | 0.2617 | extracted array, schematic periphery |
-| wakeup_time | at most 50 | ns | 20.22 | 32.04 | 33.32 | 12.5 | 16.44 | extracted array, schematic periphery |
-| wakeup_edges | at least 1, at most 1 | edges | 1 | 1 | 1 | 1 | 1 | extracted array, schematic periphery |
-| mismatch | at least 0.5 | % | 2.063 (sigma of 30 samples) |  |  |  |  | schematic |
-| active_current | at most 400 | uA | 361.8 |  |  |  |  | extracted array, schematic periphery |
-| idle_current | at most 20 | uA |  |  |  |  | 1.853 | extracted array, schematic periphery |
-| stability | at most 6 | % | 1.075 | 0.95 | 0.9 | 1.788 | 1.812 | model, fitted to the extracted array |
-| uniqueness | at least 45, at most 55 | % | 50 | 50 | 50 | 50.01 | 50 | model, fitted to the extracted array |
-| stability_stretch (stretch) | at most 3 | % | 1.075 | 0.95 | 0.9 | 1.788 | 1.812 | model, fitted to the extracted array |
-| aged_stability_stretch (stretch) | at most 6 | % | 1.2 | 0.9625 | 1.137 | 1.625 | 1.875 | model, fitted to the extracted array |
-| model_agreement | at most 2 | % | 0.0315 | 0.2329 | 0.0137 | 0.0288 | 0.076 | model, fitted to the extracted array |
-| function | at most 1 | counts | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
-| function_tt | at least 1 | pass | 1 (worst of 3 samples) |  |  |  |  | extracted array, schematic periphery |
-| ring_frequency | at most 250 | MHz | 119.8 | 69.71 | 69.61 | 195.1 | 179.7 | extracted array, schematic periphery |
+| powerdown | at most 0.85 | V | 0.4841 | 0.6321 | 0.4594 | 0.4987 | 0.2806 | extracted core |
+| wakeup_time | at most 50 | ns | 21.36 | 35.2 | 34.71 | 13.24 | 16.59 | extracted core |
+| wakeup_edges | at least 1, at most 1 | edges | 1 | 1 | 1 | 1 | 1 | extracted core |
+| mismatch | at least 0.5 | % | 2.058 (sigma of 30 samples) |  |  |  |  | schematic |
+| active_current | at most 400 | uA | 377.3 |  |  |  |  | extracted core |
+| idle_current | at most 20 | uA |  |  |  |  | 2.346 | extracted core |
+| stability | at most 6 | % | 1.637 | 1.038 | 1.062 | 1 | 1.05 | model, fitted to the extracted array |
+| uniqueness | at least 45, at most 55 | % | 49.99 | 49.99 | 49.99 | 50 | 50 | model, fitted to the extracted array |
+| stability_stretch (stretch) | at most 3 | % | 1.637 | 1.038 | 1.062 | 1 | 1.05 | model, fitted to the extracted array |
+| aged_stability_stretch (stretch) | at most 6 | % | 1.562 | 1.062 | 1.238 | 0.9125 | 1.3 | model, fitted to the extracted array |
+| model_agreement | at most 2 | % | 0.0323 | 0.2241 | 0.0083 | 0.0781 | 0.137 | model, fitted to the extracted array |
+| function | at most 1 | counts | 0 | 0 | 0 | 0 | 0 | extracted core, sequencer in d_cosim |
+| function_tt | at least 1 | pass | 1 (worst of 3 samples) |  |  |  |  | extracted core, sequencer in d_cosim |
+| ring_frequency | at most 250 | MHz | 117.6 | 68.52 | 68.47 | 191.2 | 176.2 | extracted core |
 | logic_bench | at most 0 | failures | 0 |  |  |  |  | logic in Icarus |
 | logic_reset | at most 0 | bits | 0 |  |  |  |  | logic in Icarus |
 | flow_routing | at most 0 | violations | 0 |  |  |  |  | OpenROAD flow, routed sequencer |
@@ -66,12 +66,13 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 | flow_hold_slow | at least 0 | ns | 0.652 |  |  |  |  | OpenROAD flow, routed sequencer |
 | flow_setup_fast | at least 0 | ns | 2.959 |  |  |  |  | OpenROAD flow, routed sequencer |
 | flow_hold_fast | at least 0 | ns | 0.193 |  |  |  |  | OpenROAD flow, routed sequencer |
-| pair_offset | at most 0.02 | % | 0.01336 |  |  |  |  | extracted array, schematic periphery |
-| routing | at most 1 | edges | 0 | 0 | 0 | 0 | 0 | extracted array, schematic periphery |
-| pair_swap | at most 1 | edges | 1 |  |  |  |  | extracted array, schematic periphery |
-| wakeup_margin | at least 2 | ratio | 7.435 | 2.234 | 7.03 | 7.874 | 4.3 | extracted array, schematic periphery |
-| wakeup_edges_mismatch | at least 1, at most 1 | edges |  | 1 (worst of 3 samples) |  |  |  | extracted array, schematic periphery |
-| model_drift | at most 0.05 | % | 0.0297 | 0.02891 | 0.02855 | 0.04174 | 0.04251 | model, fitted to the extracted array |
+| powerdown_overshoot | at most 0.1 | V | 0.06805 | 0.07415 | 0.05925 | 0.07929 | 0.002824 | extracted core |
+| pair_offset | at most 0.02 | % | 0.01787 |  |  |  |  | extracted core |
+| routing | at most 1 | edges | 0 | 0 | 0 | 0 | 0 | extracted core, sequencer in d_cosim |
+| pair_swap | at most 1 | edges | 0 |  |  |  |  | extracted core |
+| wakeup_margin | at least 2 | ratio | 5.347 | 2.254 | 2.877 | 3.364 | 8.699 | extracted core |
+| wakeup_edges_mismatch | at least 1, at most 1 | edges |  | 1 (worst of 3 samples) |  |  |  | extracted core |
+| model_drift | at most 0.05 | % | 0.03632 | 0.02382 | 0.0244 | 0.02327 | 0.0258 | model, fitted to the extracted array |
 
 ## Model
 
@@ -83,48 +84,87 @@ Jitter is an estimate from .noise, because ngspice's devices are silent in a tra
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Period jitter, estimate from .noise | ps | 3.91 | 6.329 | 10.5 | 1.54 | 2.069 |
-| RMS error of the predicted pair-difference drift | % | 0.0297 | 0.02891 | 0.02855 | 0.04174 | 0.04251 |
-| Largest idle PMOS gate-source voltage, end of a 2 us idle | V | 0.3834 | 0.5582 | 0.3261 | 0.4191 | 0.0345 |
-| Largest idle deficit 200 ns after disable, model's idle run | V | 0.4669 | 0.6195 | 0.4296 | 0.4919 | 0.2613 |
-| Ring 7 in the grid run against the 8-pair run | % | 0.00084 | 0.00043 | 0.00014 | 0.00564 | 0.00111 |
-| CPU seconds of the model's own statistics | s | 0.6 | 0.8 | 0.8 | 1.3 | 1 |
+| Period jitter, estimate from .noise | ps | 3.963 | 6.45 | 10.66 | 1.568 | 2.102 |
+| RMS error of the predicted pair-difference drift | % | 0.03632 | 0.02382 | 0.0244 | 0.02327 | 0.0258 |
+| Largest idle PMOS gate-source voltage, end of a 2 us idle | V | 0.3904 | 0.5585 | 0.328 | 0.4212 | 0.0055 |
+| Largest idle deficit 200 ns after disable, model's idle run | V | 0.4841 | 0.6301 | 0.4557 | 0.4974 | 0.2795 |
+| Ring 7 in the grid run against the 8-pair run | % | 0 | 0.00073 | 0.00029 | 0.00941 | 0.00057 |
+| CPU seconds of the model's own statistics | s | 0.4 | 0.7 | 0.6 | 0.9 | 0.9 |
 
 ![Nominal ring frequency against temperature at tt](model_frequency_tt.png)
 
 ![Flip share over supply and temperature at tt](model_flips_tt.png)
 
-The plots come from the tt model run of `CI run of commit 413446a, clean clone`, made by `make plots`.
+The plots come from the tt model run of `clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml`, made by `make plots`.
 
 At tt the model also gives its flip share at the four extremes of the range beside the recorded `make flips` run on transistors (60 fixed-seed samples of two schematic rings, commit 072aff5):
 
 | VDD (V) | Temp (C) | make flips, flipped pairs | make flips, Gaussian share | Model, 1000 chips |
 |---|---|---|---|---|
-| 1.62 | -40 | 0 of 60 | 1.23% | 0.73% |
-| 1.62 | 125 | 0 of 60 | 0.79% | 0.62% |
-| 1.98 | -40 | 1 of 60 | 0.77% | 1.07% |
-| 1.98 | 125 | 0 of 60 | 0.83% | 0.94% |
+| 1.62 | -40 | 0 of 60 | 1.23% | 1.20% |
+| 1.62 | 125 | 0 of 60 | 0.79% | 0.96% |
+| 1.98 | -40 | 1 of 60 | 0.77% | 1.64% |
+| 1.98 | 125 | 0 of 60 | 0.83% | 0.78% |
+
+## Drawn periphery
+
+The multiplexer, the buffer and the controller are signed off on their own in `clean-clone CI run of commit e631906, signoff run signoff/aro_periphery.toml`, with one row on each block's extracted netlist (DRC and LVS clean). The periphery document describes their floorplans.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|---|
+| mux_cap_match | at most 0.03 | fF | 0.007095 | 0.006451 | 0.006835 | 0.007114 | 0.007052 | extracted block |
+| mux_delay_match | at most 1 | ps | 0.27 | 0.51 | 0.36 | 0.17 | 0.16 | extracted block |
+| buffer_edge | at most 300 | ps | 170 | 229.4 | 237.2 | 137.2 | 147.6 | extracted block |
+| buffer_high | at most 10 | % | 1.234e-14 | 6.173e-05 | 0 | 1.121e-14 | 1.121e-14 | extracted block |
+| buffer_low | at most 10 | % | 2.556e-05 | 1.915e-07 | 0.0008947 | 2.506e-06 | 0.02087 | extracted block |
+| ctrl_edge | at most 0.5 | ns | 0.3299 | 0.4781 | 0.4783 | 0.261 | 0.3139 | extracted block |
+| ctrl_t_settle_low | at least 20 | ns |  | 23.52 |  |  |  | extracted block |
+| ctrl_t_settle_high | at most 25 | ns |  | 23.52 |  |  |  | extracted block |
 
 ## Other figures
 
-These come from the CI run of commit 633096b, whose layout and benches this run shares, from the benches' own printed figures, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
+These come from the benches' own printed figures in `clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml` and `clean-clone CI run of commit e631906, signoff run signoff/aro_array.toml`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
-| Power-down deficit of the array alone (array_powerdown row, at most 0.85 V) | 0.468, 0.618, 0.431, 0.492 and 0.263 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
+| Power-down deficit of the array alone (array_powerdown row, at most 0.85 V) | 0.468, 0.619, 0.431, 0.493, 0.261 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
+| Highest stage input above VDD 200 ns after disable, array alone with kit drivers | 0.168, 0.135, 0.082, 0.202, 0.004 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
+| Highest stage input above VDD within 200 ns of disable, whole core | 0.068, 0.074, 0.068, 0.079, 0.068 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | powerdown bench, extracted core |
 | Mean pair frequency difference (design review, finding 5) | -0.060% over 30 samples | tt | mismatch bench, schematic rings |
-| Ring frequency range at the corners | 69.6 to 195.1 MHz | ss_cold to ff_cold | wakeup bench, extracted array |
-| T_settle over chain settling, both enables | 2.23 (2.20 to 2.26 in three mismatch samples) | ss_cold | wakeup bench, extracted array |
-| Footer bounce while a ring runs, peak and mean | 44.2 and 17.4 mV; 60.8 and 30.1 mV | tt; ff_hot | wakeup bench, extracted array |
-| Controller current while idle (own supply, outside the idle row) | 8.8 uA | ff_hot | idle bench, extracted array |
-| Controller current while a pair runs | 0.05 uA | tt | active bench, extracted array |
-| Counts of a pair in the system bench (WINDOW_LOG2 = 4, 50 MHz clock) | 23 to 62 | ss_cold to ff_cold | system bench, extracted array |
+| T_settle over chain settling, both enables, in the mismatch samples | 1.95 to 2.25 in 3 samples | ss_cold | wakeup bench, extracted core |
+| Footer bounce while a ring runs, peak and mean | 44.3 and 17.4 mV; 61.0 and 30.1 mV | tt; ff_hot | wakeup bench, extracted core |
+| Controller current while idle (own supply, outside the idle row) | 9.01 uA | ff_hot | idle bench, extracted core |
+| Controller current while a pair runs | 0.043 uA | tt | active bench, extracted core |
+| Counts of a pair in the system bench (WINDOW_LOG2 = 4, 50 MHz clock) | 22 to 62 | every corner | system bench, extracted core |
 | Residual drift of the pair difference and its Gaussian flip share, worst extreme | 0.083% and 1.23% (1.62 V, -40 C) | tt process | `make flips`, 60 samples, schematic rings, commit 072aff5 |
 
-The active current of 362 uA at tt meets the specification's 400 uA but is above the plan's budget of 340 uA, because the ring stage is wider. The project's pair offset row is met on the extracted array with the shield between slices (0.013% against 0.02%, pair 0 beside a dummy).
+## Wire resistance
+
+CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner on the trees of commits 7d7a178 to 8e39eef, whose benches and configuration of these benches do not differ), the figures below were measured once on the first layout of the array (commit 552bc97) and once on the last, with its supply grid and met1 straps. The capacitance-only column is `clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failure 14) give each run and the search for where the resistance sits; the wire resistance slows the ring of the last layout by 8 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up and power-down rows hold, and the pair offset row (at most 0.02%) does not: it stands in the pending list with its best figure.
+
+| Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid and straps |
+|---|---|---|---|---|
+| Ring frequency, faster ring of pair 6 (MHz) | tt | 117.58 | 106.08 | 107.07 |
+| Ring frequency, faster ring of pair 6 (MHz) | ss_cold | 68.52 | 62.15 | 62.84 |
+| Ring frequency, faster ring of pair 6 (MHz) | ff_cold | 191.24 | 166.79 | 169.17 |
+| Wake-up time to the later first counter edge (ns) | tt | 21.36 | 21.95 | 21.85 |
+| Wake-up time to the later first counter edge (ns) | ss_cold | 35.20 | 36.37 | 36.16 |
+| T_settle over chain settling | tt | 5.35 | 2.92 | 2.91 |
+| T_settle over chain settling | ss_cold | 2.25 | 4.52 | 5.22 |
+| Systematic pair offset, all eight pairs (%) | tt | 0.0179 | 0.0320 | 0.0242 |
+| Power-down deficit, 200 ns after disable (V) | tt | 0.484 | not run | 0.485 |
+| Power-down deficit, 200 ns after disable (V) | ss_cold | 0.632 | not run | 0.632 |
+| Power-down deficit, 200 ns after disable (V) | ff_cold | 0.499 | not run | 0.501 |
+| Highest stage input above VDD 200 ns after disable (V) | tt | 0.068 | not run | 0.057 |
+| Highest stage input above VDD 200 ns after disable (V) | ss_cold | 0.074 | not run | 0.063 |
+| Highest stage input above VDD 200 ns after disable (V) | ff_cold | 0.079 | not run | 0.092 |
+| Largest static supply drop at a stage of pair 7 (mV) | tt | not measured | 21.4 | 1.18 |
+| Largest switching supply drop at a stage of pair 7 (goal 5 mV, pending) (mV) | tt | not measured | 107.4 | 31.0 |
 
 ## Layout
 
 ![Drawn ring array](aro_array.png)
 
-The drawn array is 171.81 by 72.75 um: sixteen ring slices at a 9.46 um pitch with a dummy slice at each end. The array layout document describes the slice.
+The drawn array is 172.06 by 72.75 um: sixteen ring slices at a 9.46 um pitch with a dummy slice at each end, its supply on met5 straps. The array layout document describes the slice.
+
+![Drawn buffer, multiplexer and controller](aro_periphery.png)

@@ -129,6 +129,8 @@ The CI run of commit 633096b, with attempts 1 and 2 in place, took 138 CPU minut
 
 With the model, flow and four faults added, the CI run of commit 954612c took 136 CPU minutes and 27 minutes 24 seconds of wall time on 6 cores. Two runs of commit 4da3205, made side by side on 6 and 2 cores, took 178 and 156 CPU minutes. Their ngspice runs did the same steps and iterations as those of commit 954612c, 25 to 35% slower (the first response sample took 21,272 steps in 922 against 683 CPU seconds), so the difference is the machine's, not the benches'. The CI run of commit 413446a took 230 CPU minutes and 38 minutes 3 seconds on 8 cores, its first response sample the same 21,272 steps in 1,104 CPU seconds.
 
+The drawn periphery may add at most 10% to the CPU total (architecture, Simulation cost). Clean clones of commits 552bc97 (array drawn, periphery schematic) and e631906 (all four blocks drawn) ran `.ci/run` side by side on the same machine on the same day, each held to 3 of the 8 cores with `taskset`: 161.6 and 181.3 CPU minutes (user and system time of the whole run), 58 min 24 s and 67 min 1 s, so 12.2% more. By bench (tools/ci_cpu.py on both runs' output folders), ngspice took 158.0 and 177.2 minutes. The wakeup, powerdown and active benches, whose enables were lengthened for the slowest ring with wire resistance (failure 15), took 22%, 29% and 13% more time steps; the periphery's own configuration took 3.2 minutes; and a step of the whole-core benches took 4 to 15% longer. The mismatch bench, whose deck and 240,600 steps are the same in both runs and which holds no periphery, took 24% longer a step in the later run, so the machine's own variation is of the size of the excess. An earlier pair of runs of commits 552bc97 and 8e39eef, the same morning, took 136.5 and 148.9 CPU minutes, with the controller fault's reruns missing from the second because its patch no longer applied (failure 17). No change has been tried yet to recover the excess, and ci_cpu stays in signoff/pending.
+
 ### 9. Systematic pair offset of the extracted array
 
 The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and the project holds the largest pair difference below 0.02%. The schematic array gave 0.003%. In the CI run of commit ed30ee3, with the array extracted, ring 2p ran 0.019 to 0.020% slower than ring 2p+1 in pairs 1 to 6, 0.028% slower in pair 0 and 0.002% faster in pair 7. Two runs of the offset bench at tt on commit 8b0edc9 isolate the array's layout. With the 2 fF on OUT_A removed, the extracted array still gives -0.020 to -0.022% in pairs 0 to 6 (-0.008% in pair 7). With the schematic array and the present ring, the bench gives 0.0022% at worst.
@@ -178,6 +180,99 @@ The powerdown bench prints the highest stage input of the sixteen rings above VD
 | 8, kept | 0.42/2 um | 0.42/0.3 um | 0.095 V ff_cold | 2.21 |
 
 The rising edge of CHAIN_EN_B sets most of the overshoot (attempts 1 and 2), and the rest at ff_cold follows the rising edge of CLOSE_EN_B (attempts 2 to 4). A slow CLOSE_EN_B, however, breaks the wake-up margin after the bench's 10 ns EN low: the chain of attempt 4 took 21.3 ns to settle at ss_cold against 9.2 ns. The follower of attempt 7, which lifts CLOSE_EN_B quickly to a threshold below VDD, helped neither figure, so the stage 0 pull-up needs the top of the CLOSE_EN_B swing early, and that is the part whose speed also sets the overshoot. Attempt 8 keeps both figures inside their limits, with little margin at ff_cold. Every run here is `signoff sim` of the powerdown or wakeup bench at one corner on the schematic controller; the figures with the drawn controller are in the CI run.
+
+### 14. Supply of the array and its wire resistance
+
+CI extracts capacitance only. The configuration signoff/resistance/aro_puf_rc.toml, which CI does not run, extracts the array with its wire resistance (about 17,000 resistors) and runs the supply_drop, offset, wakeup and powerdown benches on it (`make resistance`). The supply_drop bench (benches/supply_drop.py) finds, in the extracted netlist, the VDD piece at the source of every inverter pfet of pair 7, runs the whole core with pair 7 enabled for 80 ns, and prints the largest drop from the supply pin averaged over 40 ns of running (static) and the largest drop at any instant (switching). Pair 7 was the pair furthest from the only VDD pin of the first layout.
+
+The first layout fed VDD from the left end of one 0.3 um met1 strap over the head, down a 0.26 um met2 track in each slice. Each slice now also carries a met4 VDD strip, 2.8 um wide, between the previous slice's MIM and its own MIM island, dropped onto the met2 track through a met3 bar in a hole of the VSS plane once a stage. Three met5 VDD straps, 3.2 um wide, cross the stages and reach every ring's strip through two via4 cuts each, and a met5 VSS strap crosses the foot with a via stack onto the plane in every slice. The VDD and VSS pins are on met5 at the left edge. The dummies get no via4, because their tracks are tied to VSS.
+
+Every figure below is from `signoff sim signoff/resistance/aro_puf_rc.toml BENCH --corner CORNER`, with `-D array_layout=` set to the GDS that layout/aro_array.py draws at the layout's commit, on the trees of commits 7d7a178 to 8e39eef, whose benches and whose configuration of these benches do not differ (since 8e39eef the supply_drop bench also prints the ring frequency of pair 7). Pair offset is the offset bench (all eight pairs, 2 fF more on OUT_A, no mismatch); ring frequency, first edge and T_settle over chain settling are the wakeup bench's (pair 6).
+
+| Layout | Static drop (mV) | Switching drop (mV) | Pair offset, tt | Ring, tt (MHz) | Ring, ss_cold (MHz) | Ring, ff_cold (MHz) | First edge, tt and ss_cold (ns) | T_settle over settling, tt and ss_cold |
+|---|---|---|---|---|---|---|---|---|
+| First layout (commit 552bc97) | 21.4 | 107.4 | 0.0320% | 106.08 | 62.15 | 166.79 | 21.95, 36.37 | 2.92, 4.52 |
+| Supply grid (commit d67078d) | 2.09 | 56.4 | not run | 106.28 | 62.42 | 167.46 | 21.89, 36.23 | 2.87, 4.55 |
+| Grid and met1 straps (commits 7d7a178 to 8e39eef) | 1.18 | 31.0 | 0.0242% | 107.07 | 62.84 | 169.17 | 21.85, 36.16 | 2.91, 5.22 |
+| Same layout, capacitance only (CI run of commit e631906) | | | 0.0179% | 117.58 | 68.52 | 191.24 | 21.36, 35.20 | 5.35, 2.25 |
+
+The offset row (at most 0.02%) does not hold with wire resistance: 0.0320% on the first layout and 0.0242% on the last, against 0.0179% with capacitance only on the last layout (see below). Wire resistance slows the ring of the last layout by 8.9% at tt, 8.3% at ss_cold and 11.5% at ff_cold. On the last layout with wire resistance every other row of these benches holds. Wakeup, three fixed-seed mismatch samples at ss_cold: one travelling edge in each, first edge 35.9 to 36.3 ns (at most 50), ring 63.3 to 64.6 MHz, T_settle over settling 3.60 to 3.97 (at least 2). Powerdown at tt, ss_cold and ff_cold: deficit 0.485, 0.632 and 0.501 V (at most 0.85), highest stage input above VDD 200 ns after disable 0.057, 0.063 and 0.092 V (at most 0.1); at ss_cold both rings made their third edge by 72.9 ns, with EN falling at 95.3 ns. The footer bounce of the selected pair at ff_cold (footer_peak_mv) rose from 62.6 mV on the first layout to 110.6 mV with the grid and 111.7 mV with the straps (80.3 mV at tt, 59.4 mV at ss_cold); what in the grid raised it has not been isolated, and no row bounds it.
+
+The switching drop stays above the plan's 5 mV (architecture, Supply of the array). Three attempts are recorded: the grid (56.4 mV), the met1 straps (31.0 mV), and a copy of the last layout's netlist in which the 683 VDD resistors that join two inner nodes of the network were set to 1 mohm, leaving the 3,336 that touch a device terminal: 0.96 mV static and 30.2 mV switching (the supply_drop bench's deck on that copy, outside the sign-off). So a perfect network would leave the drop where it is, and what remains sits in the pieces that join each pfet source to the network. The goal stands in signoff/pending as supply_switching_drop with its best figure.
+
+The grid moved neither ring frequency: the resistance that slows the ring is not in the supply straps. A second change then strapped the stage's pfet source row and its output row on met1 through every other licon. Before it, the source current of the far contacts ran up to about 3.5 um along a 0.17 um li1 strip to the single mcon at the VDD track (about 20 squares, of the order of 0.26 kohm), and the output current likewise along li1 to the single mcon of the output row.
+
+To find where the rest of the resistance sits, the supply_drop bench was run on copies of the last layout's netlist (the cells of the `make resistance` supply_drop run of commit 8e39eef) in which tools/short_resistors.py set every resistor inside a chosen group of nets to 1 mohm, with the bench's own header and the command `SIGNOFF_HEADER=... SIGNOFF_NETLIST=COPY SIGNOFF_DIR=... python3 benches/supply_drop.py`. The bench runs the whole core (schematic periphery) with pair 7 enabled at tt and prints both rings' frequency over four periods.
+
+| Nets whose wire resistance is shorted | Resistors | Ring of pair 7, tt (MHz) | Against none |
+|---|---|---|---|
+| None | 0 | 107.02 | |
+| Stage outputs (xringN_outM) | 1,504 | 106.98 | -0.04% |
+| Enables (CHAIN_EN, CHAIN_EN_B, CLOSE_EN, CLOSE_EN_B) | 1,696 | 107.10 | +0.07% |
+| VSS | 14,009 | 108.18 | +1.1% |
+| VDD | 4,019 | 108.70 | +1.6% |
+| Footer and tap-gate nodes (xringN_vfoot, xringN_tmid) | 459 | 112.45 | +5.1% |
+| Stage inputs (xringN_inM) | 1,456 | did not finish in the bench's 90 minutes | |
+| All | 23,223 | 117.57 | +9.9% |
+
+The single groups other than the stage inputs sum to 7.8% of the 9.9%; the gains need not add, and the stage inputs' own figure is not measured, because their run did not finish. The footer node is the largest single site measured. Every stage's nfet source reaches the footer drain at the foot of the slice through the slice's 0.26 um met2 vfoot track, which runs about 60 um from the footer drain to the top stage, about 30 ohm at met2's 0.125 ohm a square, so the upper stages pull down through a resistance that the capacitance-only extraction leaves out. Widening or doubling that track (a met4 strip, as for VDD) is the next change to the layout; it is not made here, and every timing figure of the datasheet states both extractions.
+
+### 15. Measurements that could pass when they failed
+
+The offset bench looked for each pair's edges from the pair's enable onwards with no end and no preset, so a dead pair would have taken the next pair's edges, and a failed measure keeps the previous pair's value in ngspice. The active, idle and powerdown benches measured that both rings ran and nothing read the result. In the clean-clone run of commit 552bc97 the powerdown bench's third clock edge came after the disable at ss_hot, so its run check had already failed unseen. Each pair's edges are now searched inside its own enable and preset to -1, the post-processing fails unless they lie inside that enable, and the run checks reach benches/post.py, which fails unless both rings made their checked edge before the disable or the end of the run. The powerdown enable was lengthened from 60 to 90 ns, the array_powerdown enable from 80 to 90 ns, and the active run from 110 to 125 ns. In the powerdown bench the third edge now comes 41 ns after EN at tt and 65 ns at ss_cold with the capacitance-only array (`signoff sim`, commit e504a92 tree), so the ring with wire resistance, about 10% slower, still makes it 20 ns before the disable.
+
+The wakeup bench timed the ring over the first enable, which with wire resistance at ss_cold left only two rising clock crossings after the first edge, so its post-processing raised and every wake-up row there went unmeasured. The first enable now lasts 130 ns, four periods of the 62 MHz ring after its first edge at 33 ns with 20% to spare, and the post-processing requires five crossings.
+
+### 16. Drawn periphery
+
+The multiplexer, the buffer and the controller are drawn by layout/aro_mux.py, layout/aro_buffer.py and layout/aro_ctrl.py and signed off in signoff/aro_periphery.toml. The periphery document describes the floorplans. These are the design failures met on the way, from `signoff sim` runs of each block's own deck on its extracted netlist.
+
+| Block | Problem | Cause | Fix |
+|---|---|---|---|
+| aro_mux | Tap 2p and tap 2p+1 differed by 0.054 fF with the two output buses straight | Each bus ran beside another neighbour over its whole length, and Magic couples shapes up to 8 um apart | The buses swap rows twice, each crossing once on met1 and once on met2, so both see the same neighbours: 0.0071 fF at worst |
+| aro_mux | 0.11 fF between the taps of a pair after the twist | The twist left the middle shield piece floating | An li1 bridge ties it to VSS |
+| aro_mux | 0.1 fF more on one bus | One select line ran from gate A to gate B across the pair | Each column carries its own select segment, joined on li1 at the pair's middle |
+| aro_ctrl | T_settle 29.81 ns extracted at ss_cold against 22.07 ns on the schematic, above the 25 ns of the plan | Extraction put 1.5 to 2 fF of wire on each delay node and about 50 and 42 fF on the en_i and close_b buses | Wider gaps between the met1 buses (en_i 49.6 to 41.7 fF, close_b 42.0 to 33.4 fF), the delay pfets shortened from 6.3 to 5.4 um and the nfets from 1.5 to 1.3 um, and en_i's driver widened from 1.5/3 to 2/4 um: 23.52 ns extracted. The schematic alone now gives 17.36 ns, so the schematic controller no longer meets the plan's T_settle. Every bench of the macro's configuration simulates the drawn one; the model's idle run, which only disables a pair, still includes the schematic |
+| aro_ctrl | The CHAIN_EN_B edge 0.68 ns at ss_cold on both netlists | The driver was sized for about 32 fF, and the drawn array puts 64.8 fF of wire and about 47 fF of gates on that net | The edge that matters is the wake edge, the fall, which its 1.5 um nfet makes in at most 0.478 ns. The rise is slow on purpose (failure 13), so the controller's row bounds the wake edges only |
+| aro_ctrl | The deck's disable edges went unmeasured at ss_cold and ss_hot | CHAIN_EN_B now takes 22 to 58 ns from 10 to 90% as it rises | The deck runs 200 ns |
+
+The buffer met its row at the first draw (237 ps at ss_hot, against 300 ps). Its drawn fingers share their drains, so the extraction sees smaller drain junctions than the schematic's one-piece areas.
+
+### 17. Planted faults in the drawn blocks
+
+In the clean-clone CI run of commit 8e39eef the macro's configuration failed its faults check: the patch of chain_b_from_decoder no longer applied to the controller's schematic, whose CHAIN_EN_B driver had changed (failure 13), and mux_pair_swap moved no figure of the pair_swap row, because it changed only the multiplexer's schematic while every bench now simulates the drawn multiplexer. Both patches now carry the slip in the schematic and in the drawing alike, so that the patched block still matches in LVS: the multiplexer labels the tap pins of pair 3 the other way round, and pair 3's controller slice is drawn as its own cell whose CHAIN_EN_B driver takes the decoder output. Each fault builds the layouts again (`make layout`) after its patch. `signoff extract` of each patched block against its patched schematic gave "Circuits match uniquely", and the extracted multiplexer connects TAP6 to OUT_B and TAP7 to OUT_A.
+
+### 18. Pair offset with wire resistance
+
+The offset bench (all eight pairs, 2 fF more on OUT_A, no mismatch) at tt gives, in percent of the pair's mean frequency (positive when ring 2p is faster):
+
+| Pair | Capacitance only, CI run of commit e631906 | Wire resistance, first layout | Wire resistance, grid and met1 straps |
+|---|---|---|---|
+| 0 | -0.0179 | +0.0169 | -0.0242 |
+| 1 | -0.0071 | +0.0214 | -0.0128 |
+| 2 | -0.0094 | +0.0299 | -0.0128 |
+| 3 | -0.0071 | +0.0320 | -0.0107 |
+| 4 | -0.0094 | +0.0256 | -0.0129 |
+| 5 | -0.0071 | +0.0191 | -0.0128 |
+| 6 | -0.0094 | +0.0148 | -0.0107 |
+| 7 | -0.0047 | +0.0085 | -0.0043 |
+
+The wire resistance runs are `signoff sim signoff/resistance/aro_puf_rc.toml offset --corner tt -j 1`, with `-D array_layout=` set to the first layout's GDS for the middle column, on the tree of commit 8e39eef (6,274 CPU seconds for the last layout, 4,590 for the first). On the first layout ring 2p ran faster in every pair, largest in the middle pairs, as the one-ended VDD strap would give. With the grid the sign turned and the spread across the pairs became nearly flat, but the offset grew by about 0.004% in every pair against the capacitance-only run, and pair 0, which is also the worst with capacitance only, went over the limit: 0.0242% against 0.02%.
+
+To find where it sits, pair 0 was run alone on copies of the last layout's netlist from that run: its deck cut at 100 ns (`tran 50p 100n`, which keeps the full run's 50 ps largest step) and tools/short_resistors.py applied to the cells. The unchanged copy gave the full run's figure to the last digit.
+
+| Nets whose wire resistance is shorted | Pair 0, ring A and ring B (MHz) | Pair 0 offset |
+|---|---|---|
+| None | 107.014, 107.040 | -0.0242% |
+| VDD and VSS | 109.889, 109.915 | -0.0229% |
+| Footer and tap-gate nodes (xringN_vfoot, xringN_tmid) | 112.438, 112.470 | -0.0288% |
+| Stage outputs (xringN_outM) | 106.983, 107.002 | -0.0175% |
+
+Neither the supply's resistance nor the footer's sets the offset of pair 0: with the supply shorted it stays at 0.0229%, and with the footer and tap-gate nodes shorted it grows to 0.0288% while the ring runs 5.1% faster. With the stage outputs' resistance alone shorted, pair 0 comes back to 0.0175%, close to the 0.0179% of the capacitance-only run: the excess that wire resistance adds to pair 0 sits in the stage output nets (each joins the stage's drains and, through its met3 island, the MIM top plate), and what remains is the pair-0 excess that the capacitance-only run shows as well. A first copy of this deck without the full run's largest step (`tran 50p 100n 0 17.7n`) gave -0.0184% for the unchanged netlist, against -0.0242% with the 50 ps step, so the figure moves by about 0.006% with the time step alone, a third of the limit; the bench's time step, and not only the layout, bears on this row. The row stands in signoff/pending as pair_offset_resistance with its best figure, 0.0242%. No layout change has been tried against it yet; the candidates are the stage output wiring of the edge rings, the edge of the array beside pair 0, where the capacitance-only run shows most of the excess, and a check of the bench's step.
+
+### 19. Wake-up margin in the mismatch samples
+
+The plan's fix for the wake-up margin (design review, finding 15) asks for T_settle at least twice the chain settling of the slowest of the mismatch samples at ss_cold. The wakeup_margin row judges the nominal run of each corner only, and the three fixed-seed samples at ss_cold print their ratio beside the wakeup_edges_mismatch row. In the CI run of commit e631906 (extracted core, capacitance only) the samples gave 2.253, 2.242 and 1.953: sample 3's chain took 12.09 ns to settle against 10.3 to 10.45 ns in the others, with T_settle 23.61 ns. In the CI run of commit 552bc97 (schematic periphery) the same three seeds gave 2.20 to 2.26, and on the last layout with wire resistance 3.60 to 3.97. Every sample still made exactly one travelling edge. What makes sample 3's chain settle late has not been isolated; the devices that the seeds reach changed when the periphery became extracted, so the samples of the two runs are not the same draws. The shortfall stands in signoff/pending as wakeup_margin_mismatch with its figure.
 
 ## Crossings of the ranges
 
