@@ -272,7 +272,7 @@ Neither the supply's resistance nor the footer's sets the offset of pair 0: with
 
 ### 19. Wake-up margin in the mismatch samples
 
-The plan's fix for the wake-up margin (design review, finding 15) asks for T_settle at least twice the chain settling of the slowest of the mismatch samples at ss_cold. The wakeup_margin row judges the nominal run of each corner only, and the three fixed-seed samples at ss_cold print their ratio beside the wakeup_edges_mismatch row. In the CI run of commit e631906 (extracted core, capacitance only) the samples gave 2.253, 2.242 and 1.953: sample 3's chain took 12.09 ns to settle against 10.3 to 10.45 ns in the others, with T_settle 23.61 ns. In the CI run of commit 552bc97 (schematic periphery) the same three seeds gave 2.20 to 2.26, and on the last layout with wire resistance 3.60 to 3.97. Every sample still made exactly one travelling edge. What makes sample 3's chain settle late has not been isolated; the devices that the seeds reach changed when the periphery became extracted, so the samples of the two runs are not the same draws. The shortfall stands in signoff/pending as wakeup_margin_mismatch with its figure.
+The plan's fix for the wake-up margin (design review, finding 15) asks for T_settle at least twice the chain settling of the slowest of the mismatch samples at ss_cold. The wakeup_margin row judges the nominal run of each corner only, and the three fixed-seed samples at ss_cold print their ratio beside the wakeup_edges_mismatch row. In the CI run of commit e631906 (extracted core, capacitance only) the samples gave 2.253, 2.242 and 1.953, and the CI run of commit 31f08d7 gave the same figures: sample 3's chain took 12.09 ns to settle against 10.3 to 10.45 ns in the others, with T_settle 23.61 ns. In the CI run of commit 552bc97 (schematic periphery) the same three seeds gave 2.20 to 2.26, and on the last layout with wire resistance 3.60 to 3.97. Every sample still made exactly one travelling edge. What makes sample 3's chain settle late has not been isolated; the devices that the seeds reach changed when the periphery became extracted, so the samples of the two runs are not the same draws. The shortfall stands in signoff/pending as wakeup_margin_mismatch with its figure.
 
 ## Crossings of the ranges
 
