@@ -112,9 +112,10 @@ def bench_sources():
             sources[name] = "OpenROAD flow, routed sequencer"
         elif "deck" in bench:
             deck = (ROOT / bench["deck"]).read_text()
-            if {"aro_array", "aro_mux", "aro_buffer", "aro_ctrl"} <= drawn and "macro.inc" in deck:
+            core_drawn = {"aro_array", "aro_mux", "aro_buffer", "aro_ctrl"} <= drawn
+            if core_drawn and "macro.inc" in deck:
                 sources[name] = "extracted core, sequencer in d_cosim"
-            elif {"aro_array", "aro_mux", "aro_buffer", "aro_ctrl"} <= drawn and "core.inc" in deck:
+            elif core_drawn and "core.inc" in deck:
                 sources[name] = "extracted core"
             elif "aro_array" in drawn and ("core.inc" in deck or "macro.inc" in deck):
                 sources[name] = "extracted array, schematic periphery"
