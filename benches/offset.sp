@@ -43,6 +43,12 @@ while pair < 8
   echo "event stop_a_$&pair $&stop_a_ns"
   echo "event start_b_$&pair $&start_b_ns"
   echo "event stop_b_$&pair $&stop_b_ns"
+  * echo prints six digits, 1 ps on an edge after 100 ns, so the five-period spans
+  * go out in ps as well, where six digits resolve 0.1 ps (0.0002 % of the span)
+  let span_a_ps = (stop_a - start_a) * 1e12
+  let span_b_ps = (stop_b - start_b) * 1e12
+  echo "event span_a_$&pair $&span_a_ps"
+  echo "event span_b_$&pair $&span_b_ps"
   let pair = pair + 1
 end
 rusage all

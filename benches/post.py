@@ -120,6 +120,10 @@ def footer_figures(events, data, footer):
     return {"footer_peak_mv": 1e3 * peak, "footer_mean_mv": 1e3 * mean}
 
 
+# two edges, each rounded to the nearest ps after 100 ns, with room
+SPAN_AGREEMENT_PS = 2.0
+
+
 def offset_figures(events, pairs=8, periods=5):
     """Largest systematic pair difference, in percent of the pair's mean frequency.
 
@@ -131,11 +135,17 @@ def offset_figures(events, pairs=8, periods=5):
         opens, closes = need(events, f"opens_{pair}", f"closes_{pair}")
         frequencies = []
         for side in ("a", "b"):
-            start, stop = need(events, f"start_{side}_{pair}", f"stop_{side}_{pair}")
+            start, stop, span = need(events, f"start_{side}_{pair}", f"stop_{side}_{pair}",
+                                     f"span_{side}_{pair}")
             if not opens < start < stop <= closes:
                 raise ValueError(f"ring {side.upper()} of pair {pair} has no edges inside its enable "
                                  f"({start:g} to {stop:g} ns against {opens:g} to {closes:g} ns)")
-            frequencies.append(periods / (stop - start) * 1e3)
+            # The edges come in ns to six digits, so the span in ps must agree with them
+            # to their rounding; the span's own digits give the frequency.
+            if abs(span - (stop - start) * 1e3) > SPAN_AGREEMENT_PS:
+                raise ValueError(f"ring {side.upper()} of pair {pair}: span {span:g} ps disagrees with "
+                                 f"its edges {start:g} to {stop:g} ns")
+            frequencies.append(periods / span * 1e6)
         freq_a, freq_b = frequencies
         worst = max(worst, abs(200 * (freq_a - freq_b) / (freq_a + freq_b)))
     return {"pair_diff_pct": worst}

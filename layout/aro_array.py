@@ -13,7 +13,7 @@ FIRST_N_W = 1.26
 GATE_P_W = 2.52
 GATE_N_W = 1.26
 PULLUP_W = 0.42
-FIRST_PULLUP_W = 1.26
+FIRST_PULLUP_W = 2.52
 FOOTER_W = 7.0
 TAP_P_W = 1.26
 TAP_N_W = 0.42
@@ -55,6 +55,7 @@ VIA4 = 0.8
 VIA4_LANDING = 1.18       # met4 around a via4
 STRAP = 3.2               # met5 supply strap width
 LINE = 0.13               # half width of a met1 pad or stub
+STRAP_GAP = 0.2           # met1 gap between two pairs' enable straps
 
 
 def snap(value):
@@ -493,14 +494,17 @@ def draw_array(library, plan, ring_slice):
             paint.box("met2", x - LINE, p.top - 0.1, x + LINE, rows[name] + LINE)
             paint.via(x, rows[name])
     paint.box("met1", first_ring, rows["VDD"] - 0.15, last_ring, rows["VDD"] + 0.15)
+    # Run each enable of a pair over the whole width of both its slices, so that the
+    # head of either ring, its return wire's end included, sees the same straps above it.
     for pair in range(PAIRS):
+        left = (1 + 2 * pair) * p.width + STRAP_GAP / 2
+        right = (3 + 2 * pair) * p.width - STRAP_GAP / 2
         for name, column in columns.items():
             if name == "VDD":
                 continue
+            paint.box("met1", left, rows[name] - LINE, right, rows[name] + LINE)
             first = (1 + 2 * pair) * p.width + column
-            second = first + p.width
-            paint.box("met1", first, rows[name] - LINE, second, rows[name] + LINE)
-            paint.label(f"{name}{pair}", "met1", (first + second) / 2, rows[name], 0.3, 0.26)
+            paint.label(f"{name}{pair}", "met1", first + p.width / 2, rows[name], 0.3, 0.26)
 
     # Tie every net of the two dummy slices to VSS, their wells included, so that
     # each dummy device has all its terminals on one net and the match drops it.

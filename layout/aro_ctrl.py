@@ -10,6 +10,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from aro_array import (CUT, DIFF_OVER_CUT, ENDCAP, GATE_SPACE, IMPLANT, LINE, NWELL_OVER_P, PAD,  # noqa: E402
                        Painter, contact_columns)
+from aro_array import Plan as ArrayPlan  # noqa: E402
 
 # device sizes in um as in the controller schematic, (p width, n width)
 EN_INPUT = (0.84, 0.42)
@@ -35,7 +36,7 @@ LENGTH = 0.15
 PAIRS = 8
 BITS = 3
 # two ring slices of the array
-PAIR_PITCH = 2 * 9.46
+PAIR_PITCH = 2 * ArrayPlan().width
 
 # rules and tracks in um
 HALF = 0.345              # contact column to gate centre, clear of a poly contact on li1

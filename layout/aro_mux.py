@@ -7,6 +7,7 @@ from pathlib import Path
 import gdstk
 
 from aro_array import CUT, ENDCAP, IMPLANT, LENGTH, LINE, NWELL_OVER_P, PAD, ROW, TRACK, Painter, tap
+from aro_array import Plan as ArrayPlan
 
 # device sizes in um, as in the multiplexer schematic
 SWITCH_N_W = 0.42
@@ -15,7 +16,7 @@ PARK_W = 0.42
 JUNCTION = 0.29           # diffusion beyond the gate, as = 0.1218 at w = 0.42
 
 PAIRS = 8
-TAP_PITCH = 9.46          # ring slice width of the array
+TAP_PITCH = ArrayPlan().width   # ring slice width of the array
 
 # rules and widths in um
 LI_OVER_CUT = 0.08

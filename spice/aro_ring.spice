@@ -15,9 +15,12 @@ xn0 out0 in0 vfoot VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654
 * transmission gate 1.26/2.52 um: a minimum pass nfet drifted the pair difference at 1.98 V and 125 C
 xtn0 out0 CHAIN_EN in1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xtp0 out0 CHAIN_EN_B in1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
-* lvt pull-up 1.26 um here and 0.42 um, the narrowest lvt bin, elsewhere
-* After a short EN low, in0 and the return wire must be pulled up again before the chain can settle.
-xu0 VDD CLOSE_EN_B in0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+* lvt pull-up 2.52 um here and 0.42 um, the narrowest lvt bin, elsewhere
+* After a short EN low, in0 and the return wire must be pulled up again before the chain can
+* settle. Over eight stop phases before a 10 ns EN low at ss_cold, mismatch sample 3 settled
+* in up to 12.4 ns with 1.26 um and 10.8 ns with 2.52 um; a 2.1 um stage 0 nfet gave 9.7 ns but
+* raised the footer bounce at tt to 61 mV, over the 50 mV budget (design notes, failure 19).
+xu0 VDD CLOSE_EN_B in0 VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
 * 4 x 4 um MIM sets about 128 MHz at tt and keeps ff_cold under 250 MHz
 xc0 out0 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 

@@ -14,7 +14,10 @@ METALS = {68, 69, 70, 71}
 POLY = 66
 PIN, LABEL = 16, 5
 PAIRS = 8
-PAIR_PITCH = 2 * 9.46
+sys.path.insert(0, str(ROOT / "layout"))
+from aro_array import Plan as ArrayPlan  # noqa: E402
+
+PAIR_PITCH = 2 * ArrayPlan().width
 OUTPUTS = ("CHAIN_EN", "CHAIN_EN_B", "CLOSE_EN", "CLOSE_EN_B", "SEL", "SEL_B")
 
 

@@ -283,6 +283,7 @@ def offset_events(differences, start=20.0):
         for side, frequency in (("a", 100.0 + difference / 2), ("b", 100.0 - difference / 2)):
             events[f"start_{side}_{pair}"] = opens + start
             events[f"stop_{side}_{pair}"] = opens + start + 5e3 / frequency
+            events[f"span_{side}_{pair}"] = 5e6 / frequency
     return events
 
 
@@ -304,12 +305,15 @@ def test_offset_percent_of_mean():
     events = offset_events({}, start=10.0)
     events["stop_a_5"] = events["start_a_5"] + 5e3 / 200.0
     events["stop_b_5"] = events["start_b_5"] + 5e3 / (200.0 / 3)
+    events["span_a_5"] = 5e6 / 200.0
+    events["span_b_5"] = 5e6 / (200.0 / 3)
     print("offset: 200 and 66.7 MHz differ by 100 % of their mean")
     assert post.offset_figures(events)["pair_diff_pct"] == pytest.approx(100.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("name, value", [("start_a_7", None), ("stop_b_0", None), ("opens_3", None),
-                                         ("closes_6", None), ("start_a_4", -1.0), ("stop_b_2", -1.0)])
+                                         ("closes_6", None), ("start_a_4", -1.0), ("stop_b_2", -1.0),
+                                         ("span_a_5", None), ("span_b_1", None)])
 def test_offset_bad_pair(name, value):
     events = offset_events({})
     if value is None:
@@ -318,6 +322,34 @@ def test_offset_bad_pair(name, value):
         events[name] = value
     print(f"offset: {name} = {value} must raise")
     with pytest.raises(ValueError):
+        post.offset_figures(events)
+
+
+def test_offset_spans_give_the_digits():
+    """Edges rounded to the ps, as echo prints them after 100 ns, hide 0.004 % that the spans keep."""
+    events = offset_events({2: 0.004})
+    for name in list(events):
+        if name.startswith(("start_", "stop_")):
+            events[name] = float(f"{events[name]:.6g}")
+    figures = post.offset_figures(events)
+    print(f"offset: 0.004 MHz at 100 MHz from the spans gives {figures['pair_diff_pct']:.6f} %")
+    assert figures["pair_diff_pct"] == pytest.approx(0.004, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, shift", [("span_a_3", 3.0), ("span_b_6", -3.0), ("span_a_0", 1e3)])
+def test_offset_span_against_edges(name, shift):
+    events = offset_events({})
+    events[name] += shift
+    print(f"offset: {name} moved by {shift} ps from its edges must raise")
+    with pytest.raises(ValueError, match="disagrees"):
+        post.offset_figures(events)
+
+
+def test_offset_swapped_spans():
+    events = offset_events({4: 2.0})
+    events["span_a_4"], events["span_b_4"] = events["span_b_4"], events["span_a_4"]
+    print("offset: the spans of rings A and B of pair 4 swapped must raise, 5 ns span difference")
+    with pytest.raises(ValueError, match="pair 4"):
         post.offset_figures(events)
 
 

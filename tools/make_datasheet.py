@@ -251,12 +251,17 @@ def resistance_table(spec):
 
 
 def array_size():
-    """Width and height of the drawn array, from its GDS."""
+    """Width and height of the drawn array and its slice pitch, from its GDS."""
     path = ROOT / "build" / "layout" / "aro_array.gds"
     if not path.is_file():
         raise SystemExit(f"{path} is missing; run make layout")
-    (x0, y0), (x1, y1) = gdstk.read_gds(str(path)).top_level()[0].bounding_box()
-    return f"{x1 - x0:.2f} by {y1 - y0:.2f}"
+    top = gdstk.read_gds(str(path)).top_level()[0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    columns = sorted(reference.origin[0] for reference in top.references
+                     if reference.cell.name == "aro_slice")
+    if len(columns) < 2:
+        raise SystemExit(f"{path} holds no stepped aro_slice")
+    return f"{x1 - x0:.2f} by {y1 - y0:.2f}", f"{columns[1] - columns[0]:.2f}"
 
 
 def periphery_table(periphery_spec):
@@ -374,7 +379,7 @@ CI extracts capacitance only. With the array's wire resistance extracted as well
 
 ![Drawn ring array](aro_array.png)
 
-The drawn array is {array_size} um: sixteen ring slices at a 9.46 um pitch with a dummy slice at each end, its supply on met5 straps. The array layout document describes the slice.
+The drawn array is {array_size} um: sixteen ring slices at a {slice_pitch} um pitch with a dummy slice at each end, its supply on met5 straps. The array layout document describes the slice.
 
 ![Drawn buffer, multiplexer and controller](aro_periphery.png)
 """
@@ -396,12 +401,13 @@ def main():
     array_run = run.replace("aro_puf", "aro_array")
     periphery_run = run.replace("aro_puf", "aro_periphery")
     text = HEAD.format(run=run)
+    size, pitch = array_size()
     text += BODY.format(run=run, array_run=array_run, periphery_run=periphery_run,
                         rows=rows_table(rows, values, bench_sources()),
                         periphery=periphery_table(periphery_spec),
                         other=other_figures(spec, array_spec),
                         resistance=resistance_table(spec),
-                        array_size=array_size(),
+                        array_size=size, slice_pitch=pitch,
                         model=model_table(read_model_figures(spec)), flips=flips_table(spec))
     print(text, end="")
 
