@@ -94,7 +94,6 @@ def delay_slopes(found, ring, by_point, corner_key, corner_runs):
     for d in found:
         if d.ring == ring:
             count[d.role] = count.get(d.role, 0) + 1
-    step = decks.SHIFT_V
     linear, quadratic = {}, {}
     for point, runs in by_point.items():
         missing = set(decks.GRID_RUNS) - set(runs)
@@ -114,6 +113,7 @@ def delay_slopes(found, ring, by_point, corner_key, corner_runs):
                         changes[shift] = 1 / corner_runs[label][side] - 1 / nominal[side]
         line, square = {}, {}
         for role in devices.ROLES:
+            step = decks.shift_v(role)
             if (role, -1) in changes:
                 plus, minus = changes[(role, 1)], changes[(role, -1)]
                 line[role] = (plus - minus) / (2 * step * count[role])

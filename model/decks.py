@@ -7,6 +7,16 @@ TEMPERATURES = (-40.0, 0.0, 25.0, 85.0, 125.0)
 ENROLLMENT = (1.8, 25.0)
 EXTREMES = ((1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0))
 SHIFT_V = 0.03
+# The stage nfets are shifted by their own threshold sigma (55 mV at 0.42/0.15 in the kit's
+# models), so that their second-order term is taken over the range of their draws. With
+# 30 mV, the model's drift missed the transistor samples at 1.62 V and -40 C by up to 0.22%
+# (design notes, failure 20).
+ROLE_SHIFT_V = {"inv_n": 0.055}
+
+
+def shift_v(role):
+    """Threshold shift of a role's devices in the grid and corner runs, in volts."""
+    return ROLE_SHIFT_V.get(role, SHIFT_V)
 CLOSE_NS = 15.0
 FIRST_RISE = 2
 PERIODS = 2
@@ -140,7 +150,7 @@ def grid_control(devices, pair):
             if shift:
                 role, sign = shift
                 group = by_ring_role[(ring, role)]
-                block += shift_lines(group, lambda d: f"{nominal_name(d)} + {sign * SHIFT_V}")
+                block += shift_lines(group, lambda d: f"{nominal_name(d)} + {sign * shift_v(role)}")
                 shifted += group
         block += transient_block(label, supply, temperature, (a, b))
         block += shift_lines(shifted, nominal_name)

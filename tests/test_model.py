@@ -196,3 +196,56 @@ def test_pair_subcircuit_grounds_other_rings():
     assert kept > 0
     assert "xring2_out0" not in body
     assert "C9 xring0_out0 VSS" in body
+
+
+# delay_slopes
+
+def slope_case(step_of):
+    """Grid and corner runs of a pair whose ring periods follow a known polynomial in each
+    role's total threshold shift, made with the shift that `step_of` gives each role."""
+    import bench
+    import decks
+    line = {role: (index + 1) * 1e-12 for index, role in enumerate(ROLES)}
+    square = {role: 0.0 for role in ROLES}
+    square["inv_n"] = 4e-10
+    count = {role: 13 for role in ROLES}
+    count["footer"], count["inv_n"], count["inv_n0"] = 2, 12, 1
+    found = [devices.Device(f"x{role}{i}", "nfet", "d", "g", "s", 0.42, 0.15, ring, role)
+             for ring in (6, 7) for role in ROLES for i in range(count[role])]
+    nominal_period = 1e-8
+
+    def frequencies(shifts):
+        periods = []
+        for shift in shifts:
+            period = nominal_period
+            if shift:
+                role, sign = shift
+                dv = sign * step_of(role)
+                period += count[role] * (line[role] * dv + square[role] * dv * dv)
+            periods.append(1 / period)
+        return tuple(periods)
+
+    point = (1.8, 25.0)
+    runs = {label: frequencies(shifts) for label, shifts in decks.GRID_RUNS.items()}
+    corner = {label: frequencies(shifts) for label, shifts in decks.CORNER_RUNS.items()}
+    linear, quadratic = bench.delay_slopes(found, 7, {point: runs}, point, corner)
+    return line, square, linear[point], quadratic[point]
+
+
+def test_delay_slopes_recover_each_role_at_its_own_shift():
+    import decks
+    line, square, linear, quadratic = slope_case(decks.shift_v)
+    print(f"slopes: stage nfets shifted by {decks.shift_v('inv_n') * 1e3:.0f} mV, the rest by "
+          f"{decks.SHIFT_V * 1e3:.0f} mV; inv_n {linear['inv_n']:.3e} s/V, {quadratic['inv_n']:.3e} s/V2")
+    assert decks.shift_v("inv_n") != decks.SHIFT_V
+    for role in ROLES:
+        assert linear[role] == pytest.approx(line[role], rel=1e-6)
+    assert quadratic["inv_n"] == pytest.approx(square["inv_n"], rel=1e-6)
+
+
+def test_delay_slopes_fail_with_the_wrong_shift():
+    import decks
+    line, square, linear, quadratic = slope_case(lambda role: decks.SHIFT_V)
+    print(f"slopes: runs made at 30 mV but read at {decks.shift_v('inv_n') * 1e3:.0f} mV for inv_n give "
+          f"{quadratic['inv_n']:.3e} against {square['inv_n']:.3e} s/V2")
+    assert quadratic["inv_n"] != pytest.approx(square["inv_n"], rel=0.1)
