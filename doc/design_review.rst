@@ -91,7 +91,7 @@ Two more cases were found by reading the plan and the specification without simu
      - The stability row rests on the drift of the pair difference, which the frequency agreement row does not bound. A missed drift of 0.15% of frequency can double the real flip rate.
      - medium
      - The model bench must fail when the RMS error of predicted pair-difference drift, from enrollment to any extreme, exceeds 0.05% of frequency, and it adds the measured error into the population's drift.
-     - The project row model_drift (model.drift_error_pct at most 0.05%, at every corner), and the model adds that error into the population's drift.
+     - The project row model_drift (model.drift_error_pct at most 0.05%, at every corner), and the model adds that error into the population's drift. Since the drawing of commit f892699 gave the bench two new samples, the row is missed at the fast corners (0.054% at ff_cold at best) and stands in signoff/pending with three attempts (design notes, failure 20).
 
 Review of the first transistor cut
 ----------------------------------
@@ -116,7 +116,7 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - T_settle against chain settling was set at typical MIM capacitance, with 3% of margin at ss_cold, so a slow mismatch sample could close the ring before the chain settled.
      - medium
      - The chain settling of the selected pair is measured in the core at each corner's own resistors and capacitors and printed beside T_settle. Stage 0's nfet, which the runs showed to be the slow stage, is 1.26 um.
-     - The wakeup_margin row (T_settle at least twice the settling over both enables, at every corner), the wakeup_edges_mismatch row (three samples at ss_cold, one travelling edge in each), and `make crossings` with ff devices and high capacitors (design notes, failure 3 and crossings). The wakeup_margin row judges the nominal runs only; with the drawn core, the third mismatch sample at ss_cold gives 1.95, and the shortfall stands in signoff/pending as wakeup_margin_mismatch (design notes, failure 19).
+     - The wakeup_margin row (T_settle at least twice the settling over both enables, at every corner), the wakeup_edges_mismatch row (three samples at ss_cold, one travelling edge in each), and `make crossings` with ff devices and high capacitors (design notes, failure 3 and crossings). The wakeup_margin row judges the nominal runs only. With the drawn core the third mismatch sample at ss_cold gave 1.95; the isolating runs of failure 19 of the design notes found stage 0 settling late after a short EN low, and with stage 0's pull-up widened to 2.52 um the three samples give 2.38 to 2.80 with capacitance only, but 1.988 in one sample with the array's wire resistance, so the shortfall stands in signoff/pending as wakeup_margin_mismatch with its three attempts.
    * - 16
      - With process fixed, the pair difference drifted by 0.22% of frequency at 1.62 V and -40 C, about 3.7% of bits before ageing.
      - high
@@ -136,7 +136,7 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - The array's VDD arrived through one 0.3 um met1 strap fed from its left end and a 0.26 um met2 track in each slice, so ring 2p+1 sat one strap segment further from the pin than ring 2p in every pair, invisible to a capacitance-only extraction, and no supply pin sat on an upper metal.
      - high
      - Every slice carries a met4 VDD strip, dropped onto its met2 VDD track once a stage, and three met5 VDD straps feed every ring's strip through its own vias. A met5 VSS strap crosses the foot. The VDD and VSS pins are on met5 at the array's left edge. Within each stage the pfet source row and the output row are strapped on met1.
-     - The supply_drop bench (largest static and switching drop at a stage of pair 7) and the offset bench, both on the resistance-extracted array in signoff/resistance/aro_puf_rc.toml (`make resistance`), before and after the grid (design notes, failure 14). The test_supply_straps layout test: every ring slice and no dummy takes VDD through its own vias. The static drop meets the plan's 5 mV; the switching drop (31.0 mV at best) does not, and stands in signoff/pending as supply_switching_drop with its three attempts. With wire resistance the pair offset row is missed (0.0242% at pair 0 with the grid, 0.0320% before it) and stands in signoff/pending as pair_offset_resistance (design notes, failure 18).
+     - The supply_drop bench (largest static and switching drop at a stage of pair 7) and the offset bench, both on the resistance-extracted array in signoff/resistance/aro_puf_rc.toml (`make resistance`), before and after the grid (design notes, failure 14). The test_supply_straps layout test: every ring slice and no dummy takes VDD through its own vias. The static drop meets the plan's 5 mV; the switching drop (31.0 mV at best) does not, and stands in signoff/pending as supply_switching_drop with its three attempts. With wire resistance the pair offset row was missed (0.0242% at pair 0 with the grid, 0.0320% before it); with each pair's enable straps drawn over both of its slices it holds, 0.0132% with wire resistance on the present layout (design notes, failure 18).
    * - 20
      - The ageing law of the model was not the cited one, and each corner was aged at its own supply and temperature.
      - high

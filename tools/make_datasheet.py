@@ -23,28 +23,29 @@ MODEL_FIGURES = {
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # Figures with the array's wire resistance, from the `make resistance` runs outside CI (design notes,
-# failure 14), written in by hand after each such run: (words, bench, figure, corner, digits, unit)
-# with the first layout's figure (commit 552bc97) and the last layout's (supply grid and met1 straps)
+# failures 14, 18 and 19), written in by hand after each such run: (words, bench, figure, corner, digits, unit)
+# with the first layout's figure (commit 552bc97), the 9.46 um slice's with the supply grid and met1
+# straps (commits 7d7a178 to 8e39eef) and the present layout's (tree of commit f892699)
 RESISTANCE = [
-    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "tt", 2, "MHz", "106.08", "107.07"),
-    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "ss_cold", 2, "MHz", "62.15", "62.84"),
-    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "ff_cold", 2, "MHz", "166.79", "169.17"),
-    ("Wake-up time to the later first counter edge", "wakeup", "first_edge_ns", "tt", 2, "ns", "21.95", "21.85"),
-    ("Wake-up time to the later first counter edge", "wakeup", "first_edge_ns", "ss_cold", 2, "ns", "36.37", "36.16"),
-    ("T_settle over chain settling", "wakeup", "settle_ratio", "tt", 2, "", "2.92", "2.91"),
-    ("T_settle over chain settling", "wakeup", "settle_ratio", "ss_cold", 2, "", "4.52", "5.22"),
-    ("Systematic pair offset, all eight pairs", "offset", "pair_diff_pct", "tt", 4, "%", "0.0320", "0.0242"),
-    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "tt", 3, "V", "not run", "0.485"),
-    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "ss_cold", 3, "V", "not run", "0.632"),
-    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "ff_cold", 3, "V", "not run", "0.501"),
-    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "tt", 3, "V", "not run", "0.057"),
-    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "ss_cold", 3, "V", "not run", "0.063"),
-    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "ff_cold", 3, "V", "not run", "0.092"),
+    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "tt", 2, "MHz", "106.08", "107.07", "106.24"),
+    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "ss_cold", 2, "MHz", "62.15", "62.84", "62.36"),
+    ("Ring frequency, faster ring of pair 6", "wakeup", "ring_mhz", "ff_cold", 2, "MHz", "166.79", "169.17", "167.79"),
+    ("Wake-up time to the later first counter edge", "wakeup", "first_edge_ns", "tt", 2, "ns", "21.95", "21.85", "22.06"),
+    ("Wake-up time to the later first counter edge", "wakeup", "first_edge_ns", "ss_cold", 2, "ns", "36.37", "36.16", "36.56"),
+    ("T_settle over chain settling", "wakeup", "settle_ratio", "tt", 2, "", "2.92", "2.91", "2.96"),
+    ("T_settle over chain settling", "wakeup", "settle_ratio", "ss_cold", 2, "", "4.52", "5.22", "4.55"),
+    ("Systematic pair offset, all eight pairs", "offset", "pair_diff_pct", "tt", 4, "%", "0.0320", "0.0242", "0.0132"),
+    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "tt", 3, "V", "not run", "0.485", "0.481"),
+    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "ss_cold", 3, "V", "not run", "0.632", "0.632"),
+    ("Power-down deficit, 200 ns after disable", "powerdown", "deficit_v", "ff_cold", 3, "V", "not run", "0.501", "0.498"),
+    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "tt", 3, "V", "not run", "0.057", "0.079"),
+    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "ss_cold", 3, "V", "not run", "0.063", "0.066"),
+    ("Highest stage input above VDD 200 ns after disable", "powerdown", "over_v", "ff_cold", 3, "V", "not run", "0.092", "0.086"),
 ]
 # The supply drop needs the wire resistance, so it has no capacitance-only figure
 SUPPLY_DROP = [
-    ("Largest static supply drop at a stage of pair 7", "tt", "mV", "21.4", "1.18"),
-    ("Largest switching supply drop at a stage of pair 7 (goal 5 mV, pending)", "tt", "mV", "107.4", "31.0"),
+    ("Largest static supply drop at a stage of pair 7", "tt", "mV", "21.4", "1.18", "1.25"),
+    ("Largest switching supply drop at a stage of pair 7 (goal 5 mV, pending)", "tt", "mV", "107.4", "31.0", "30.7"),
 ]
 
 HEAD = """# ARO-PUF macro datasheet
@@ -240,13 +241,15 @@ def other_figures(spec, array_spec):
 
 def resistance_table(spec):
     """Figures with both extractions: capacitance only from the run, wire resistance as recorded."""
-    lines = ["| Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid and straps |",
-             "|---|---|---|---|---|"]
-    for words, bench, name, corner, digits, unit, first, last in RESISTANCE:
+    lines = ["| Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid "
+             "and straps, 9.46 um slice | Wire resistance, present layout |",
+             "|---|---|---|---|---|---|"]
+    for words, bench, name, corner, digits, unit, first, grid, present in RESISTANCE:
         label = f"{words} ({unit})" if unit else words
-        lines.append(f"| {label} | {corner} | {log_figure(spec, bench, corner, name):.{digits}f} | {first} | {last} |")
-    for words, corner, unit, first, last in SUPPLY_DROP:
-        lines.append(f"| {words} ({unit}) | {corner} | not measured | {first} | {last} |")
+        lines.append(f"| {label} | {corner} | {log_figure(spec, bench, corner, name):.{digits}f} | {first} | {grid} "
+                     f"| {present} |")
+    for words, corner, unit, first, grid, present in SUPPLY_DROP:
+        lines.append(f"| {words} ({unit}) | {corner} | not measured | {first} | {grid} | {present} |")
     return "\n".join(lines)
 
 
@@ -339,7 +342,7 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 
 ## Model
 
-The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets. Its parameters come from the model bench at each corner: nominal frequency over three supplies and five temperatures, the delay change of each device role at every grid point, the systematic term of all eight pairs, and the idle gate bias of every ring PMOS, all from the extracted array. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate. The model adds the RMS error of its predicted pair-difference drift, found against two fixed-seed transistor samples of pair 3, to every evaluation away from enrollment. The corner's own supply and temperature are left out of the frequency fit and give the agreement row.
+The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets, taken from shifts of their threshold sigma (55 mV). Its parameters come from the model bench at each corner: nominal frequency over three supplies and five temperatures, the delay change of each device role at every grid point, the systematic term of all eight pairs, and the idle gate bias of every ring PMOS, all from the extracted array. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate. The model adds the RMS error of its predicted pair-difference drift, found against two fixed-seed transistor samples of pair 3, to every evaluation away from enrollment; on the two samples that the present drawing gives, that error is over the 0.05% of its row at ff_cold and ff_hot, which stands in the pending list (design notes, failure 20). The corner's own supply and temperature are left out of the frequency fit and give the agreement row.
 
 The ten-year NBTI shift of each ring PMOS follows the reaction-diffusion power law of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006), a threshold shift growing as the sixth root of stress time, with its field and Arrhenius factors. It is driven by the idle gate bias of the model's own power-down run and by the active stress of evaluations, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design". Its magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of that paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. The aged row uses the corner's own supply and temperature as the stress condition. The idle bias stays below the PMOS threshold, so the idle stress adds nearly nothing, and the aged figure is set by the evaluations.
 
@@ -371,7 +374,7 @@ These come from the benches' own printed figures in `{run}` and `{array_run}`, a
 
 ## Wire resistance
 
-CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner on the trees of commits 7d7a178 to 8e39eef, whose benches and configuration of these benches do not differ), the figures below were measured once on the first layout of the array (commit 552bc97) and once on the last, with its supply grid and met1 straps. The capacitance-only column is `{run}`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failure 14) give each run and the search for where the resistance sits; the wire resistance slows the ring of the last layout by 8 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up and power-down rows hold, and the pair offset row (at most 0.02%) does not: it stands in the pending list with its best figure.
+CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner), the figures below were measured on the first layout of the array (commit 552bc97, on the trees of commits 7d7a178 to 8e39eef), on the 9.46 um slice with its supply grid and met1 straps (same trees), and on the present layout (tree of commit f892699, whose drawing and benches are those of this run). The capacitance-only column is `{run}`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failures 14, 18 and 19) give each run; the wire resistance slows the ring of the present layout by 9 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up, power-down and offset rows hold on the present layout; one of the three mismatch samples at ss_cold gives T_settle over chain settling of 1.988, below the plan's 2, and stands in the pending list.
 
 {resistance}
 

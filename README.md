@@ -23,25 +23,25 @@ athwart-ring is a hard macro that gives an 8-bit physical unclonable function re
 
 ## Results
 
-Figures from the CI run of `.ci/run` in a clean clone of commit e631906, with an empty HOME, on 3 of the machine's 8 cores. All three configurations gave SIGNOFF PASS. Every block of the analog core is drawn: the ring array, the multiplexer, the buffers and the controller each pass DRC (the kit's KLayout deck and Magic) with no error and match their schematics in LVS, and every core bench simulates the four extracted netlists (capacitance only), with estimated wire loads between the blocks. In the Source column, "extracted core" means these four blocks extracted. The mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
+Figures from the CI run of `.ci/run` in a clean clone of commit 59e14f0, with an empty HOME, on the machine's 8 cores while single-core ngspice runs outside CI used some of them (exit 0, 37 minutes 1 second). aro_array and aro_periphery gave SIGNOFF PASS; aro_puf gave SIGNOFF OPEN, for the model_drift row alone, which stands in signoff/pending with three recorded attempts and its best figure (design notes, failure 20). Every block of the analog core is drawn: the ring array, the multiplexer, the buffers and the controller each pass DRC (the kit's KLayout deck and Magic) with no error and match their schematics in LVS, and every core bench simulates the four extracted netlists (capacitance only), with estimated wire loads between the blocks. In the Source column, "extracted core" means these four blocks extracted. The mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Power-down deficit, 200 ns after disable, whole core | at most 0.85 V | 0.632 V | ss_cold | extracted core | met |
-| Power-down deficit, array alone (aro_array configuration) | at most 0.85 V | 0.619 V | ss_cold | extracted array, kit inverters as drivers | met |
-| Highest stage input above VDD, 200 ns after disable | at most 0.1 V | 0.079 V | ff_cold | extracted core | met (own row) |
-| Wake-up time to the later first counter edge | at most 50 ns | 35.2 ns | ss_cold | extracted core | met |
+| Power-down deficit, array alone (aro_array configuration) | at most 0.85 V | 0.620 V | ss_cold | extracted array, kit inverters as drivers | met |
+| Highest stage input above VDD, 200 ns after disable | at most 0.1 V | 0.081 V | ff_cold | extracted core | met (own row) |
+| Wake-up time to the later first counter edge | at most 50 ns | 35.5 ns | ss_cold | extracted core | met |
 | Travelling edges after each enable, also after a 10 ns EN low | exactly 1 | 1 | every corner, and 3 mismatch samples at ss_cold (own row) | extracted core | met |
 | Pair mismatch sigma, 30 fixed-seed samples | at least 0.5% | 2.06% | tt | schematic rings | met |
-| Active current, two rings, multiplexer, buffers | at most 400 uA | 377 uA | tt | extracted core | met |
+| Active current, two rings, multiplexer, buffers | at most 400 uA | 379 uA | tt | extracted core | met |
 | Idle current, 10 us after disable | at most 20 uA | 2.35 uA | ff_hot | extracted core | met |
-| Faster ring frequency | at most 250 MHz | 191.2 MHz | ff_cold | extracted core | met |
+| Faster ring frequency | at most 250 MHz | 190.8 MHz | ff_cold | extracted core | met |
 | Counter result against ring edges in its window (system bench) | at most 1 count | 0 | every corner | extracted core, sequencer in d_cosim | met |
 | Response bit, counts and tie flag (three mismatch samples) | pass | pass | tt | extracted core, sequencer in d_cosim | met |
-| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 1.64% | tt | model | met |
-| Stability, stretch | at most 3% | 1.64% | tt | model | met (stretch) |
-| Stability after the ten-year NBTI shift, stretch | at most 6% | 1.56% | tt | model | met (stretch) |
-| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 49.99 to 50.00% | every corner | model | met |
+| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 1.40% | ff_cold | model | met |
+| Stability, stretch | at most 3% | 1.40% | ff_cold | model | met (stretch) |
+| Stability after the ten-year NBTI shift, stretch | at most 6% | 1.48% | ff_cold | model | met (stretch) |
+| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 49.997 to 50.005% | every corner | model | met |
 | Model against transistors, ring frequency at the corner's own supply and temperature | at most 2% | 0.22% | ss_cold | model against extracted array | met |
 | Logic bench failures | 0 | 0 | once | logic in Icarus | met |
 | Unknown output bits after reset, CLK_A and CLK_B idle | 0 | 0 | once | logic in Icarus | met |
@@ -50,22 +50,22 @@ Figures from the CI run of `.ci/run` in a clean clone of commit e631906, with an
 | Setup and hold slack at the fast corner (ff_n40C_1v95, 5% derate) | at least 0 | 2.959 and 0.193 ns | once | OpenROAD flow, sky130hd | met |
 | Counter clock edges against the selected ring's own tap | at most 1 edge | 0 | every corner | extracted core | met (own row) |
 | Swap of a pair's rings, with one ring of each pair slowed | at most 1 edge | 0 | tt | extracted core | met (own row) |
-| T_settle over chain settling, both enables | at least 2 | 2.25 | ss_cold | extracted core | met (own row) |
-| Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.0179% | tt | extracted core | met (own row) |
-| RMS error of the model's pair-difference drift against transistor samples | at most 0.05% | 0.036% | tt | model against extracted array | met (own row) |
-| Multiplexer: tap 2p against tap 2p+1 capacitance, pair p selected | at most 0.03 fF | 0.0071 fF | ff_cold | extracted multiplexer (aro_periphery) | met (own row) |
-| Multiplexer: tap 2p to OUT_A against tap 2p+1 to OUT_B delay | at most 1 ps | 0.51 ps | ss_cold | extracted multiplexer (aro_periphery) | met (own row) |
+| T_settle over chain settling, both enables | at least 2 | 2.38 | ss_cold | extracted core | met (own row) |
+| Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.0063% | tt | extracted core | met (own row) |
+| RMS error of the model's pair-difference drift against transistor samples | at most 0.05% | 0.054% | ff_cold | model against extracted array | missed, pending with three attempts (own row) |
+| Multiplexer: tap 2p against tap 2p+1 capacitance, pair p selected | at most 0.03 fF | 0.0066 fF | ff_cold | extracted multiplexer (aro_periphery) | met (own row) |
+| Multiplexer: tap 2p to OUT_A against tap 2p+1 to OUT_B delay | at most 1 ps | 0.42 ps | ss_cold | extracted multiplexer (aro_periphery) | met (own row) |
 | Buffer: 10-90% edge into a counter clock pin and 50 fF | at most 300 ps | 237 ps | ss_hot | extracted buffer (aro_periphery) | met (own row) |
-| Controller: slowest wake edge of a pair's enables into the array's load | at most 0.5 ns | 0.478 ns | ss_hot | extracted controller (aro_periphery) | met (own row) |
-| Controller: T_settle | 20 to 25 ns | 23.52 ns | ss_cold | extracted controller (aro_periphery) | met (own row) |
+| Controller: slowest wake edge of a pair's enables into the array's load | at most 0.5 ns | 0.479 ns | ss_cold | extracted controller (aro_periphery) | met (own row) |
+| Controller: T_settle | 20 to 25 ns | 23.68 ns | ss_cold | extracted controller (aro_periphery) | met (own row) |
 
-Outside CI, with the array's wire resistance extracted as well (`make resistance`, design notes, failure 14), the wake-up and power-down rows hold, the ring runs 8 to 12% slower than in the table, and the pair offset row is missed: 0.0242% at pair 0. It stands in signoff/pending as pair_offset_resistance, beside the supply's switching drop (31.0 mV against a goal of 5 mV) and the CPU total (ci_cpu).
+Outside CI, with the array's wire resistance extracted as well (`make resistance`, design notes, failures 14, 18 and 19, on the tree of commit f892699, whose drawing and benches are those of this run), the wake-up, power-down and pair offset rows hold (pair offset 0.0132% at pair 6), and the ring runs 9 to 12% slower than in the table. One of the three mismatch samples at ss_cold then gives T_settle over chain settling of 1.988, below the plan's 2 (wakeup_margin_mismatch in signoff/pending, with three attempts), beside the supply's switching drop (30.7 mV against a goal of 5 mV) and the CPU total (ci_cpu).
 
-All four planted faults of this tree are caught in that run: a pull-up drawn without its lvt implant fails LVS of the array; a multiplexer whose schematic and drawing both swap the two rings of pair 3 fails the pair swap row (6 edges at tt); a controller whose schematic and drawing both drive pair 3's CHAIN_EN_B from its decoder output fails the power-down row (0.96, 1.38 and 1.03 V at tt, ss_cold and ss_hot) and leaves the model's idle bias of pair 3 at its disabled levels; and a sequencer with its compare inverted fails the logic bench.
+All four planted faults of this tree are caught in that run: a pull-up drawn without its lvt implant fails LVS of the array; a multiplexer whose schematic and drawing both swap the two rings of pair 3 fails the pair swap row (6 edges at tt); a controller whose schematic and drawing both drive pair 3's CHAIN_EN_B from its decoder output fails the power-down row (1.01, 1.07 and 0.94 V at tt, ss_hot and ff_cold, and at ss_cold its rings made no third edge before the disable) and leaves the model's idle bias of pair 3 at its disabled levels; and a sequencer with its compare inverted fails the logic bench (14 failures). Each fault run simulates only the rows of its fault, so signoff also reports there that nothing fails under the pending model_drift row; each fault is caught by its own row as listed, which the fault's log in that run shows.
 
-The jitter, from .noise and so an estimate, is 1.6 to 10.7 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model's own prediction at the four supply and temperature extremes at tt is beside the recorded `make flips` result in the datasheet. `make flips`, run outside CI on commit 072aff5, measured a residual drift of at most 0.083% of frequency on 60 transistor samples, and the model, on its drift comparison with two samples, is within 0.036% RMS of the transistors.
+The jitter, from .noise and so an estimate, is 1.6 to 10.7 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model's own prediction at the four supply and temperature extremes at tt is beside the recorded `make flips` result in the datasheet. `make flips`, run outside CI on commit 072aff5, measured a residual drift of at most 0.083% of frequency on 60 transistor samples, and the model, on its drift comparison with two samples, is within 0.040 to 0.054% RMS of the transistors (0.05% is the row's limit, missed at ff_cold and ff_hot).
 
-The CI of commit e631906 and that of commit 552bc97, whose array alone was drawn, ran side by side in clean clones on the same machine on the same day, each held to 3 of the 8 cores, while two single-core ngspice runs outside CI used two others. Commit 552bc97 took 58 minutes 24 seconds of wall time and 161.6 CPU minutes (the user and system time of every process that it started); commit e631906 took 67 minutes 1 second and 181.3 CPU minutes, 12.2% more, over the 10% that the drawn periphery may add. The longer enables of the wakeup, powerdown and active benches, which give the slowest ring with wire resistance its edges (design notes, failure 15), add 22%, 29% and 13% of time steps to those benches; the periphery's own configuration adds 3.2 CPU minutes; and the time of a step of the whole-core benches rose by 4 to 15%. The mismatch bench, whose deck and steps are the same in both and which holds no periphery, took 24% longer a step in the later run, so part of the difference is the machine's. Earlier runs of this machine varied from 136 to 230 CPU minutes for the same iterations. No attempt has recovered the excess yet, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The table gives each bench's CPU time, from the CPU seconds that each ngspice run prints (tools/ci_cpu.py); the flow's figure is the user and system time of its processes.
+The CI of commit e631906 and that of commit 552bc97, whose array alone was drawn, ran side by side in clean clones on the same machine on the same day, each held to 3 of the 8 cores, while two single-core ngspice runs outside CI used two others. Commit 552bc97 took 58 minutes 24 seconds of wall time and 161.6 CPU minutes (the user and system time of every process that it started); commit e631906 took 67 minutes 1 second and 181.3 CPU minutes, 12.2% more, over the 10% that the drawn periphery may add. The longer enables of the wakeup, powerdown and active benches, which give the slowest ring with wire resistance its edges (design notes, failure 15), add 22%, 29% and 13% of time steps to those benches; the periphery's own configuration adds 3.2 CPU minutes; and the time of a step of the whole-core benches rose by 4 to 15%. The mismatch bench, whose deck and steps are the same in both and which holds no periphery, took 24% longer a step in the later run, so part of the difference is the machine's. Earlier runs of this machine varied from 136 to 230 CPU minutes for the same iterations. No attempt has recovered the excess yet, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The CI run of commit 59e14f0, whose slice is 13% wider and whose model bench shifts the stage nfets further, took 212.3 CPU minutes (user and system time) in 37 minutes 1 second on 8 cores while up to eight single-core ngspice runs outside CI shared the machine; it was not run beside commit 552bc97, so it is not a like-for-like figure and the table keeps the side-by-side pair. The table gives each bench's CPU time, from the CPU seconds that each ngspice run prints (tools/ci_cpu.py); the flow's figure is the user and system time of its processes.
 
 | Configuration | Bench | Runs | CPU minutes, 552bc97 | CPU minutes, e631906 | CPU seconds a run, e631906 |
 |---|---|---|---|---|---|

@@ -33,11 +33,11 @@ The sequencer's full register and state description is in the sequencer document
 
 ![Wake-up of pair 6 at tt](wakeup_tt.png)
 
-The plot shows the wakeup bench at tt, with the extracted core (array, multiplexer, buffers and controller), from clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+The plot shows the wakeup bench at tt, with the extracted core (array, multiplexer, buffers and controller), from clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
 
 ## Electrical characteristics
 
-Every figure below comes from `clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the estimated wire loads between blocks. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
+Every figure below comes from `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the estimated wire loads between blocks. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
 
 The pair sigma of the mismatch row and every flip figure rest on the kit's own mismatch model as ngspice simulates it: a threshold shift only, drawn per device with the kit's coefficients (about 56 mV at 0.42/0.15 um for an nfet_01v8). The kit varies no current factor, so neither does the model.
 
@@ -45,20 +45,20 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|
-| powerdown | at most 0.85 | V | 0.4841 | 0.6321 | 0.4594 | 0.4987 | 0.2806 | extracted core |
-| wakeup_time | at most 50 | ns | 21.36 | 35.2 | 34.71 | 13.24 | 16.59 | extracted core |
+| powerdown | at most 0.85 | V | 0.4847 | 0.6323 | 0.4598 | 0.4989 | 0.2806 | extracted core |
+| wakeup_time | at most 50 | ns | 21.53 | 35.53 | 34.98 | 13.36 | 16.71 | extracted core |
 | wakeup_edges | at least 1, at most 1 | edges | 1 | 1 | 1 | 1 | 1 | extracted core |
 | mismatch | at least 0.5 | % | 2.058 (sigma of 30 samples) |  |  |  |  | schematic |
-| active_current | at most 400 | uA | 377.3 |  |  |  |  | extracted core |
-| idle_current | at most 20 | uA |  |  |  |  | 2.346 | extracted core |
-| stability | at most 6 | % | 1.637 | 1.038 | 1.062 | 1 | 1.05 | model, fitted to the extracted array |
-| uniqueness | at least 45, at most 55 | % | 49.99 | 49.99 | 49.99 | 50 | 50 | model, fitted to the extracted array |
-| stability_stretch (stretch) | at most 3 | % | 1.637 | 1.038 | 1.062 | 1 | 1.05 | model, fitted to the extracted array |
-| aged_stability_stretch (stretch) | at most 6 | % | 1.562 | 1.062 | 1.238 | 0.9125 | 1.3 | model, fitted to the extracted array |
-| model_agreement | at most 2 | % | 0.0323 | 0.2241 | 0.0083 | 0.0781 | 0.137 | model, fitted to the extracted array |
+| active_current | at most 400 | uA | 378.7 |  |  |  |  | extracted core |
+| idle_current | at most 20 | uA |  |  |  |  | 2.347 | extracted core |
+| stability | at most 6 | % | 0.925 | 1.113 | 1.125 | 1.4 | 1.2 | model, fitted to the extracted array |
+| uniqueness | at least 45, at most 55 | % | 50 | 50 | 50 | 50 | 50 | model, fitted to the extracted array |
+| stability_stretch (stretch) | at most 3 | % | 0.925 | 1.113 | 1.125 | 1.4 | 1.2 | model, fitted to the extracted array |
+| aged_stability_stretch (stretch) | at most 6 | % | 1.075 | 1.1 | 1.337 | 1.475 | 1.45 | model, fitted to the extracted array |
+| model_agreement | at most 2 | % | 0.0214 | 0.2151 | 0.0099 | 0.0271 | 0.108 | model, fitted to the extracted array |
 | function | at most 1 | counts | 0 | 0 | 0 | 0 | 0 | extracted core, sequencer in d_cosim |
 | function_tt | at least 1 | pass | 1 (worst of 3 samples) |  |  |  |  | extracted core, sequencer in d_cosim |
-| ring_frequency | at most 250 | MHz | 117.6 | 68.52 | 68.47 | 191.2 | 176.2 | extracted core |
+| ring_frequency | at most 250 | MHz | 117.4 | 68.39 | 68.34 | 190.8 | 175.9 | extracted core |
 | logic_bench | at most 0 | failures | 0 |  |  |  |  | logic in Icarus |
 | logic_reset | at most 0 | bits | 0 |  |  |  |  | logic in Icarus |
 | flow_routing | at most 0 | violations | 0 |  |  |  |  | OpenROAD flow, routed sequencer |
@@ -66,17 +66,17 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 | flow_hold_slow | at least 0 | ns | 0.652 |  |  |  |  | OpenROAD flow, routed sequencer |
 | flow_setup_fast | at least 0 | ns | 2.959 |  |  |  |  | OpenROAD flow, routed sequencer |
 | flow_hold_fast | at least 0 | ns | 0.193 |  |  |  |  | OpenROAD flow, routed sequencer |
-| powerdown_overshoot | at most 0.1 | V | 0.06805 | 0.07415 | 0.05925 | 0.07929 | 0.002824 | extracted core |
-| pair_offset | at most 0.02 | % | 0.01787 |  |  |  |  | extracted core |
+| powerdown_overshoot | at most 0.1 | V | 0.07374 | 0.07479 | 0.0632 | 0.0808 | 0.002779 | extracted core |
+| pair_offset | at most 0.02 | % | 0.006338 |  |  |  |  | extracted core |
 | routing | at most 1 | edges | 0 | 0 | 0 | 0 | 0 | extracted core, sequencer in d_cosim |
 | pair_swap | at most 1 | edges | 0 |  |  |  |  | extracted core |
-| wakeup_margin | at least 2 | ratio | 5.347 | 2.254 | 2.877 | 3.364 | 8.699 | extracted core |
+| wakeup_margin | at least 2 | ratio | 4.867 | 2.384 | 2.973 | 3.384 | 8.733 | extracted core |
 | wakeup_edges_mismatch | at least 1, at most 1 | edges |  | 1 (worst of 3 samples) |  |  |  | extracted core |
-| model_drift | at most 0.05 | % | 0.03632 | 0.02382 | 0.0244 | 0.02327 | 0.0258 | model, fitted to the extracted array |
+| model_drift | at most 0.05 | % | 0.0472 | 0.03951 | 0.04077 | 0.05404 | 0.05164 | model, fitted to the extracted array |
 
 ## Model
 
-The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets. Its parameters come from the model bench at each corner: nominal frequency over three supplies and five temperatures, the delay change of each device role at every grid point, the systematic term of all eight pairs, and the idle gate bias of every ring PMOS, all from the extracted array. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate. The model adds the RMS error of its predicted pair-difference drift, found against two fixed-seed transistor samples of pair 3, to every evaluation away from enrollment. The corner's own supply and temperature are left out of the frequency fit and give the agreement row.
+The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets, taken from shifts of their threshold sigma (55 mV). Its parameters come from the model bench at each corner: nominal frequency over three supplies and five temperatures, the delay change of each device role at every grid point, the systematic term of all eight pairs, and the idle gate bias of every ring PMOS, all from the extracted array. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate. The model adds the RMS error of its predicted pair-difference drift, found against two fixed-seed transistor samples of pair 3, to every evaluation away from enrollment; on the two samples that the present drawing gives, that error is over the 0.05% of its row at ff_cold and ff_hot, which stands in the pending list (design notes, failure 20). The corner's own supply and temperature are left out of the frequency fit and give the agreement row.
 
 The ten-year NBTI shift of each ring PMOS follows the reaction-diffusion power law of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006), a threshold shift growing as the sixth root of stress time, with its field and Arrhenius factors. It is driven by the idle gate bias of the model's own power-down run and by the active stress of evaluations, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design". Its magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of that paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. The aged row uses the corner's own supply and temperature as the stress condition. The idle bias stays below the PMOS threshold, so the idle stress adds nearly nothing, and the aged figure is set by the evaluations.
 
@@ -84,55 +84,55 @@ Jitter is an estimate from .noise, because ngspice's devices are silent in a tra
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Period jitter, estimate from .noise | ps | 3.963 | 6.45 | 10.66 | 1.568 | 2.102 |
-| RMS error of the predicted pair-difference drift | % | 0.03632 | 0.02382 | 0.0244 | 0.02327 | 0.0258 |
-| Largest idle PMOS gate-source voltage, end of a 2 us idle | V | 0.3904 | 0.5585 | 0.328 | 0.4212 | 0.0055 |
-| Largest idle deficit 200 ns after disable, model's idle run | V | 0.4841 | 0.6301 | 0.4557 | 0.4974 | 0.2795 |
-| Ring 7 in the grid run against the 8-pair run | % | 0 | 0.00073 | 0.00029 | 0.00941 | 0.00057 |
-| CPU seconds of the model's own statistics | s | 0.4 | 0.7 | 0.6 | 0.9 | 0.9 |
+| Period jitter, estimate from .noise | ps | 3.981 | 6.446 | 10.66 | 1.573 | 2.102 |
+| RMS error of the predicted pair-difference drift | % | 0.0472 | 0.03951 | 0.04077 | 0.05404 | 0.05164 |
+| Largest idle PMOS gate-source voltage, end of a 2 us idle | V | 0.3909 | 0.5585 | 0.3297 | 0.421 | 0.0068 |
+| Largest idle deficit 200 ns after disable, model's idle run | V | 0.484 | 0.6302 | 0.4575 | 0.4975 | 0.2806 |
+| Ring 7 in the grid run against the 8-pair run | % | 0.0017 | 0.00015 | 0.00015 | 0.00576 | 0.00114 |
+| CPU seconds of the model's own statistics | s | 0.5 | 0.7 | 0.7 | 1.1 | 0.9 |
 
 ![Nominal ring frequency against temperature at tt](model_frequency_tt.png)
 
 ![Flip share over supply and temperature at tt](model_flips_tt.png)
 
-The plots come from the tt model run of `clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml`, made by `make plots`.
+The plots come from the tt model run of `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml`, made by `make plots`.
 
 At tt the model also gives its flip share at the four extremes of the range beside the recorded `make flips` run on transistors (60 fixed-seed samples of two schematic rings, commit 072aff5):
 
 | VDD (V) | Temp (C) | make flips, flipped pairs | make flips, Gaussian share | Model, 1000 chips |
 |---|---|---|---|---|
-| 1.62 | -40 | 0 of 60 | 1.23% | 1.20% |
-| 1.62 | 125 | 0 of 60 | 0.79% | 0.96% |
-| 1.98 | -40 | 1 of 60 | 0.77% | 1.64% |
-| 1.98 | 125 | 0 of 60 | 0.83% | 0.78% |
+| 1.62 | -40 | 0 of 60 | 1.23% | 0.81% |
+| 1.62 | 125 | 0 of 60 | 0.79% | 0.88% |
+| 1.98 | -40 | 1 of 60 | 0.77% | 0.92% |
+| 1.98 | 125 | 0 of 60 | 0.83% | 0.76% |
 
 ## Drawn periphery
 
-The multiplexer, the buffer and the controller are signed off on their own in `clean-clone CI run of commit e631906, signoff run signoff/aro_periphery.toml`, with one row on each block's extracted netlist (DRC and LVS clean). The periphery document describes their floorplans.
+The multiplexer, the buffer and the controller are signed off on their own in `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_periphery.toml`, with one row on each block's extracted netlist (DRC and LVS clean). The periphery document describes their floorplans.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|
-| mux_cap_match | at most 0.03 | fF | 0.007095 | 0.006451 | 0.006835 | 0.007114 | 0.007052 | extracted block |
-| mux_delay_match | at most 1 | ps | 0.27 | 0.51 | 0.36 | 0.17 | 0.16 | extracted block |
+| mux_cap_match | at most 0.03 | fF | 0.006528 | 0.005521 | 0.006103 | 0.006583 | 0.006522 | extracted block |
+| mux_delay_match | at most 1 | ps | 0.22 | 0.42 | 0.31 | 0.14 | 0.12 | extracted block |
 | buffer_edge | at most 300 | ps | 170 | 229.4 | 237.2 | 137.2 | 147.6 | extracted block |
 | buffer_high | at most 10 | % | 1.234e-14 | 6.173e-05 | 0 | 1.121e-14 | 1.121e-14 | extracted block |
 | buffer_low | at most 10 | % | 2.556e-05 | 1.915e-07 | 0.0008947 | 2.506e-06 | 0.02087 | extracted block |
-| ctrl_edge | at most 0.5 | ns | 0.3299 | 0.4781 | 0.4783 | 0.261 | 0.3139 | extracted block |
-| ctrl_t_settle_low | at least 20 | ns |  | 23.52 |  |  |  | extracted block |
-| ctrl_t_settle_high | at most 25 | ns |  | 23.52 |  |  |  | extracted block |
+| ctrl_edge | at most 0.5 | ns | 0.3311 | 0.4787 | 0.4783 | 0.2623 | 0.3139 | extracted block |
+| ctrl_t_settle_low | at least 20 | ns |  | 23.68 |  |  |  | extracted block |
+| ctrl_t_settle_high | at most 25 | ns |  | 23.68 |  |  |  | extracted block |
 
 ## Other figures
 
-These come from the benches' own printed figures in `clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml` and `clean-clone CI run of commit e631906, signoff run signoff/aro_array.toml`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
+These come from the benches' own printed figures in `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml` and `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_array.toml`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
-| Power-down deficit of the array alone (array_powerdown row, at most 0.85 V) | 0.468, 0.619, 0.431, 0.493, 0.261 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
-| Highest stage input above VDD 200 ns after disable, array alone with kit drivers | 0.168, 0.135, 0.082, 0.202, 0.004 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
-| Highest stage input above VDD within 200 ns of disable, whole core | 0.068, 0.074, 0.068, 0.079, 0.068 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | powerdown bench, extracted core |
-| Mean pair frequency difference (design review, finding 5) | -0.060% over 30 samples | tt | mismatch bench, schematic rings |
-| T_settle over chain settling, both enables, in the mismatch samples | 1.95 to 2.25 in 3 samples | ss_cold | wakeup bench, extracted core |
-| Footer bounce while a ring runs, peak and mean | 44.3 and 17.4 mV; 61.0 and 30.1 mV | tt; ff_hot | wakeup bench, extracted core |
+| Power-down deficit of the array alone (array_powerdown row, at most 0.85 V) | 0.468, 0.620, 0.431, 0.493, 0.261 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
+| Highest stage input above VDD 200 ns after disable, array alone with kit drivers | 0.172, 0.128, 0.086, 0.203, 0.007 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
+| Highest stage input above VDD within 200 ns of disable, whole core | 0.074, 0.075, 0.073, 0.081, 0.070 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | powerdown bench, extracted core |
+| Mean pair frequency difference (design review, finding 5) | -0.061% over 30 samples | tt | mismatch bench, schematic rings |
+| T_settle over chain settling, both enables, in the mismatch samples | 2.38 to 2.80 in 3 samples | ss_cold | wakeup bench, extracted core |
+| Footer bounce while a ring runs, peak and mean | 43.6 and 17.4 mV; 60.5 and 30.1 mV | tt; ff_hot | wakeup bench, extracted core |
 | Controller current while idle (own supply, outside the idle row) | 9.01 uA | ff_hot | idle bench, extracted core |
 | Controller current while a pair runs | 0.043 uA | tt | active bench, extracted core |
 | Counts of a pair in the system bench (WINDOW_LOG2 = 4, 50 MHz clock) | 22 to 62 | every corner | system bench, extracted core |
@@ -140,31 +140,31 @@ These come from the benches' own printed figures in `clean-clone CI run of commi
 
 ## Wire resistance
 
-CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner on the trees of commits 7d7a178 to 8e39eef, whose benches and configuration of these benches do not differ), the figures below were measured once on the first layout of the array (commit 552bc97) and once on the last, with its supply grid and met1 straps. The capacitance-only column is `clean-clone CI run of commit e631906, signoff run signoff/aro_puf.toml`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failure 14) give each run and the search for where the resistance sits; the wire resistance slows the ring of the last layout by 8 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up and power-down rows hold, and the pair offset row (at most 0.02%) does not: it stands in the pending list with its best figure.
+CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner), the figures below were measured on the first layout of the array (commit 552bc97, on the trees of commits 7d7a178 to 8e39eef), on the 9.46 um slice with its supply grid and met1 straps (same trees), and on the present layout (tree of commit f892699, whose drawing and benches are those of this run). The capacitance-only column is `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failures 14, 18 and 19) give each run; the wire resistance slows the ring of the present layout by 9 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up, power-down and offset rows hold on the present layout; one of the three mismatch samples at ss_cold gives T_settle over chain settling of 1.988, below the plan's 2, and stands in the pending list.
 
-| Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid and straps |
-|---|---|---|---|---|
-| Ring frequency, faster ring of pair 6 (MHz) | tt | 117.58 | 106.08 | 107.07 |
-| Ring frequency, faster ring of pair 6 (MHz) | ss_cold | 68.52 | 62.15 | 62.84 |
-| Ring frequency, faster ring of pair 6 (MHz) | ff_cold | 191.24 | 166.79 | 169.17 |
-| Wake-up time to the later first counter edge (ns) | tt | 21.36 | 21.95 | 21.85 |
-| Wake-up time to the later first counter edge (ns) | ss_cold | 35.20 | 36.37 | 36.16 |
-| T_settle over chain settling | tt | 5.35 | 2.92 | 2.91 |
-| T_settle over chain settling | ss_cold | 2.25 | 4.52 | 5.22 |
-| Systematic pair offset, all eight pairs (%) | tt | 0.0179 | 0.0320 | 0.0242 |
-| Power-down deficit, 200 ns after disable (V) | tt | 0.484 | not run | 0.485 |
-| Power-down deficit, 200 ns after disable (V) | ss_cold | 0.632 | not run | 0.632 |
-| Power-down deficit, 200 ns after disable (V) | ff_cold | 0.499 | not run | 0.501 |
-| Highest stage input above VDD 200 ns after disable (V) | tt | 0.068 | not run | 0.057 |
-| Highest stage input above VDD 200 ns after disable (V) | ss_cold | 0.074 | not run | 0.063 |
-| Highest stage input above VDD 200 ns after disable (V) | ff_cold | 0.079 | not run | 0.092 |
-| Largest static supply drop at a stage of pair 7 (mV) | tt | not measured | 21.4 | 1.18 |
-| Largest switching supply drop at a stage of pair 7 (goal 5 mV, pending) (mV) | tt | not measured | 107.4 | 31.0 |
+| Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid and straps, 9.46 um slice | Wire resistance, present layout |
+|---|---|---|---|---|---|
+| Ring frequency, faster ring of pair 6 (MHz) | tt | 117.37 | 106.08 | 107.07 | 106.24 |
+| Ring frequency, faster ring of pair 6 (MHz) | ss_cold | 68.39 | 62.15 | 62.84 | 62.36 |
+| Ring frequency, faster ring of pair 6 (MHz) | ff_cold | 190.85 | 166.79 | 169.17 | 167.79 |
+| Wake-up time to the later first counter edge (ns) | tt | 21.53 | 21.95 | 21.85 | 22.06 |
+| Wake-up time to the later first counter edge (ns) | ss_cold | 35.53 | 36.37 | 36.16 | 36.56 |
+| T_settle over chain settling | tt | 4.87 | 2.92 | 2.91 | 2.96 |
+| T_settle over chain settling | ss_cold | 2.38 | 4.52 | 5.22 | 4.55 |
+| Systematic pair offset, all eight pairs (%) | tt | 0.0063 | 0.0320 | 0.0242 | 0.0132 |
+| Power-down deficit, 200 ns after disable (V) | tt | 0.485 | not run | 0.485 | 0.481 |
+| Power-down deficit, 200 ns after disable (V) | ss_cold | 0.632 | not run | 0.632 | 0.632 |
+| Power-down deficit, 200 ns after disable (V) | ff_cold | 0.499 | not run | 0.501 | 0.498 |
+| Highest stage input above VDD 200 ns after disable (V) | tt | 0.074 | not run | 0.057 | 0.079 |
+| Highest stage input above VDD 200 ns after disable (V) | ss_cold | 0.075 | not run | 0.063 | 0.066 |
+| Highest stage input above VDD 200 ns after disable (V) | ff_cold | 0.081 | not run | 0.092 | 0.086 |
+| Largest static supply drop at a stage of pair 7 (mV) | tt | not measured | 21.4 | 1.18 | 1.25 |
+| Largest switching supply drop at a stage of pair 7 (goal 5 mV, pending) (mV) | tt | not measured | 107.4 | 31.0 | 30.7 |
 
 ## Layout
 
 ![Drawn ring array](aro_array.png)
 
-The drawn array is 172.06 by 72.75 um: sixteen ring slices at a 9.46 um pitch with a dummy slice at each end, its supply on met5 straps. The array layout document describes the slice.
+The drawn array is 193.49 by 72.75 um: sixteen ring slices at a 10.72 um pitch with a dummy slice at each end, its supply on met5 straps. The array layout document describes the slice.
 
 ![Drawn buffer, multiplexer and controller](aro_periphery.png)

@@ -66,7 +66,7 @@ Note that these shares come from the kit's threshold-only mismatch at tt process
 
 The wakeup bench's margin row needs T_settle to be at least twice the chain settling time. With the stage sizes of variant C, a minimum stage 0 nfet, the 3 um footer and the schematic array, the chain at ss_cold took 10.2 ns to settle from idle (ratio 2.16), one of three mismatch samples took 13.5 ns (ratio 1.65), and after 10 ns of EN low stage 0 had not settled when CLOSE_EN rose (ratio 1.00). The first-cut ring gave 10.0, 13.6 and 15.4 ns in the same three cases, so the wider pfets are not the cause. Every stage output idles near VDD, because the footer is off, and stage 0's input is held only at VDD less an lvt threshold (about 1.0 V at ss_cold, less after a short EN low), so its minimum nfet pulls out0 down slowly and the chain waits for it. With stage 0's nfet alone widened to 1.26 um, the same seeds settle in 4.1 ns nominal and 8.2 ns in the slowest sample, and 9.9 to 12.3 ns after the 10 ns EN low, which gives ratios of 2.7 or more from idle and 1.8 or more after the short EN low (wakeup bench at ss_cold, 3 samples). Every run gave one travelling edge.
 
-The extracted array then showed a second case. In the CI run of commit 2d731ac the ring stopped at the disable with in0 low, and after the 10 ns EN low stage 0's input was still low at the next enable, because the 0.42 um pull-up must charge in0 and the return wire that runs the length of the slice. The chain first settled with stage 0 high and then turned over, and took 12.6 ns at ss_cold (ratio 1.75). The schematic array, whose ring stopped in another phase, took 5.1 ns in the same bench. With stage 0's pull-up alone widened to 1.26 um, the extracted array settles in 9.9 ns after the short EN low (ratio 2.23) and in 10.0 to 10.8 ns in three mismatch samples (ratios 2.18, 2.15 and 2.04), and in 3.6 to 5.6 ns from idle (wakeup bench at ss_cold, 3 samples). The pull-up is released in the close phase, so it adds only its junction to in0 while the ring runs. The T_settle of the controller was not changed. The wakeup_margin row is judged without mismatch, and the three mismatch samples at ss_cold are held to one travelling edge (row wakeup_edges_mismatch).
+The extracted array then showed a second case. In the CI run of commit 2d731ac the ring stopped at the disable with in0 low, and after the 10 ns EN low stage 0's input was still low at the next enable, because the 0.42 um pull-up must charge in0 and the return wire that runs the length of the slice. The chain first settled with stage 0 high and then turned over, and took 12.6 ns at ss_cold (ratio 1.75). The schematic array, whose ring stopped in another phase, took 5.1 ns in the same bench. With stage 0's pull-up alone widened to 1.26 um, the extracted array settles in 9.9 ns after the short EN low (ratio 2.23) and in 10.0 to 10.8 ns in three mismatch samples (ratios 2.18, 2.15 and 2.04), and in 3.6 to 5.6 ns from idle (wakeup bench at ss_cold, 3 samples). The pull-up is released in the close phase, so it adds only its junction to in0 while the ring runs. Failure 19 widens it again, to 2.52 um. The T_settle of the controller was not changed. The wakeup_margin row is judged without mismatch, and the three mismatch samples at ss_cold are held to one travelling edge (row wakeup_edges_mismatch).
 
 ### 4. Footer bounce of the wider stage
 
@@ -135,7 +135,7 @@ The drawn periphery may add at most 10% to the CPU total (architecture, Simulati
 
 The offset bench runs every pair through the core at tt without mismatch, with 2 fF added on OUT_A, and the project holds the largest pair difference below 0.02%. The schematic array gave 0.003%. In the CI run of commit ed30ee3, with the array extracted, ring 2p ran 0.019 to 0.020% slower than ring 2p+1 in pairs 1 to 6, 0.028% slower in pair 0 and 0.002% faster in pair 7. Two runs of the offset bench at tt on commit 8b0edc9 isolate the array's layout. With the 2 fF on OUT_A removed, the extracted array still gives -0.020 to -0.022% in pairs 0 to 6 (-0.008% in pair 7). With the schematic array and the present ring, the bench gives 0.0022% at worst.
 
-The extracted netlist then showed where the two rings of a pair differ. Each slice's ring return (the input of stage 0, which swings rail to rail) ran on the met2 track at the slice's right edge, 0.7 um from the next slice's CLOSE_EN_B track, with 4.4 fF between them. For ring 2p that track carries its own pair's CLOSE_EN_B, which drives the last transmission-gate pfet, the stage 0 pull-up and the tap gate of both running rings; for ring 2p+1 it carries the CLOSE_EN_B of an idle pair. The fix adds a VSS met2 track between the return and the slice edge, tied to the VSS plane in every stage, which widens the slice from 9.00 to 9.46 um. Its first draw failed DRC in both dummy slices (met1 spacing, 0.11 um against 0.14 um), because the dummy's met1 tie row at the head still ended at the return track, next to the shield's via pad; the tie row now runs on to the shield track, and DRC has no error. The return then couples 0.27 fF (ring 2p) and 0.09 fF (ring 2p+1) to its pair's CLOSE_EN_B. The offset bench at tt, run on the shielded layout with nothing else changed, gave 0.0058 to 0.0067% in pairs 1 to 6, 0.0134% in pair 0 and 0.0033% in pair 7, and the CI run of commit 633096b gave the same 0.0134% worst. The row is met. The remaining difference of about 0.006% between the rings of a pair has not been traced.
+The extracted netlist then showed where the two rings of a pair differ. Each slice's ring return (the input of stage 0, which swings rail to rail) ran on the met2 track at the slice's right edge, 0.7 um from the next slice's CLOSE_EN_B track, with 4.4 fF between them. For ring 2p that track carries its own pair's CLOSE_EN_B, which drives the last transmission-gate pfet, the stage 0 pull-up and the tap gate of both running rings; for ring 2p+1 it carries the CLOSE_EN_B of an idle pair. The fix adds a VSS met2 track between the return and the slice edge, tied to the VSS plane in every stage, which widens the slice from 9.00 to 9.46 um. Its first draw failed DRC in both dummy slices (met1 spacing, 0.11 um against 0.14 um), because the dummy's met1 tie row at the head still ended at the return track, next to the shield's via pad; the tie row now runs on to the shield track, and DRC has no error. The return then couples 0.27 fF (ring 2p) and 0.09 fF (ring 2p+1) to its pair's CLOSE_EN_B. The offset bench at tt, run on the shielded layout with nothing else changed, gave 0.0058 to 0.0067% in pairs 1 to 6, 0.0134% in pair 0 and 0.0033% in pair 7, and the CI run of commit 633096b gave the same 0.0134% worst. The row is met. The remaining difference of about 0.006% between the rings of a pair has not been traced. It was traced later to the enable straps over the head, which now cover both slices of a pair (failure 18).
 
 ### 10. Model bench
 
@@ -195,8 +195,10 @@ Every figure below is from `signoff sim signoff/resistance/aro_puf_rc.toml BENCH
 | Supply grid (commit d67078d) | 2.09 | 56.4 | not run | 106.28 | 62.42 | 167.46 | 21.89, 36.23 | 2.87, 4.55 |
 | Grid and met1 straps (commits 7d7a178 to 8e39eef) | 1.18 | 31.0 | 0.0242% | 107.07 | 62.84 | 169.17 | 21.85, 36.16 | 2.91, 5.22 |
 | Same layout, capacitance only (CI run of commit e631906) | | | 0.0179% | 117.58 | 68.52 | 191.24 | 21.36, 35.20 | 5.35, 2.25 |
+| Present layout: straps over both slices of a pair, 10.72 um slice (tree of commit f892699) | 1.25 | 30.7 | 0.0132% | 106.24 | 62.36 | 167.79 | 22.06, 36.56 | 2.96, 4.55 |
+| Present layout, capacitance only (CI run of commit 59e14f0) | | | 0.0063% | 117.37 | 68.39 | 190.85 | 21.53, 35.53 | 4.87, 2.38 |
 
-The offset row (at most 0.02%) does not hold with wire resistance: 0.0320% on the first layout and 0.0242% on the last, against 0.0179% with capacitance only on the last layout (see below). Wire resistance slows the ring of the last layout by 8.9% at tt, 8.3% at ss_cold and 11.5% at ff_cold. On the last layout with wire resistance every other row of these benches holds. Wakeup, three fixed-seed mismatch samples at ss_cold: one travelling edge in each, first edge 35.9 to 36.3 ns (at most 50), ring 63.3 to 64.6 MHz, T_settle over settling 3.60 to 3.97 (at least 2). Powerdown at tt, ss_cold and ff_cold: deficit 0.485, 0.632 and 0.501 V (at most 0.85), highest stage input above VDD 200 ns after disable 0.057, 0.063 and 0.092 V (at most 0.1); at ss_cold both rings made their third edge by 72.9 ns, with EN falling at 95.3 ns. The footer bounce of the selected pair at ff_cold (footer_peak_mv) rose from 62.6 mV on the first layout to 110.6 mV with the grid and 111.7 mV with the straps (80.3 mV at tt, 59.4 mV at ss_cold); what in the grid raised it has not been isolated, and no row bounds it.
+The offset row (at most 0.02%) did not hold with wire resistance on the first two layouts: 0.0320% on the first and 0.0242% with the grid and straps, against 0.0179% with capacitance only; on the present layout it holds, 0.0132% (failure 18). On the present layout with wire resistance the powerdown bench gives deficits of 0.481, 0.632 and 0.498 V and stage inputs 0.079, 0.066 and 0.086 V above VDD at tt, ss_cold and ff_cold, and the wakeup bench's three samples at ss_cold one travelling edge each, first edges of 36.7 to 36.9 ns and T_settle over settling of 1.988 to 5.09 (failure 19). Wire resistance slows the ring of the last layout by 8.9% at tt, 8.3% at ss_cold and 11.5% at ff_cold. On the last layout with wire resistance every other row of these benches holds. Wakeup, three fixed-seed mismatch samples at ss_cold: one travelling edge in each, first edge 35.9 to 36.3 ns (at most 50), ring 63.3 to 64.6 MHz, T_settle over settling 3.60 to 3.97 (at least 2). Powerdown at tt, ss_cold and ff_cold: deficit 0.485, 0.632 and 0.501 V (at most 0.85), highest stage input above VDD 200 ns after disable 0.057, 0.063 and 0.092 V (at most 0.1); at ss_cold both rings made their third edge by 72.9 ns, with EN falling at 95.3 ns. The footer bounce of the selected pair at ff_cold (footer_peak_mv) rose from 62.6 mV on the first layout to 110.6 mV with the grid and 111.7 mV with the straps (80.3 mV at tt, 59.4 mV at ss_cold); what in the grid raised it has not been isolated, and no row bounds it.
 
 The switching drop stays above the plan's 5 mV (architecture, Supply of the array). Three attempts are recorded: the grid (56.4 mV), the met1 straps (31.0 mV), and a copy of the last layout's netlist in which the 683 VDD resistors that join two inner nodes of the network were set to 1 mohm, leaving the 3,336 that touch a device terminal: 0.96 mV static and 30.2 mV switching (the supply_drop bench's deck on that copy, outside the sign-off). So a perfect network would leave the drop where it is, and what remains sits in the pieces that join each pfet source to the network. The goal stands in signoff/pending as supply_switching_drop with its best figure.
 
@@ -268,11 +270,73 @@ To find where it sits, pair 0 was run alone on copies of the last layout's netli
 | Footer and tap-gate nodes (xringN_vfoot, xringN_tmid) | 112.438, 112.470 | -0.0288% |
 | Stage outputs (xringN_outM) | 106.983, 107.002 | -0.0175% |
 
-Neither the supply's resistance nor the footer's sets the offset of pair 0: with the supply shorted it stays at 0.0229%, and with the footer and tap-gate nodes shorted it grows to 0.0288% while the ring runs 5.1% faster. With the stage outputs' resistance alone shorted, pair 0 comes back to 0.0175%, close to the 0.0179% of the capacitance-only run: the excess that wire resistance adds to pair 0 sits in the stage output nets (each joins the stage's drains and, through its met3 island, the MIM top plate), and what remains is the pair-0 excess that the capacitance-only run shows as well. A first copy of this deck without the full run's largest step (`tran 50p 100n 0 17.7n`) gave -0.0184% for the unchanged netlist, against -0.0242% with the 50 ps step, so the figure moves by about 0.006% with the time step alone, a third of the limit; the bench's time step, and not only the layout, bears on this row. The row stands in signoff/pending as pair_offset_resistance with its best figure, 0.0242%. No layout change has been tried against it yet; the candidates are the stage output wiring of the edge rings, the edge of the array beside pair 0, where the capacitance-only run shows most of the excess, and a check of the bench's step.
+Neither the supply's resistance nor the footer's sets the offset of pair 0: with the supply shorted it stays at 0.0229%, and with the footer and tap-gate nodes shorted it grows to 0.0288% while the ring runs 5.1% faster. With the stage outputs' resistance alone shorted, pair 0 comes back to 0.0175%, close to the 0.0179% of the capacitance-only run: the excess that wire resistance adds to pair 0 sits in the stage output nets (each joins the stage's drains and, through its met3 island, the MIM top plate), and what remains is the pair-0 excess that the capacitance-only run shows as well. A first copy of this deck without the full run's largest step (`tran 50p 100n 0 17.7n`) gave -0.0184% for the unchanged netlist, against -0.0242% with the 50 ps step, so the figure moves by about 0.006% with the time step alone, a third of the limit; the bench's time step, and not only the layout, bears on this row. That left the row open, at 0.0242%, until the change below.
+
+**Resolution of the bench.** ngspice's `echo` prints six significant digits, so each edge time after 100 ns reached the post script rounded to the ps, and a five-period span of about 42.5 ns carried up to 1 ps of rounding on each ring, 0.005% on the pair difference. Pairs 1 to 7 of the capacitance-only CI run therefore read -0.0071 and -0.0094% in turn. The bench now also prints each ring's five-period span in ps (0.1 ps resolution), and the post script takes the frequency from the span and fails when the span and the rounded edges disagree by more than 2 ps. On the tree of commit 5fc9212 with that bench, `signoff sim signoff/aro_puf.toml offset --corner tt` gives -0.0179, -0.0089, -0.0087, -0.0087, -0.0087, -0.0089, -0.0085 and -0.0047% for pairs 0 to 7: the same worst figure as CI, and a flat -0.009% in the middle pairs.
+
+**Where the two rings differ.** The capacitance-only netlist of that layout (`signoff extract signoff/aro_puf.toml aro_array`) was summed net by net for the two rings of pairs 0, 3 and 7, each coupling sorted by what lies at its far end (the rails, an enable, the other running ring, an idle ring). Ring 2p's return (the input of stage 0) coupled 620.6 aF to enables against 445.9 aF for ring 2p+1, and 112 to 120 aF less to the rails, so it carried 54 to 62 aF more in all; stage 12's output carried 8 aF more. Every other net differed by under 4 aF. Each enable of a pair ran on met1 over the head from ring 2p's track to ring 2p+1's track, which is over the right-hand part of slice 2p, where the return ends, and over the left-hand part of slice 2p+1, where it does not. With the straps drawn over the whole width of both slices of the pair (0.2 um apart between pairs), the same sums differ by 0.8 aF on the return and by 0.65 aF over the whole of a middle ring. That is attempt 1 for this row.
+
+| Pair | Capacitance only, before | Capacitance only, straps over both slices | Wire resistance, straps over both slices | Capacitance only, final slice | Wire resistance, final slice |
+|---|---|---|---|---|---|
+| 0 | -0.0179 | -0.0040 | -0.0071 | -0.0014 | +0.0015 |
+| 1 | -0.0089 | -0.0007 | -0.0034 | +0.0026 | -0.0057 |
+| 2 | -0.0087 | +0.0014 | +0.0004 | +0.0021 | +0.0008 |
+| 3 | -0.0087 | -0.0007 | -0.0092 | +0.0026 | +0.0030 |
+| 4 | -0.0087 | +0.0016 | -0.0026 | +0.0021 | -0.0008 |
+| 5 | -0.0089 | -0.0005 | +0.0039 | +0.0023 | -0.0130 |
+| 6 | -0.0085 | +0.0014 | +0.0026 | +0.0023 | -0.0132 |
+| 7 | -0.0047 | +0.0038 | +0.0126 | +0.0063 | +0.0045 |
+
+Each column is one run of the offset bench at tt with the span print: `signoff sim signoff/aro_puf.toml offset --corner tt` for capacitance only and `signoff sim signoff/resistance/aro_puf_rc.toml offset --corner tt -j 1` for wire resistance (5,417 CPU seconds for the straps alone). The first three columns ran on the tree of commit 5fc9212 with the span print, the second and third with the straps added; the last two on the tree of commit f892699, and the CI run of commit 59e14f0 gave the same capacitance-only figures (worst 0.0063%, pair 7). The straps alone bring the worst pair to 0.0040% with capacitance only and to 0.0126% with wire resistance, both within the 0.02% of the row; a copy of the deck cut to pair 0 alone, run without the hsa compatibility that signoff sets, gave the same -0.0071% for pair 0. The final slice is 10.72 um wide for the wider stage 0 pull-up of failure 19, with the same straps. On it the worst pair is 0.0132% with wire resistance (pair 6; 7,838 CPU seconds), and the row holds on the resistance-extracted netlist; pair_offset_resistance has left the pending list. The remaining pair-to-pair pattern has not been traced further.
 
 ### 19. Wake-up margin in the mismatch samples
 
-The plan's fix for the wake-up margin (design review, finding 15) asks for T_settle at least twice the chain settling of the slowest of the mismatch samples at ss_cold. The wakeup_margin row judges the nominal run of each corner only, and the three fixed-seed samples at ss_cold print their ratio beside the wakeup_edges_mismatch row. In the CI run of commit e631906 (extracted core, capacitance only) the samples gave 2.253, 2.242 and 1.953, and the CI run of commit 31f08d7 gave the same figures: sample 3's chain took 12.09 ns to settle against 10.3 to 10.45 ns in the others, with T_settle 23.61 ns. In the CI run of commit 552bc97 (schematic periphery) the same three seeds gave 2.20 to 2.26, and on the last layout with wire resistance 3.60 to 3.97. Every sample still made exactly one travelling edge. What makes sample 3's chain settle late has not been isolated; the devices that the seeds reach changed when the periphery became extracted, so the samples of the two runs are not the same draws. The shortfall stands in signoff/pending as wakeup_margin_mismatch with its figure.
+The plan's fix for the wake-up margin (design review, finding 15) asks for T_settle at least twice the chain settling of the slowest of the mismatch samples at ss_cold. The wakeup_margin row judges the nominal run of each corner only, and the three fixed-seed samples at ss_cold print their ratio beside the wakeup_edges_mismatch row. In the CI run of commit e631906 (extracted core, capacitance only) the samples gave 2.253, 2.242 and 1.953, and the CI run of commit 31f08d7 gave the same figures: sample 3's chain took 12.09 ns to settle against 10.3 to 10.45 ns in the others, with T_settle 23.61 ns. In the CI run of commit 552bc97 (schematic periphery) the same three seeds gave 2.20 to 2.26, and on the last layout with wire resistance 3.60 to 3.97. Every sample still made exactly one travelling edge.
+
+**Cause.** The slow settling is the second enable's, after the 10 ns EN low, and in ring 13 (ring B of pair 6): its stage 0 output settled 6.70 ns after CHAIN_EN against 4.57 ns in the nominal run, and the rest of the chain followed at the nominal pace. Stage 0's input was at 0.913 V when CHAIN_EN rose, against 1.22 V at the first enable from idle, because the lvt pull-up had had only the 10 ns EN low to raise it from low. The kit's models use an instance's `mult` only in the mismatch term of its threshold (and of the MIM capacitance), so copies of sample 3's deck with `mult=1e12` on chosen instances of ring 13 remove their mismatch and leave every other draw as it was. The copies were run with ngspice and signoff's own `.spiceinit` (without its `set ngbehavior=hsa`, the same deck gives other draws). The unchanged copy gave 12.09 ns again.
+
+| Mismatch removed in ring 13 | Chain settling, second enable |
+|---|---|
+| None | 12.09 ns |
+| Stage 0 pull-up | 12.00 ns |
+| Stage 0 inverter, pfet and nfet | 11.01 ns |
+| Footer | 12.10 ns |
+| Every device of the ring, MIMs included | 10.41 ns (nominal run 10.44 ns) |
+
+Stage 0's inverter carries 1.1 ns of the 1.7 ns excess: with its input only 0.9 V high, its 1.26 um nfet pulls the output down slowly against the wide pfet, and a threshold draw that weakens the nfet or strengthens the pfet lengthens it further.
+
+**Attempt 1, a longer T_settle.** The wake delay's long pfets went from 5.4 to 5.6 um, which gives T_settle 24.75 ns at ss_cold in the periphery bench, against its limit of 25 ns. The wakeup bench at ss_cold (`signoff sim signoff/aro_puf.toml wakeup --corner ss_cold --samples 3`) gave ratios of 1.981 to 2.393 and 2.285 nominal: the longer first enable stopped the rings in another phase, and sample 3 then took 12.27 ns. Not kept.
+
+**Attempt 2, a wider stage 0 nfet.** With stage 0's nfet at 2.1 um (slice 10.30 um), the same bench gave 2.30 to 2.61 in the samples and 2.54 nominal, but the footer peak of the wakeup bench at tt rose from 44.3 to 61.1 mV, over the 50 mV budget of the ring (architecture, aro_ring). On copies of that tt deck, 1.68 um gave 53.5 mV, and 8 and 9 um footers under the 2.1 um nfet 57.4 and 54.1 mV. Not kept.
+
+Because the settling depends on where the ring stopped, copies of sample 3's deck were then run with the disable moved by 0 to 12.6 ns in eight steps of 1.8 ns (about an eighth of the period at ss_cold), keeping the 10 ns EN low, with the widths changed in the extracted netlist of the old slice. The slowest settling over the eight phases:
+
+| Stage 0 | Slowest of eight stop phases | Footer peak at tt |
+|---|---|---|
+| nfet 1.26 um, pull-up 1.26 um (before) | 12.42 ns | 44.3 mV |
+| nfet 2.1 um | 9.74 ns | 61.1 mV |
+| pull-up 2.52 um | 10.83 ns | 43.6 mV (drawn, final slice) |
+| pull-up 3.36 um | 10.31 ns | not run |
+
+In sample 3's deck at the bench's own stop phase, stage 0's input stood at 0.941 V when CHAIN_EN rose with the 2.52 um pull-up, against 0.913 V. The pull-up's gate, CLOSE_EN_B, is low while the ring runs, so it adds only its junction to the return.
+
+**Attempt 3, kept.** Stage 0's pull-up is 2.52 um, which widens the slice from 9.46 to 10.72 um (the multiplexer and the controller take their pitch from the array script). On the drawn and extracted core, the wakeup bench at ss_cold gives 2.38 nominal and 2.38 to 2.80 in the three samples (chain settling 8.60 to 9.93 ns), and at tt a footer peak of 43.6 mV (on the tree of this change, before its CI run). The CI run's figures are in the README. With the array's wire resistance (`signoff sim signoff/resistance/aro_puf_rc.toml wakeup --corner ss_cold --samples 3 -j 4` on the tree of commit f892699), the nominal run gives 4.55 and samples 1 and 3 give 4.34 and 5.09, but sample 2 gives 1.988: after the 10 ns EN low its ring 12 settled in 11.91 ns, against 3.9 to 6.0 ns in every other enable of the four runs, with T_settle 23.67 ns. The sweep above found 10.8 ns in the slowest stop phase of sample 3 with capacitance only, and the wire resistance slows the ring by about 9%; in which phase this run stopped was not checked. Every run made one travelling edge. The shortfall stays in signoff/pending as wakeup_margin_mismatch, with its three attempts and its best figure, 1.988 with wire resistance.
+
+### 20. Model drift on new samples
+
+The model_drift row compares the model's predicted drift of the pair difference, from enrollment to the four supply and temperature extremes, with two fixed-seed threshold samples of pair 3 simulated on the extracted array (at most 0.05% RMS). The bench draws the samples device by device in the order of the extracted netlist, so the drawing of commit f892699 (failures 18 and 19), which renumbered the extracted devices, gave the row two new samples: their enrolled pair differences at tt are +1.81% and +2.67%, where the CI run of commit e631906 had -1.51% and +3.89%. In the CI run of commit f892699 the row failed at every corner, 0.069 to 0.092%, against 0.036% before. At tt, sample 1 drifted by +0.503% at 1.62 V and -40 C on transistors and by +0.283% in the model; every other extreme agreed within 0.11%.
+
+Each figure below is the model bench at tt, run with ngspice on that CI run's extracted core and header (the bench's own environment variables set by hand, signoff's `.spiceinit`); the copy with nothing changed gave the CI run's 0.0924% again.
+
+| Change | Drift error at tt |
+|---|---|
+| None | 0.0924% |
+| Stage 0 pull-ups back to 1.26 um in the netlist (same draws) | 0.0805% |
+| Attempt 1: the stage nfets shifted by 55 mV, their threshold sigma, instead of 30 mV | 0.0472% |
+| Attempt 2: the stage 0 nfet shifted at every grid point, not only at the corner's own | 0.0968% |
+| Attempt 3: a second-order term for the stage pfets and the pass nfets (a grid run with both shifted down) | 0.0923% |
+
+The wider pull-up moves the figure by 0.012% only, so the failure comes with the new draws. The stage nfets have the widest draws (55 mV sigma at 0.42/0.15); with their second-order term taken over shifts of one sigma instead of 30 mV, and nothing else changed, the error halves (attempt 1). Attempt 1 is kept: at the other corners it gives 0.0395% (ss_cold), 0.0408% (ss_hot), 0.0540% (ff_cold) and 0.0516% (ff_hot), so the row is still missed at the fast corners. It moves the model's flip shares at tt to 0.81, 0.88, 0.92 and 0.76% at the four extremes, against 1.56, 1.44, 1.75 and 1.50% before and the Gaussian shares of `make flips` (1.23, 0.79, 0.77 and 0.83%). The row stands in signoff/pending as aro_puf:spec:model_drift with its best figure. The term that the model still misses at 1.62 V and -40 C, and a comparison on more than two samples, are the repairs of design review finding 24.
 
 ## Crossings of the ranges
 
