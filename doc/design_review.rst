@@ -156,14 +156,14 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - A failed measurement could pass: the offset bench read every pair's edges with no bound, and the run checks of the active, idle and powerdown benches were measured and never read.
      - medium
      - Each pair's edges in the offset bench are searched inside its own enable and preset to -1, and the post-processing fails unless they lie inside it. The run checks are passed to benches/post.py, which fails unless both rings made their checked edge before the disable or the end of the run. The powerdown enable is now 90 ns and the array_powerdown and active runs are longer, for the slowest ring with resistance extracted.
-     - tests/test_post.py (a dead pair, a pair whose edges lie outside its enable, a missing or late run check) and tests/test_array_powerdown.py (the run check events and a ring that starts after the disable).
+     - tests/test_post.py (a dead pair, a pair whose edges lie outside its enable, a missing or late run check, and the offset bench's five-period spans in ps: a difference that rounded edges hide, a span that disagrees with its edges, swapped or missing spans) and tests/test_array_powerdown.py (the run check events and a ring that starts after the disable).
    * - 24
      - The model put its worst flips at the extreme where the transistors have their fewest.
      - high
-     - Not fixed yet: it belongs to the model repairs.
-     - Not covered yet.
+     - Not fixed yet: it belongs to the model repairs. The stage nfets' second-order term now comes from shifts of their threshold sigma (design notes, failure 20); at tt the model's flip shares at the four extremes are then 0.81, 0.88, 0.92 and 0.76%, so its worst is still at 1.98 V and -40 C, where the transistor samples have their fewest.
+     - Not covered yet. The model_drift row, on two samples, stands in signoff/pending.
    * - 25
      - The capacitance-only extraction hid about a tenth of the ring's delay, and at ss_cold with resistance extracted the wakeup bench's first enable left too few clock edges to measure the frequency, so its rows went unmeasured.
      - medium
      - The wakeup bench's first enable lasts 130 ns, and its post-processing needs at least four periods of each clock in that enable. The timing rows were run on the resistance-extracted array, and the datasheet gives the ring frequency with both extractions. Each stage's pfet source row and output row are strapped on met1. Runs with one group of nets' wire resistance shorted at a time put the largest measured share in the footer nodes (5.1% of the ring frequency at tt), through each slice's 0.26 um met2 footer track; widening that track is not done yet, and the wire resistance still slows the ring by about a tenth.
-     - tests/test_post.py (a first enable with three periods must fail). The wakeup and powerdown benches on signoff/resistance/aro_puf_rc.toml at tt, ss_cold and ff_cold, recorded in the design notes (failure 14).
+     - tests/test_post.py (a first enable with three periods must fail). The wakeup and powerdown benches on signoff/resistance/aro_puf_rc.toml at tt, ss_cold and ff_cold, recorded in the design notes (failure 14), and again on the present layout (failures 18 and 19).

@@ -303,7 +303,7 @@ The plan's fix for the wake-up margin (design review, finding 15) asks for T_set
 | Footer | 12.10 ns |
 | Every device of the ring, MIMs included | 10.41 ns (nominal run 10.44 ns) |
 
-Stage 0's inverter carries 1.1 ns of the 1.7 ns excess: with its input only 0.9 V high, its 1.26 um nfet pulls the output down slowly against the wide pfet, and a threshold draw that weakens the nfet or strengthens the pfet lengthens it further.
+Stage 0's inverter carries 1.1 ns of the 1.7 ns excess; its pfet and nfet were not separated by a run. Its input is only 0.9 V high at that moment, against 1.22 V from idle.
 
 **Attempt 1, a longer T_settle.** The wake delay's long pfets went from 5.4 to 5.6 um, which gives T_settle 24.75 ns at ss_cold in the periphery bench, against its limit of 25 ns. The wakeup bench at ss_cold (`signoff sim signoff/aro_puf.toml wakeup --corner ss_cold --samples 3`) gave ratios of 1.981 to 2.393 and 2.285 nominal: the longer first enable stopped the rings in another phase, and sample 3 then took 12.27 ns. Not kept.
 
@@ -336,7 +336,7 @@ Each figure below is the model bench at tt, run with ngspice on that CI run's ex
 | Attempt 2: the stage 0 nfet shifted at every grid point, not only at the corner's own | 0.0968% |
 | Attempt 3: a second-order term for the stage pfets and the pass nfets (a grid run with both shifted down) | 0.0923% |
 
-The wider pull-up moves the figure by 0.012% only, so the failure comes with the new draws. The stage nfets have the widest draws (55 mV sigma at 0.42/0.15); with their second-order term taken over shifts of one sigma instead of 30 mV, and nothing else changed, the error halves (attempt 1). Attempt 1 is kept: at the other corners it gives 0.0395% (ss_cold), 0.0408% (ss_hot), 0.0540% (ff_cold) and 0.0516% (ff_hot), so the row is still missed at the fast corners. It moves the model's flip shares at tt to 0.81, 0.88, 0.92 and 0.76% at the four extremes, against 1.56, 1.44, 1.75 and 1.50% before and the Gaussian shares of `make flips` (1.23, 0.79, 0.77 and 0.83%). The row stands in signoff/pending as aro_puf:spec:model_drift with its best figure. The term that the model still misses at 1.62 V and -40 C, and a comparison on more than two samples, are the repairs of design review finding 24.
+The wider pull-up moves the figure by 0.012% only. No run separated the new draws from the rest of the drawing change (the straps and the wider slice), so the share of each is not known. The draws follow the order of the extracted netlist, so any redrawing gives the row new samples; drawing them by ring, role and stage would keep them across drawings, but would also replace the present two samples, and is left to the model's repair with more samples. The stage nfets have the widest draws (55 mV sigma at 0.42/0.15); with their second-order term taken over shifts of one sigma instead of 30 mV, and nothing else changed, the error halves (attempt 1). Attempt 1 is kept: at the other corners it gives 0.0395% (ss_cold), 0.0408% (ss_hot), 0.0540% (ff_cold) and 0.0516% (ff_hot), so the row is still missed at the fast corners. It moves the model's flip shares at tt to 0.81, 0.88, 0.92 and 0.76% at the four extremes, against 1.56, 1.44, 1.75 and 1.50% before and the Gaussian shares of `make flips` (1.23, 0.79, 0.77 and 0.83%). The row stands in signoff/pending as aro_puf:spec:model_drift with its best figure. The term that the model still misses at 1.62 V and -40 C, and a comparison on more than two samples, are the repairs of design review finding 24.
 
 ## Crossings of the ranges
 
