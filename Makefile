@@ -97,7 +97,8 @@ RUN_NAME ?= signoff run signoff/aro_puf.toml
 plots: requirements
 	$(PYTHON) tools/plot_wakeup.py $(SPEC)/wakeup/tt/wakeup.dat doc/wakeup_tt.png \
 	  "Pair 6 at tt, extracted core ($(RUN_NAME))"
-	$(PYTHON) tools/plot_model.py $(SPEC)/model/tt doc/model_frequency_tt.png doc/model_flips_tt.png "$(RUN_NAME)"
+	$(PYTHON) tools/plot_model.py $(SPEC)/model/tt doc/model_frequency_tt.png doc/model_flips_tt.png \
+	  doc/model_margin.png "$(RUN_NAME)"
 
 datasheet:
 	$(PYTHON) tools/make_datasheet.py $(SPEC) "$(RUN_NAME)" > doc/datasheet.md

@@ -23,7 +23,10 @@ CASES = [
     "previous_count_second", "previous_count", "runt_after_en", "runt_count_unchanged", "tie",
     "clk12_ring250", "clk12_ring250_carry", "stuck_b", "stuck_a", "a_faster", "b_faster",
     "carry_b_only", "carry_b_only_carry", "single_pair_latched", "single_pair_latched_input",
-    "start_while_busy", "start_while_busy_pulse", "enables_low_at_en_fall",
+    "start_while_busy", "start_while_busy_pulse", "margin_a_faster_kept", "margin_a_faster_weak",
+    "margin_b_faster_kept", "margin_b_faster_weak", "margin_full", "margin_change_while_busy",
+    "margin_change_next_start", "margin_zero", "margin_fifteen_kept", "margin_fifteen_weak",
+    "enables_low_at_en_fall",
 ]
 RESET_CHECKS = ["in_reset", "after_release"]
 

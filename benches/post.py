@@ -189,16 +189,37 @@ def system_figures(events, data):
             "count_a": count_a, "count_b": count_b}
 
 
-def response_figures(events, data):
-    """One response bit checked against both counts, its comparison and its tie flag."""
+def weak_rule(count_a, count_b, margin):
+    """Weak bit of a pair, set when its counts differ by less than the larger one shifted right by the margin."""
+    if margin == 0:
+        return 0
+    spread = abs(int(count_a) - int(count_b))
+    return 1 if spread < max(int(count_a), int(count_b)) >> int(margin) else 0
+
+
+def response_figures(events, data, pairs=8):
+    """One response bit checked against both counts, its comparison, its tie flag and its weak mark.
+
+    The other pairs were not evaluated, so their weak marks must still read 0
+    from the clear at start.
+    """
     figures = system_figures(events, data)
     pair = figures["pair"]
-    bit, flag = need(events, f"response{pair}", f"invalid{pair}")
+    bit, flag, margin = need(events, f"response{pair}", f"invalid{pair}", "margin")
+    marks = need(events, *[f"weak{index}" for index in range(pairs)])
+    if margin != int(margin) or not 0 <= margin <= 15:
+        raise ValueError(f"margin {margin:g} is not a whole number from 0 to 15")
+    if any(mark not in (0, 1) for mark in marks):
+        raise ValueError(f"weak marks {marks} are not all 0 or 1")
     count_a, count_b = figures["count_a"], figures["count_b"]
+    weak = marks[pair]
+    others_clear = all(mark == 0 for index, mark in enumerate(marks) if index != pair)
     good = (figures["count_error"] <= 1 and figures["route_error"] <= 1
             and bit == (1 if count_a > count_b else 0)
-            and flag == (1 if count_a == count_b else 0))
-    figures.update({"response_ok": 1 if good else 0, "bit": bit, "invalid": flag})
+            and flag == (1 if count_a == count_b else 0)
+            and weak == weak_rule(count_a, count_b, margin) and others_clear)
+    figures.update({"response_ok": 1 if good else 0, "bit": bit, "invalid": flag,
+                    "weak": weak, "margin": int(margin)})
     return figures
 
 

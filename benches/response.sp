@@ -19,6 +19,7 @@
 .save v(cav15) v(cbv0) v(cbv1) v(cbv2) v(cbv3) v(cbv4)
 .save v(cbv5) v(cbv6) v(cbv7) v(cbv8) v(cbv9) v(cbv10)
 .save v(cbv11) v(cbv12) v(cbv13) v(cbv14) v(cbv15)
+.save v(wv0) v(wv1) v(wv2) v(wv3) v(wv4) v(wv5) v(wv6) v(wv7)
 
 .control
 set num_threads=1
@@ -43,6 +44,17 @@ let level2 = bit2 * @vsupply[dc]
 alter vpair0 dc = $&level0
 alter vpair1 dc = $&level1
 alter vpair2 dc = $&level2
+
+* Margin 5 sets the threshold at 2 counts for counts of 64 to 127, so that a
+* spread of one count reads weak and two or more kept. At tt the three samples
+* differ by 3, 1 and 3 counts, which margin 4 would all mark weak and margin 6 none.
+let margin = 5
+let weight = 1
+foreach bit 0 1 2 3
+  let level = (floor(margin / weight) - 2 * floor(margin / (2 * weight))) * @vsupply[dc]
+  alter vmargin$bit dc = $&level
+  let weight = 2 * weight
+end
 
 * stop once DONE has risen, since the counts and flags are final by then
 * 1.25u only bounds a run in which the sequencer never finishes
@@ -77,11 +89,14 @@ echo "event done $&finished"
 echo "event end $&end_ns"
 echo "event count_a $&count_a"
 echo "event count_b $&count_b"
+echo "event margin $&margin"
 foreach bit 0 1 2 3 4 5 6 7
   let response_bit = v(rv$bit)[last] gt half
   let invalid_bit = v(iv$bit)[last] gt half
+  let weak_bit = v(wv$bit)[last] gt half
   echo "event response$bit $&response_bit"
   echo "event invalid$bit $&invalid_bit"
+  echo "event weak$bit $&weak_bit"
 end
 rusage all
 .endc

@@ -51,7 +51,7 @@ The plan of the macro was reviewed before design work by reviewers who had only 
      - The typical function row used the short window, where two thirds of the samples tie, so a swapped compare passed.
      - medium
      - A separate response bench at tt with WINDOW_LOG2 = 5 checks both counts, the bit against their comparison, and the invalid flag exactly on a tie.
-     - The response bench (function_tt). The logic bench with unequal frequencies in both orders, and the planted fault tests/faults/seq_compare_inverted.patch, which inverts the compare and must fail logic_bench.
+     - The response bench (function_tt). The logic bench with unequal frequencies in both orders, and the planted fault tests/faults/seq_compare_inverted.patch, which inverts the compare and must fail logic_bench. For the margin mode, the logic bench's cases at both signs of the difference, on either side of the threshold, at margins 0 and 15 and with a margin change while busy, the response bench's weak bit checked against the rule on its counts, and the planted fault tests/faults/margin_shift_off_by_one.patch, which must fail logic_bench.
    * - 9
      - Stability depends on the ratio of PMOS-side to NMOS-side threshold sensitivity, which a fit of nominal frequency does not pin down.
      - medium
@@ -140,13 +140,13 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
    * - 20
      - The ageing law of the model was not the cited one, and each corner was aged at its own supply and temperature.
      - high
-     - Not fixed yet: it belongs to the model repairs, which follow the drawn periphery.
-     - Not covered yet. The model row and its stretch rows still use the earlier law.
+     - The NBTI shift follows the static law of the cited reaction-diffusion model with its exponents (the cube root of the overdrive and of the field factor, exp(-Ea/6kT), the sixth root of time), in model/nbti.py. Every corner's population is aged by one mission profile, ten years at 1.98 V and 125 C with 23% activation and the idle levels of the model's own power-down run at that point, then evaluated at every grid point. The same rings idling as a conventional ring oscillator are aged by the same profile for comparison (design notes, failure 21).
+     - tests/test_nbti.py (hand values of the law at 25 and 125 C and at two overdrives, the calibration point, the sixth-root time law, zero overdrive, both idle states, a wrong idle supply). The aged_stability_stretch row at every corner after the same profile.
    * - 21
      - The model agreement row could not fail for one ring, because each ring's systematic term came from the run that it was compared with.
      - medium
-     - Not fixed yet: it belongs to the model repairs.
-     - Not covered yet.
+     - The systematic term of each ring comes from its own pair without mismatch, and the agreement row compares each sample ring's frequency, predicted from the draws that the bench applied, with twenty transistor samples spread over the eight pairs at the corner's own point, ring by ring.
+     - The model_agreement row (model.freq_error_pct, now that figure). tests/test_model.py: a 3% error in one ring's systematic term and the stage nfet and pfet slopes swapped each fail the figure, and a missing or non-numeric measurement raises.
    * - 22
      - After a disable, 11 or 12 of the 208 stage inputs sat above VDD, by up to 0.21 V at ff_cold, with no row to bound them.
      - medium
@@ -160,8 +160,8 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
    * - 24
      - The model put its worst flips at the extreme where the transistors have their fewest.
      - high
-     - Not fixed yet: it belongs to the model repairs. The stage nfets' second-order term now comes from shifts of their threshold sigma (design notes, failure 20); at tt the model's flip shares at the four extremes are then 0.81, 0.88, 0.92 and 0.76%, so its worst is still at 1.98 V and -40 C, where the transistor samples have their fewest.
-     - Not covered yet. The model_drift row, on two samples, stands in signoff/pending.
+     - The drift comparison uses twenty samples at each corner. Runs on the same samples found that the roles shifted at the corner's own point only, held over the grid in seconds per volt, gave a false drift; they now keep their share of the period, which brought the drift error to 0.045 to 0.048%. The residual drift at each extreme is then taken from the samples as a measured parameter, in units of the pair sigma (design notes, failure 21). The model's worst flips now sit at the extreme where the twenty transistor samples have their most: 1.62 V and -40 C at tt and at both ss corners, 1.98 V and -40 C at both ff corners.
+     - The model_drift row on the twenty samples. The project row model_flip_share (model.flip_share_gap): at every corner and extreme the model's flip share, from 8,000 chips, within 30% of the Gaussian share of the samples, or within 0.1% of bits where both are under 0.3%. tests/test_model.py covers the gap's known answers in both orders, the residual factor between the extremes and the population's drift figures.
    * - 25
      - The capacitance-only extraction hid about a tenth of the ring's delay, and at ss_cold with resistance extracted the wakeup bench's first enable left too few clock edges to measure the frequency, so its rows went unmeasured.
      - medium

@@ -12,6 +12,12 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# Keep each counter as its own module through synthesis. Flattened together
+# with the margin compare, the counters' enable-to-count paths missed setup at
+# the slow corner on the 4.0 ns ring clock (-0.07 ns); kept apart they close.
+# Slang names the two elaborated copies.
+export SYNTH_KEEP_MODULES = aro_counter$$aro_seq.counter_a aro_counter$$aro_seq.counter_b
+
 # slow and fast Liberty corners
 # The cold slow library is the slower one for these cells, as for the rings.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -11,6 +11,7 @@ module aro_seq #(
     input  logic        start,
     input  logic        single,
     input  logic [2:0]  pair,
+    input  logic [3:0]  margin,
     input  logic        CLK_A,
     input  logic        CLK_B,
     output logic        EN,
@@ -19,6 +20,7 @@ module aro_seq #(
     output logic        done,
     output logic [7:0]  response,
     output logic [7:0]  invalid,
+    output logic [7:0]  weak_mask,
     output logic [15:0] count_a,
     output logic [15:0] count_b
 );
@@ -42,6 +44,7 @@ module aro_seq #(
   state_t                state;
   logic [TIMER_BITS-1:0] timer;
   logic                  single_run;
+  logic [3:0]            margin_held;
   logic                  clear;
   logic                  request;
   logic                  seen_a, seen_b;
@@ -56,6 +59,8 @@ module aro_seq #(
   logic                  returned_a, returned_b;
 
   logic                  rise_done, window_over, rise_expired, pair_bad, last_pair;
+  logic                  a_larger, pair_weak;
+  logic [15:0]           larger, spread, threshold;
 
   // ring-domain counters
   assign ring_reset_n = rst_n & ~clear;
@@ -99,12 +104,20 @@ module aro_seq #(
   assign pair_bad     = (count_a == count_b) | carry_a_held | carry_b_held |
                         (count_a < 16'(FLOOR)) | (count_b < 16'(FLOOR)) | timed_out;
 
+  // mark a pair weak inside its margin
+  assign a_larger  = count_a > count_b;
+  assign larger    = a_larger ? count_a : count_b;
+  assign spread    = a_larger ? count_a - count_b : count_b - count_a;
+  assign threshold = larger >> margin_held;
+  assign pair_weak = (margin_held != 4'd0) & (spread < threshold);
+
   // sequence the pairs
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state        <= IDLE;
       timer        <= '0;
       single_run   <= 1'b0;
+      margin_held  <= 4'd0;
       clear        <= 1'b1;
       request      <= 1'b0;
       seen_a       <= 1'b0;
@@ -118,24 +131,27 @@ module aro_seq #(
       done         <= 1'b0;
       response     <= 8'h00;
       invalid      <= 8'hff;
+      weak_mask    <= 8'h00;
       count_a      <= 16'd0;
       count_b      <= 16'd0;
     end else begin
       case (state)
         IDLE:
           if (start) begin
-            single_run <= single;
-            PAIR       <= single ? pair : 3'd0;
-            busy       <= 1'b1;
-            done       <= 1'b0;
-            response   <= 8'h00;
-            invalid    <= 8'hff;
-            clear      <= 1'b1;
-            seen_a     <= 1'b0;
-            seen_b     <= 1'b0;
-            timed_out  <= 1'b0;
-            timer      <= '0;
-            state      <= SETUP;
+            single_run  <= single;
+            margin_held <= margin;
+            PAIR        <= single ? pair : 3'd0;
+            busy        <= 1'b1;
+            done        <= 1'b0;
+            response    <= 8'h00;
+            invalid     <= 8'hff;
+            weak_mask   <= 8'h00;
+            clear       <= 1'b1;
+            seen_a      <= 1'b0;
+            seen_b      <= 1'b0;
+            timed_out   <= 1'b0;
+            timer       <= '0;
+            state       <= SETUP;
           end
 
         // hold the clear with EN low
@@ -202,13 +218,14 @@ module aro_seq #(
         end
 
         COMPARE: begin
-          response[PAIR] <= count_a > count_b;
-          invalid[PAIR]  <= pair_bad;
-          seen_a         <= 1'b0;
-          seen_b         <= 1'b0;
-          timed_out      <= 1'b0;
-          timer          <= '0;
-          clear          <= 1'b1;
+          response[PAIR]  <= count_a > count_b;
+          invalid[PAIR]   <= pair_bad;
+          weak_mask[PAIR] <= pair_weak;
+          seen_a          <= 1'b0;
+          seen_b          <= 1'b0;
+          timed_out       <= 1'b0;
+          timer           <= '0;
+          clear           <= 1'b1;
           if (last_pair) begin
             busy  <= 1'b0;
             done  <= 1'b1;

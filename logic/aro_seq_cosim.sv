@@ -11,6 +11,7 @@ module aro_seq_cosim #(
     input  logic        start,
     input  logic        single,
     input  logic [2:0]  pair,
+    input  logic [3:0]  margin,
     input  logic        CLK_A,
     input  logic        CLK_B,
     output logic        EN,
@@ -19,6 +20,7 @@ module aro_seq_cosim #(
     output logic        done,
     output logic [7:0]  response,
     output logic [7:0]  invalid,
+    output logic [7:0]  weak_mask,
     output logic [15:0] count_a,
     output logic [15:0] count_b,
     output logic        win_a,
@@ -33,6 +35,7 @@ module aro_seq_cosim #(
       .start   (start),
       .single  (single),
       .pair    (pair),
+      .margin  (margin),
       .CLK_A   (CLK_A),
       .CLK_B   (CLK_B),
       .EN      (EN),
@@ -41,6 +44,7 @@ module aro_seq_cosim #(
       .done    (done),
       .response(response),
       .invalid (invalid),
+      .weak_mask(weak_mask),
       .count_a (count_a),
       .count_b (count_b)
   );

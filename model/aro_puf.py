@@ -8,26 +8,16 @@ import sys
 
 import numpy as np
 
+import nbti
+
 STAGES = 13
 PAIRS = 8
 RINGS = 16
 WINDOW_CLOCKS = 4096
 CLOCK_HZ = 50e6
 ENROLLMENT = (1.8, 25.0)
-BOLTZMANN_EV = 8.617e-5
-
-# Ten-year NBTI, reaction-diffusion power law
-YEAR_S = 365.25 * 24 * 3600
-LIFETIME_S = 10 * YEAR_S
-NBTI_EXPONENT = 1 / 6
-NBTI_E0_V_PER_NM = 0.335
-NBTI_EA_EV = 0.49
-NBTI_REFERENCE = (1.8, 125.0, YEAR_S, 0.10)
-NBTI_DEFECT_STEP_V = 0.5e-3
-NBTI_DEFECT_AREA_UM2 = 0.1
-ACTIVATION = 0.23
-AC_DUTY = 0.5
-
+EXTREMES = ((1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0))
+KEY_BITS = 128
 
 # Nominal frequency over supply and temperature
 def frequency_terms(supply, temperature):
@@ -98,8 +88,7 @@ def counts(rng, frequencies, count_sigma):
 
 def responses(rng, frequencies, count_sigma):
     """Bits of the eight pairs, 1 where ring A counts more than ring B; a tie gives 0."""
-    result = counts(rng, frequencies, count_sigma)
-    return (result[..., 0::2] > result[..., 1::2]).astype(np.int8)
+    return bits_of(counts(rng, frequencies, count_sigma))
 
 
 def count_sigma(model, frequency):
@@ -109,71 +98,90 @@ def count_sigma(model, frequency):
     return frequency * period_sigma * math.sqrt(periods)
 
 
-# NBTI
-def nbti_rate(gate_volts, threshold_volts, temperature, oxide_nm):
-    """Power-law prefactor K of one stress condition, in units of the calibration's."""
-    overdrive = max(gate_volts - threshold_volts, 0.0)
-    field = gate_volts / (oxide_nm * NBTI_E0_V_PER_NM)
-    kelvin = temperature + 273.15
-    return overdrive * math.exp(field) * math.exp(-NBTI_EA_EV / (BOLTZMANN_EV * kelvin))
+# Residual drift, a measured parameter
+def residual_scale(model, point):
+    """Factor on the residual drift that the model's terms give, at one grid point.
+
+    At each extreme the bench sets it to the transistor samples' residual drift over the
+    model's residual on the same samples. Between the extremes it moves from 1 at enrollment
+    with the point's larger distance from enrollment, in supply or in temperature, towards
+    the nearest extreme's factor, the larger one where a point borders two extremes."""
+    supply, temperature = point
+    x = (supply - ENROLLMENT[0]) / 0.18
+    y = (temperature - ENROLLMENT[1]) / (65.0 if temperature < ENROLLMENT[1] else 100.0)
+    distance = max(abs(x), abs(y))
+    if distance < 1e-9:
+        return 1.0
+    supplies = [1.62] if x < 0 else [1.98] if x > 0 else [1.62, 1.98]
+    temperatures = [-40.0] if y < 0 else [125.0] if y > 0 else [-40.0, 125.0]
+    nearest = max(model["residual_scale"][grid_key((v, t))] for v in supplies for t in temperatures)
+    return 1 + (nearest - 1) * distance
 
 
-def nbti_shift(stresses, threshold_volts, oxide_nm):
-    """Ten-year threshold increase from [(gate volts, temperature, seconds)], summed in
-    equivalent stress time, calibrated to NBTI_REFERENCE."""
-    supply, temperature, seconds, fraction = NBTI_REFERENCE
-    reference = nbti_rate(supply, threshold_volts, temperature, oxide_nm)
-    scale = fraction * threshold_volts / (reference * seconds ** NBTI_EXPONENT)
-    total = sum((nbti_rate(v, threshold_volts, t, oxide_nm)) ** (1 / NBTI_EXPONENT) * s
-                for v, t, s in stresses)
-    return scale * total ** NBTI_EXPONENT
+def pair_differences(frequencies):
+    a, b = frequencies[..., 0::2], frequencies[..., 1::2]
+    return 200 * (a - b) / (a + b)
 
 
-def aged_role_sums(rng, model, chips, supply, temperature):
-    """Threshold shifts of the ring PMOS after ten years, as role sums (delvto sign)."""
-    roles = model["roles"]
-    sums = np.zeros((chips, RINGS, len(roles)))
-    threshold = model["pfet_threshold_v"]
-    oxide = model["pfet_oxide_nm"]
-    running = LIFETIME_S * ACTIVATION / PAIRS
-    idle = LIFETIME_S - running
-    for role, gate_of in (("inv_p", lambda ring, stage: supply - model["idle_input_v"][ring][stage]),
-                          ("tg_p", lambda ring, stage: 0.0)):
-        column = roles.index(role)
-        areas = model["device_area"][role]
-        stages = model["device_stage"][role]
-        for ring in range(RINGS):
-            for area, stage in zip(areas, stages):
-                stresses = [(supply, temperature, running * AC_DUTY),
-                            (gate_of(ring, stage), temperature, idle)]
-                mean = nbti_shift(stresses, threshold, oxide)
-                step = NBTI_DEFECT_STEP_V * NBTI_DEFECT_AREA_UM2 / area
-                spread = math.sqrt(2 * step * mean)
-                shift = np.maximum(mean + spread * rng.standard_normal(chips), 0.0)
-                sums[:, ring, column] -= shift
-    return sums
+def scale_residual(frequencies, enrolled, scale):
+    """Ring frequencies whose pair differences keep their slope against enrollment, the
+    population's fit through the origin, and have the rest scaled, each pair's mean kept."""
+    if scale == 1.0:
+        return frequencies
+    difference, reference = pair_differences(frequencies), pair_differences(enrolled)
+    slope = float(np.sum(difference * reference) / np.sum(reference * reference))
+    scaled = slope * reference + scale * (difference - slope * reference)
+    mean = (frequencies[..., 0::2] + frequencies[..., 1::2]) / 2
+    result = np.empty_like(frequencies)
+    result[..., 0::2] = mean * (1 + scaled / 200)
+    result[..., 1::2] = mean * (1 - scaled / 200)
+    return result
+
+
+# Margin mode, as the sequencer marks weak bits
+def weak_bits(result, margin):
+    """Bits whose two counts differ by less than the larger count shifted right by margin."""
+    a = result[..., 0::2].astype(np.int64)
+    b = result[..., 1::2].astype(np.int64)
+    if margin == 0:
+        return np.zeros(a.shape, dtype=bool)
+    return np.abs(a - b) < (np.maximum(a, b) >> margin)
+
+
+def bits_of(result):
+    return (result[..., 0::2] > result[..., 1::2]).astype(np.int8)
 
 
 # Population figures
-def population(model, chips=1000, seed=1, aged=False):
-    """Flip share against enrollment at every grid point, and the inter-chip distance."""
+def population(model, chips=1000, seed=1, ageing=None, margins=()):
+    """Flip shares against enrollment at every grid point, the inter-chip distance, and for
+    each margin the masked share and the kept bits' flip share.
+
+    ageing is None for fresh chips, or the idle state ("aro" or "conventional") under which
+    the same chips are aged by the mission profile."""
     rng = np.random.default_rng(seed)
     first, second = draw_shifts(rng, model, chips)
     enroll_f = ring_frequencies(model, ENROLLMENT, first, second)
-    sigma = count_sigma(model, float(np.mean(enroll_f)))
-    enrolled = responses(rng, enroll_f, sigma)
-    if aged:
-        first = first + aged_role_sums(rng, model, chips, model["vdd"], model["temp"])
-    drift_error = model["drift_error_pct"] / 100
-    shares = {}
+    enrolled = counts(rng, enroll_f, count_sigma(model, float(np.mean(enroll_f))))
+    enrolled_bits = bits_of(enrolled)
+    aged = None if ageing is None else first + nbti.mission_role_sums(rng, model, chips, ageing)
+    weak = {k: weak_bits(enrolled, k) for k in margins}
+    figures = {"flip_pct": {}, "masked_pct": {k: 100 * float(np.mean(weak[k])) for k in margins},
+               "kept_flip_pct": {k: {} for k in margins}}
     for point in model["points"]:
-        f = ring_frequencies(model, point, first, second)
-        if tuple(point) != ENROLLMENT or aged:
-            scale = drift_error * np.mean(f) / math.sqrt(2)
-            f = f + rng.standard_normal(f.shape) * scale
-        bits = responses(rng, f, count_sigma(model, float(np.mean(f))))
-        shares[grid_key(point)] = 100 * float(np.mean(bits != enrolled))
-    return shares, inter_chip_distance(enrolled)
+        key = grid_key(point)
+        fresh = ring_frequencies(model, point, first, second)
+        f = scale_residual(fresh, enroll_f, residual_scale(model, point))
+        if aged is not None:
+            f = f + ring_frequencies(model, point, aged, second) - fresh
+        flipped = bits_of(counts(rng, f, count_sigma(model, float(np.mean(f))))) != enrolled_bits
+        figures["flip_pct"][key] = 100 * float(np.mean(flipped))
+        for k in margins:
+            kept = ~weak[k]
+            share = np.count_nonzero(flipped & kept) / max(np.count_nonzero(kept), 1)
+            figures["kept_flip_pct"][k][key] = 100 * float(share)
+    figures["inter_hd_pct"] = inter_chip_distance(enrolled_bits)
+    return figures
 
 
 def inter_chip_distance(bits):
@@ -189,6 +197,70 @@ def gaussian_flip_share(drift_sigma, pair_sigma):
     return 100 * math.atan(drift_sigma / pair_sigma) / math.pi
 
 
+def sample_drift(enrolled, extreme):
+    """Flips, slope, residual drift and Gaussian flip share of one extreme against enrollment.
+
+    Both arguments map a sample to its pair difference in %."""
+    if set(enrolled) != set(extreme):
+        raise ValueError("enrollment and extreme hold different samples")
+    if len(enrolled) < 3:
+        raise ValueError("at least 3 samples are needed")
+    samples = sorted(enrolled)
+    return drift_figures(np.array([enrolled[sample] for sample in samples], dtype=float),
+                         np.array([extreme[sample] for sample in samples], dtype=float))
+
+
+def drift_figures(x, y):
+    """Slope, residual drift and Gaussian flip share of pair differences y against x, in %.
+
+    The slope is the least-squares fit through the origin, because a pair with no mismatch
+    has no difference anywhere; a common shift therefore stays in the residual."""
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ValueError("a pair difference is not a number")
+    if not np.any(x):
+        raise ValueError("every enrolled pair difference is zero")
+    slope = float(np.dot(x, y) / np.dot(x, x))
+    residual = float(np.sqrt(np.mean((y - slope * x) ** 2)))
+    sigma = float(np.std(x, ddof=1))
+    flips = int(np.count_nonzero(np.sign(x) != np.sign(y)))
+    share = math.atan2(residual, slope * sigma) / math.pi
+    return {"samples": len(x), "flips": flips, "slope": slope, "residual_pct": residual,
+            "sigma_pct": sigma, "flip_share_pct": 100 * share}
+
+
+def population_drift(model, points, chips=8000, seed=2):
+    """The project's drift figures of the model's own pair differences, without counters or
+    the residual factor, at each point."""
+    rng = np.random.default_rng(seed)
+    first, second = draw_shifts(rng, model, chips)
+    x = pair_differences(ring_frequencies(model, ENROLLMENT, first, second)).ravel()
+    return {tuple(point): drift_figures(x, pair_differences(ring_frequencies(model, point, first, second)).ravel())
+            for point in points}
+
+
+def flip_share_gap(model_pct, transistor_pct, relative=0.3, floor_pct=0.3, absolute_pct=0.1):
+    """The model's flip share against the transistors', in units of what the project allows:
+    30% of the transistors' share, or 0.1% of bits where both shares are under 0.3%."""
+    for value in (model_pct, transistor_pct):
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"flip share {value!r} is not a share")
+    if model_pct < floor_pct and transistor_pct < floor_pct:
+        return abs(model_pct - transistor_pct) / absolute_pct
+    if transistor_pct == 0:
+        return math.inf
+    return abs(model_pct - transistor_pct) / (relative * transistor_pct)
+
+
+def key_error(flip_pct, bits=KEY_BITS, most=16):
+    """Probability that more than t of a key's bits flip, for t = 0 to most, where every bit
+    flips on its own with the same probability."""
+    p = flip_pct / 100
+    if not 0 <= p <= 1:
+        raise ValueError(f"flip share {flip_pct!r} is not a share")
+    mass = [math.comb(bits, k) * p ** k * (1 - p) ** (bits - k) for k in range(bits + 1)]
+    return [math.fsum(mass[t + 1:]) for t in range(most + 1)]
+
+
 def main():
     parser = argparse.ArgumentParser(description="ARO-PUF population figures from bench parameters")
     parser.add_argument("parameters", help="parameter file written by the model bench")
@@ -197,11 +269,11 @@ def main():
     args = parser.parse_args()
     with open(args.parameters) as handle:
         model = json.load(handle)
-    shares, distance = population(model, args.chips, args.seed)
-    aged, _ = population(model, args.chips, args.seed, aged=True)
-    for key in shares:
-        print(f"{key}: {shares[key]:.2f}% flipped, {aged[key]:.2f}% after ten years")
-    print(f"inter-chip distance {distance:.2f}%")
+    fresh = population(model, args.chips, args.seed)
+    aged = population(model, args.chips, args.seed, ageing="aro")
+    for key, share in fresh["flip_pct"].items():
+        print(f"{key}: {share:.2f}% flipped, {aged['flip_pct'][key]:.2f}% after the mission profile")
+    print(f"inter-chip distance {fresh['inter_hd_pct']:.2f}%")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -15,13 +16,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import aro_puf  # noqa: E402
 import decks  # noqa: E402
 import devices  # noqa: E402
+import nbti  # noqa: E402
 import simulate  # noqa: E402
 
 GRID_PAIR = 3
-SAMPLES = 2
-SAMPLE_SEED = 20261224
-DRIFT_LIMIT_PCT = 0.05
+SAMPLES = 20
+SAMPLE_SEED = 20261225
 PFET_OXIDE_NM = 4.23
+MARGINS = tuple(range(6, 12))
+RECOMMENDED_MARGIN = 9
+# The flip shares held to the transistor samples come from a larger population, so that the
+# model's own sampling error (about 13% of a 0.8% share with 1,000 chips) stays small.
+COMPARISON_CHIPS = 8000
 
 # Recorded `make flips` run (commit 072aff5, samples 110001 to 110060, tt)
 FLIPS_RECORD = {
@@ -41,46 +47,53 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def draw_samples(mine):
+def draw_order(device):
+    """Draw in the order of ring, role and stage, so that a redrawn layout, which renumbers
+    the extracted devices, keeps each device's draw."""
+    stage = devices.stage_of(device)
+    return (device.ring, device.role, -1 if stage is None else stage, device.width, device.name)
+
+
+def draw_samples(found):
+    """Fixed-seed threshold samples, spread over the eight pairs, as (pair, index, draws)."""
     rng = np.random.default_rng(SAMPLE_SEED)
     samples = []
-    for _ in range(SAMPLES):
-        samples.append({d.name: float(rng.standard_normal()) *
-                        devices.threshold_sigma(d.kind, d.width, d.length) for d in mine})
+    for index in range(SAMPLES):
+        pair = index % aro_puf.PAIRS
+        mine = sorted((d for d in found if d.ring in (2 * pair, 2 * pair + 1)), key=draw_order)
+        samples.append((pair, index, {d.name: float(rng.standard_normal()) *
+                                      devices.threshold_sigma(d.kind, d.width, d.length) for d in mine}))
     return samples
 
 
 def grid_deck(header, subcircuits, root, found, corner_point):
-    a, b = 2 * GRID_PAIR, 2 * GRID_PAIR + 1
-    mine = [d for d in found if d.ring in (a, b)]
+    b = 2 * GRID_PAIR + 1
     netlist = decks.pair_netlist(header, subcircuits, root, [GRID_PAIR])
-    lines, run = decks.grid_control(found, GRID_PAIR)
-    body = lines[:]
+    lines, run = decks.grid_control(found, GRID_PAIR, corner_point)
+    body = lines + ["let fmin = $fcorner"]
     # the slope of a nominal stage, after the reference run at the corner's own point
-    tail = []
     for label, shifts in decks.CORNER_RUNS.items():
-        tail += run(label, shifts, *corner_point)
-    body += tail
-    body += decks.transient_block("slew", corner_point[0], corner_point[1], (a, b))
+        body += run(label, shifts, *corner_point, decks.SAME_POINT_MARGIN)
+    body += decks.transient_block("slew", corner_point[0], corner_point[1], (2 * GRID_PAIR, b),
+                                  decks.SAME_POINT_MARGIN)
     body += decks.slew_lines(corner_point[0], b)
-    samples = draw_samples(mine)
-    body += decks.sample_control(found, GRID_PAIR, samples)
     body += ["rusage all", ".endc", ".end"]
-    return netlist + "\n".join(body) + "\n", samples, mine
+    return netlist + "\n".join(body) + "\n"
 
 
-def systematic_deck(header, subcircuits, root, corner_point, slowest):
-    pairs = list(range(aro_puf.PAIRS))
-    netlist = decks.pair_netlist(header, subcircuits, root, pairs)
-    body = [".control", "set num_threads=1", "set noaskquit", f"let fmin = {0.95 * slowest:.6e}"]
-    body += decks.transient_block("all", corner_point[0], corner_point[1], list(range(aro_puf.RINGS)))
+def sample_deck(header, subcircuits, root, found, pair, samples, expected, corner_point):
+    netlist = decks.pair_netlist(header, subcircuits, root, [pair])
+    body = decks.sample_control(found, pair, [(index, draws) for _, index, draws in samples],
+                                expected, corner_point)
     body += ["rusage all", ".endc", ".end"]
     return netlist + "\n".join(body) + "\n"
 
 
 def idle_deck(header, netlist, root, found):
-    text, probes = decks.idle_netlist(header, netlist, root)
-    control = decks.idle_control(probes)
+    """The power-down run at the mission profile's supply and temperature, whose idle levels
+    age the rings."""
+    text, probes = decks.idle_netlist(header, netlist, root, nbti.MISSION_SUPPLY_V)
+    control = decks.idle_control(probes, nbti.MISSION_TEMPERATURE_C)
     probe = next(d for d in found if d.role == "inv_p")
     control.insert(-3, f"let threshold = abs(@m.xarray.{probe.name}.msky130_fd_pr__pfet_01v8[vth])")
     control.insert(-3, "echo \"vth $&threshold\"")
@@ -122,15 +135,23 @@ def delay_slopes(found, ring, by_point, corner_key, corner_runs):
                 line[role] = changes[(role, 1)] / (step * count[role])
                 square[role] = 0.0
         linear[point], quadratic[point] = line, square
-    # the corner run's roles keep their corner slope over the grid
+    # Carry the corner run's roles over the grid as a share of the period, or in step with
+    # the role they follow. Held in seconds per volt, their mismatch moved the pair difference
+    # by the change of the period alone, a drift that the transistors do not show.
+    corner_period = 1 / by_point[corner_key]["nominal"][1]
     for point in by_point:
         for role, _ in (shift for shifts in decks.CORNER_RUNS.values() for shift in shifts if shift):
-            linear[point].setdefault(role, linear[corner_key][role])
+            if role in decks.CORNER_FOLLOWS:
+                leader = decks.CORNER_FOLLOWS[role]
+                ratio = linear[point][leader] / linear[corner_key][leader]
+            else:
+                ratio = (1 / by_point[point]["nominal"][1]) / corner_period
+            linear[point].setdefault(role, linear[corner_key][role] * ratio)
             quadratic[point].setdefault(role, 0.0)
     return linear, quadratic
 
 
-def build_model(env, found, grid_runs, corner_runs, systematic, idle, vth, noise, slew, drift_error):
+def build_model(env, found, grid_runs, corner_runs, systematic, idle, vth, noise, slew):
     corner_point = (float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
     b = 2 * GRID_PAIR + 1
     relative = [f / systematic[b] - 1 for f in systematic]
@@ -162,45 +183,102 @@ def build_model(env, found, grid_runs, corner_runs, systematic, idle, vth, noise
         "device_sigma": sigma, "device_area": area, "device_stage": stage,
         "idle_input_v": idle_input, "idle_supply_v": idle_supply,
         "pfet_threshold_v": vth, "pfet_oxide_nm": PFET_OXIDE_NM,
-        "stage_jitter_s": noise / abs(slew), "drift_error_pct": drift_error,
+        "stage_jitter_s": noise / abs(slew),
+        "residual_scale": {aro_puf.grid_key(p): 1.0 for p in decks.EXTREMES},
     }
 
 
-def predicted_pair(model, point, draws, mine):
-    a, b = 2 * GRID_PAIR, 2 * GRID_PAIR + 1
+def predicted_rings(model, point, draws, found):
+    """Frequencies of every ring at one point with one sample's draws on its devices."""
     first = np.zeros((aro_puf.RINGS, len(model["roles"])))
     second = np.zeros_like(first)
-    for d in mine:
-        column = model["roles"].index(d.role)
-        first[d.ring, column] += draws[d.name]
-        second[d.ring, column] += draws[d.name] ** 2
-    f = aro_puf.ring_frequencies(model, point, first, second)
-    return 200 * (f[a] - f[b]) / (f[a] + f[b])
+    for d in found:
+        if d.name in draws:
+            column = model["roles"].index(d.role)
+            first[d.ring, column] += draws[d.name]
+            second[d.ring, column] += draws[d.name] ** 2
+    return aro_puf.ring_frequencies(model, point, first, second)
 
 
-def drift_comparison(model, sample_runs, samples, mine):
-    """RMS error of the predicted pair-difference drift from enrollment, in % of frequency."""
-    errors = []
+def pair_difference(fa, fb):
+    return 200 * (fa - fb) / (fa + fb)
+
+
+def measured_samples(sample_runs, samples):
+    """The two ring frequencies of every sample at enrollment and the four extremes."""
+    measured = {}
+    for _, index, _ in samples:
+        runs = {(supply, temperature): frequencies for label, supply, temperature, frequencies
+                in sample_runs if label == f"sample{index}"}
+        if set(runs) != {decks.ENROLLMENT, *decks.EXTREMES} or \
+                sum(1 for r in sample_runs if r[0] == f"sample{index}") != 1 + len(decks.EXTREMES):
+            raise ValueError(f"sample {index} has runs at {sorted(runs)}")
+        if any(len(f) != 2 for f in runs.values()):
+            raise ValueError(f"sample {index} lacks a ring")
+        measured[index] = runs
+    return measured
+
+
+def drift_comparison(model, measured, samples, found):
+    """Drift of each sample's pair difference from enrollment, on transistors and in the model,
+    with the RMS error over every sample and extreme and the error at each extreme."""
     rows = []
-    for index, draws in enumerate(samples):
-        measured = {}
-        for label, supply, temperature, (fa, fb) in sample_runs:
-            if label == f"sample{index}":
-                measured[(supply, temperature)] = 200 * (fa - fb) / (fa + fb)
-        if len(measured) != 1 + len(decks.EXTREMES):
-            raise ValueError(f"sample {index} has {len(measured)} runs")
-        enrolled = measured[decks.ENROLLMENT]
-        predicted_enrolled = predicted_pair(model, decks.ENROLLMENT, draws, mine)
+    for pair, index, draws in samples:
+        a, b = 2 * pair, 2 * pair + 1
+        runs = measured[index]
+        enrolled = pair_difference(*runs[decks.ENROLLMENT])
+        f = predicted_rings(model, decks.ENROLLMENT, draws, found)
+        predicted_enrolled = pair_difference(f[a], f[b])
         for point in decks.EXTREMES:
-            measured_drift = measured[point] - enrolled
-            predicted_drift = predicted_pair(model, point, draws, mine) - predicted_enrolled
-            errors.append(predicted_drift - measured_drift)
-            rows.append((index, point, enrolled, measured_drift, predicted_drift))
-    return math.sqrt(float(np.mean(np.square(errors)))), rows
+            f = predicted_rings(model, point, draws, found)
+            rows.append((index, pair, point, enrolled, pair_difference(*runs[point]) - enrolled,
+                         pair_difference(f[a], f[b]) - predicted_enrolled))
+    errors = np.array([row[5] - row[4] for row in rows])
+    at = {point: float(np.sqrt(np.mean([(row[5] - row[4]) ** 2 for row in rows if row[2] == point])))
+          for point in decks.EXTREMES}
+    return float(np.sqrt(np.mean(np.square(errors)))), at, rows
+
+
+def ring_agreement(model, measured, samples, found, point):
+    """Largest error of a sample ring's predicted frequency, from its own draws, against the
+    transistors at one point, in %, with the ring that gives it."""
+    worst = (-1.0, None)
+    for pair, index, draws in samples:
+        f = predicted_rings(model, point, draws, found)
+        for side, ring in enumerate((2 * pair, 2 * pair + 1)):
+            error = abs(f[ring] / measured[index][point][side] - 1) * 100
+            if not math.isfinite(error):
+                raise ValueError(f"sample {index} ring {ring}: no agreement figure")
+            if error > worst[0]:
+                worst = (error, (index, ring))
+    return worst
+
+
+def predicted_samples(model, samples, found):
+    """The model's two ring frequencies of every sample, in the form of the measured ones."""
+    predicted = {}
+    for pair, index, draws in samples:
+        predicted[index] = {}
+        for point in (decks.ENROLLMENT,) + decks.EXTREMES:
+            f = predicted_rings(model, point, draws, found)
+            predicted[index][point] = [f[2 * pair], f[2 * pair + 1]]
+    return predicted
+
+
+def relative_residual(figures):
+    return figures["residual_pct"] / (figures["slope"] * figures["sigma_pct"])
+
+
+def sample_shares(frequencies, samples):
+    """Slope, residual drift and Gaussian flip share of the samples at each extreme, in the
+    project's form, from measured or predicted ring frequencies."""
+    enrolled = {index: pair_difference(*frequencies[index][decks.ENROLLMENT]) for _, index, _ in samples}
+    return {point: aro_puf.sample_drift(enrolled, {index: pair_difference(*frequencies[index][point])
+                                                   for _, index, _ in samples})
+            for point in decks.EXTREMES}
 
 
 def main():
-    started = time.process_time()
     env = environment()
     root = Path.cwd()
     folder = Path(env["SIGNOFF_DIR"])
@@ -220,66 +298,126 @@ def main():
         lines += devices.pair_subcircuit(text, pair)[0]
     subcircuits.write_text("\n".join(lines) + "\n")
 
-    # run the three decks
-    deck, samples, mine = grid_deck(env["SIGNOFF_HEADER"], subcircuits, root, found, key)
-    grid_log = simulate.ngspice(deck, folder, "grid")
-    corner_runs = [r for r in simulate.read_runs(grid_log) if (r[1], r[2]) == key]
-    slowest = min(min(r[3]) for r in corner_runs)
-    system_log = simulate.ngspice(systematic_deck(env["SIGNOFF_HEADER"], subcircuits, root, key, slowest),
-                                  folder, "systematic")
+    # run the grid, then the samples at the grid's nominal frequencies
+    grid_log = simulate.ngspice(grid_deck(env["SIGNOFF_HEADER"], subcircuits, root, found, key), folder, "grid")
+    runs = simulate.read_runs(grid_log)
+    grid_runs = [r for r in runs if r[0] in decks.GRID_RUNS]
+    if len(grid_runs) != len(grid) * len(decks.GRID_RUNS):
+        raise ValueError(f"{len(grid_runs)} grid runs, expected {len(grid) * len(decks.GRID_RUNS)}")
+    corner_runs = {r[0]: r[3] for r in runs if r[0] in decks.CORNER_RUNS}
+    if sum(1 for r in runs if r[0] in decks.CORNER_RUNS) != len(decks.CORNER_RUNS) \
+            or len(corner_runs) != len(decks.CORNER_RUNS):
+        raise ValueError("the grid deck's corner runs are incomplete")
+    expected = {(r[1], r[2]): min(r[3]) for r in grid_runs if r[0] == "nominal"}
+    samples = draw_samples(found)
+    sample_runs, systematic = [], [None] * aro_puf.RINGS
+    for pair in range(aro_puf.PAIRS):
+        mine = [sample for sample in samples if sample[0] == pair]
+        log = simulate.ngspice(sample_deck(env["SIGNOFF_HEADER"], subcircuits, root, found, pair, mine,
+                                           expected, key), folder, f"samples{pair}")
+        pair_runs = simulate.read_runs(log)
+        system = [r for r in pair_runs if r[0] == "system"]
+        if len(system) != 1 or len(system[0][3]) != 2:
+            raise ValueError(f"pair {pair}: the run without mismatch is incomplete")
+        systematic[2 * pair], systematic[2 * pair + 1] = system[0][3]
+        sample_runs += [r for r in pair_runs if r[0].startswith("sample")]
     noise_log = simulate.ngspice(decks.noise_deck(env["SIGNOFF_HEADER"], found, text, 2 * GRID_PAIR + 1),
                                  folder, "noise")
     idle_log = simulate.ngspice(idle_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], root, found),
                                 folder, "idle")
 
     # read the results
-    runs = simulate.read_runs(grid_log)
-    grid_runs = [r for r in runs if r[0] in decks.GRID_RUNS]
-    if len(grid_runs) != len(grid) * len(decks.GRID_RUNS):
-        raise ValueError(f"{len(grid_runs)} grid runs, expected {len(grid) * len(decks.GRID_RUNS)}")
-    corner_runs = {r[0]: r[3] for r in runs if r[0] in decks.CORNER_RUNS}
-    corner_count = sum(1 for r in runs if r[0] in decks.CORNER_RUNS)
-    sample_runs = [r for r in runs if r[0].startswith("sample")]
-    if corner_count != len(decks.CORNER_RUNS) or len(corner_runs) != len(decks.CORNER_RUNS) \
-            or len(sample_runs) != SAMPLES * (1 + len(decks.EXTREMES)):
-        raise ValueError("the grid deck's corner or sample runs are incomplete")
-    system_runs = simulate.read_runs(system_log)
-    if len(system_runs) != 1 or len(system_runs[0][3]) != aro_puf.RINGS:
-        raise ValueError("the systematic run is incomplete")
-    systematic = system_runs[0][3]
+    measured = measured_samples(sample_runs, samples)
     trip, trip_out, noise = simulate.read_one(noise_log, simulate.NOISE_LINE, "noise")
     slew_fall, slew_rise = simulate.read_one(grid_log, simulate.SLEW_LINE, "slew")
     slew = min(abs(slew_fall), abs(slew_rise))
     (vth,) = simulate.read_one(idle_log, simulate.VTH_LINE, "vth")
     idle = simulate.read_idle(idle_log, aro_puf.RINGS, aro_puf.STAGES)
 
-    # fit, then compare the drift with the samples
-    model = build_model(env, found, grid_runs, corner_runs, systematic, idle, vth, noise, slew, 0.0)
-    drift_rms, rows = drift_comparison(model, sample_runs, samples, mine)
-    model["drift_error_pct"] = drift_rms
+    # fit, then set the residual drift at each extreme to the samples', in pair sigmas
+    model = build_model(env, found, grid_runs, corner_runs, systematic, idle, vth, noise, slew)
+    drift_rms, drift_error, rows = drift_comparison(model, measured, samples, found)
+    transistors = sample_shares(measured, samples)
+    predicted = sample_shares(predicted_samples(model, samples, found), samples)
+    own = aro_puf.population_drift(model, decks.EXTREMES, COMPARISON_CHIPS)
+    for point in decks.EXTREMES:
+        if own[point]["residual_pct"] <= 0:
+            raise ValueError(f"the model gives no residual drift at {point}")
+        model["residual_scale"][aro_puf.grid_key(point)] = (
+            relative_residual(transistors[point]) / relative_residual(own[point]))
     (folder / "model.json").write_text(json.dumps(model, indent=1))
-    for index, point, enrolled, measured, predicted in rows:
-        print(f"model: sample {index} enrolled {enrolled:+.3f}%, drift at {point[0]} V {point[1]:.0f} C "
-              f"{measured:+.4f}% on transistors, {predicted:+.4f}% in the model")
+    for index, pair, point, enrolled, measured_drift, model_drift in rows:
+        print(f"model: sample {index} (pair {pair}) enrolled {enrolled:+.3f}%, drift at {point[0]} V "
+              f"{point[1]:.0f} C {measured_drift:+.4f}% on transistors, {model_drift:+.4f}% in the model")
 
-    # agreement at the held-out point
-    nominal = aro_puf.nominal_frequency(model["fit"], *key)
-    errors = [abs(nominal * (1 + s) / f - 1) * 100 for s, f in zip(model["systematic"], systematic)]
+    # agreement, ring by ring, at the corner's own point
+    ring_error, (worst_sample, worst_ring) = ring_agreement(model, measured, samples, found, key)
+    print(f"model: ring agreement at {key[0]} V {key[1]:.0f} C, worst ring {worst_ring} of sample "
+          f"{worst_sample}: {ring_error:.4f}%")
     consistency = abs(model["nominal"][aro_puf.grid_key(key)] / systematic[2 * GRID_PAIR + 1] - 1) * 100
 
-    # population
-    print("model: population of 1000 chips", flush=True)
-    shares, distance = aro_puf.population(model)
-    aged_shares, _ = aro_puf.population(model, aged=True)
+    # populations: fresh, and aged by the mission profile in both idle states
+    print("model: population of 1000 chips, fresh and after the mission profile", flush=True)
+    fresh = aro_puf.population(model, margins=MARGINS)
+    aged = aro_puf.population(model, ageing="aro", margins=MARGINS)
+    conventional = aro_puf.population(model, ageing="conventional", margins=MARGINS)
     (folder / "population.json").write_text(json.dumps(
-        {"flip_pct": shares, "aged_flip_pct": aged_shares, "inter_hd_pct": distance}, indent=1))
-    worst = max(shares, key=shares.get)
-    worst_aged = max(aged_shares, key=aged_shares.get)
+        {"fresh": fresh, "aged": aged, "conventional": conventional}, indent=1))
     for point in model["points"]:
         name = aro_puf.grid_key(point)
-        print(f"model: {name}: {shares[name]:.2f}% flipped, {aged_shares[name]:.2f}% after ten years")
+        print(f"model: {name}: {fresh['flip_pct'][name]:.2f}% flipped, {aged['flip_pct'][name]:.2f}% "
+              f"after the mission profile, {conventional['flip_pct'][name]:.2f}% had it idled as a "
+              f"conventional ring")
 
-    # jitter estimate from .noise, and idle bias
+    # the model against the transistor samples at the four extremes
+    large = aro_puf.population(model, chips=COMPARISON_CHIPS, seed=2)
+    gaps = {}
+    for point, figures in transistors.items():
+        name = aro_puf.grid_key(point)
+        paired, alone = predicted[point], own[point]
+        gaps[point] = aro_puf.flip_share_gap(large["flip_pct"][name], figures["flip_share_pct"])
+        print(f"model: {name}: transistors slope {figures['slope']:.4f}, residual "
+              f"{figures['residual_pct']:.4f}%, sigma {figures['sigma_pct']:.3f}%, Gaussian share "
+              f"{figures['flip_share_pct']:.2f}%, {figures['flips']} of {figures['samples']} flipped; model "
+              f"on the same samples slope {paired['slope']:.4f}, residual {paired['residual_pct']:.4f}%, "
+              f"on {COMPARISON_CHIPS} chips residual {alone['residual_pct']:.4f}%, sigma "
+              f"{alone['sigma_pct']:.3f}%, Gaussian share {alone['flip_share_pct']:.2f}%, "
+              f"scale {model['residual_scale'][name]:.3f}; drift error {drift_error[point]:.4f}%; "
+              f"population {fresh['flip_pct'][name]:.2f}%, {large['flip_pct'][name]:.2f}% of "
+              f"{COMPARISON_CHIPS} chips")
+
+    # mean ten-year shift of the stage pfets under the mission profile
+    shifts = {}
+    for idle_state in nbti.IDLE_STATES:
+        means = nbti.mission_mean_shifts(model, idle_state)
+        values = [v for (role, _, _), v in means.items() if role == "inv_p"]
+        shifts[idle_state] = 1e3 * float(np.mean(values))
+        print(f"model: mission profile, {idle_state} idle: stage pfets shift by {shifts[idle_state]:.2f} mV "
+              f"on average, {1e3 * max(values):.2f} mV at most")
+
+    # margin mode
+    for k in MARGINS:
+        worst_fresh = max(fresh["kept_flip_pct"][k].values())
+        worst_aged = max(aged["kept_flip_pct"][k].values())
+        print(f"model: margin {k}: {fresh['masked_pct'][k]:.2f}% masked, kept bits flip at most "
+              f"{worst_fresh:.3f}% fresh, {worst_aged:.3f}% after the mission profile")
+
+    # key error for 128 bits at the worst point
+    worst = max(fresh["flip_pct"], key=fresh["flip_pct"].get)
+    worst_aged = max(aged["flip_pct"], key=aged["flip_pct"].get)
+    k = RECOMMENDED_MARGIN
+    kept = 1 - fresh["masked_pct"][k] / 100
+    tables = {
+        "fresh": aro_puf.key_error(fresh["flip_pct"][worst]),
+        "aged": aro_puf.key_error(aged["flip_pct"][worst_aged]),
+        "masked fresh": aro_puf.key_error(kept * max(fresh["kept_flip_pct"][k].values())),
+        "masked aged": aro_puf.key_error(kept * max(aged["kept_flip_pct"][k].values())),
+    }
+    for t in range(17):
+        print(f"model: key of {aro_puf.KEY_BITS} bits, more than {t} flipped: " +
+              ", ".join(f"{name} {table[t]:.3e}" for name, table in tables.items()))
+
+    # jitter estimate from .noise, and idle bias at the mission point
     frequency = float(np.mean(systematic))
     period_jitter = math.sqrt(2 * aro_puf.STAGES) * model["stage_jitter_s"]
     window_counts = aro_puf.count_sigma(model, frequency)
@@ -292,19 +430,27 @@ def main():
     if env["SIGNOFF_CORNER"] == "tt":
         for point, (flipped, share) in FLIPS_RECORD.items():
             print(f"model: make flips at {point[0]} V {point[1]:.0f} C recorded {flipped}, Gaussian "
-                  f"{share:.2f}%; population {shares[aro_puf.grid_key(point)]:.2f}%")
+                  f"{share:.2f}%; population {fresh['flip_pct'][aro_puf.grid_key(point)]:.2f}%")
 
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() + children.ru_utime + children.ru_stime
     print(f"model: worst flips at {worst}, aged at {worst_aged}; frequency {frequency / 1e6:.3f} MHz")
-    print(f"flip_pct = {shares[worst]:.4f}")
-    print(f"inter_hd_pct = {distance:.4f}")
-    print(f"aged_flip_pct = {aged_shares[worst_aged]:.4f}")
-    print(f"freq_error_pct = {max(errors):.4f}")
+    print(f"flip_pct = {fresh['flip_pct'][worst]:.4f}")
+    print(f"inter_hd_pct = {fresh['inter_hd_pct']:.4f}")
+    print(f"aged_flip_pct = {aged['flip_pct'][worst_aged]:.4f}")
+    print(f"conventional_flip_pct = {max(conventional['flip_pct'].values()):.4f}")
+    print(f"aged_shift_mv = {shifts['aro']:.3f}")
+    print(f"conventional_shift_mv = {shifts['conventional']:.3f}")
+    print(f"freq_error_pct = {ring_error:.4f}")
     print(f"drift_error_pct = {drift_rms:.5f}")
+    print(f"flip_share_gap = {max(gaps.values()):.4f}")
+    print(f"masked_pct = {fresh['masked_pct'][k]:.4f}")
+    print(f"kept_flip_pct = {max(max(fresh['kept_flip_pct'][k].values()), max(aged['kept_flip_pct'][k].values())):.4f}")
     print(f"grid_consistency_pct = {consistency:.5f}")
     print(f"jitter_estimate_ps = {period_jitter * 1e12:.4f}")
     print(f"idle_gate_v = {idle_gate:.4f}")
     print(f"idle_deficit_200ns_v = {worst_after:.4f}")
-    print(f"model_cpu_s = {time.process_time() - started:.1f}")
+    print(f"model_cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -23,23 +23,34 @@ PERIODS = 2
 # A 100 ps step moved a ring by up to 0.1% when another device's threshold moved by 1 mV,
 # as the step sequence changed; at 50 ps the unshifted ring held within 0.002%.
 STEP = "50p"
-SLOWEST_MHZ = 40.0
+SLOWEST_MHZ = 55.0
+# Each transient stops a little after the last rise it measures. The last rise comes about
+# 3.6 periods after close, so a run stops (FIRST_RISE + PERIODS) / margin periods after close,
+# at the lowest frequency expected: 0.64 of the last run's before a new supply or temperature,
+# 0.9 of the point's own nominal run for a threshold shift of a whole role, and 0.93 of it for
+# a sample. A failed measurement stops the bench.
+NEW_POINT_MARGIN = 0.64
+SAME_POINT_MARGIN = 0.9
+SAMPLE_MARGIN = 0.93
 
 # Threshold shifts (role, sign) on ring A and ring B of the pair in each grid run. The
 # stage nfets, whose draws are widest, are shifted both ways for their second-order term.
 GRID_RUNS = {
+    "nominal": (None, None),
     "inv_n": (("inv_n", 1), ("inv_n", -1)),
     "p_tgn": (("inv_p", 1), ("tg_n", 1)),
     "tgp_foot": (("tg_p", 1), ("footer", 1)),
-    "nominal": (None, None),
 }
-# Roles shifted at the corner's own point only, whose small terms keep that value over the
-# grid. The wider stage 0 nfet moved the period by 9.3 ps for 30 mV at tt, half as much as
-# a stage 5 or 9 nfet (19.9 and 20.1 ps), so it has a role of its own.
+# Roles shifted at the corner's own point only, whose small terms are carried over the grid
+# by CORNER_FOLLOWS. The wider stage 0 nfet moved the period by 9.3 ps for 30 mV at tt, half
+# as much as a stage 5 or 9 nfet (19.9 and 20.1 ps), so it has a role of its own.
 CORNER_RUNS = {
     "other": (("pullup", 1), ("tap", 1)),
     "stage0": (("inv_n0", 1), None),
 }
+# The stage 0 nfet follows the other stage nfets over the grid; the pull-ups and the tap
+# keep their share of the period.
+CORNER_FOLLOWS = {"inv_n0": "inv_n"}
 
 def inverter(name, source, output, wp, wn, supply="vdd"):
     """Two kit devices with junction areas, as the benches' own drivers."""
@@ -104,13 +115,13 @@ def nominal_name(device):
     return f"nominal_{device.name}"
 
 
-def transient_block(label, supply, temperature, rings):
+def transient_block(label, supply, temperature, rings, margin=NEW_POINT_MARGIN):
     """One transient at one supply and temperature, printing the frequency of each ring."""
     lines = [
         f"* {label} at {supply} V and {temperature} C",
         f"alter vsupply dc = {supply}",
         f"option temp = {temperature}",
-        f"let tstop = {CLOSE_NS}e-9 + {FIRST_RISE + PERIODS + 0.7} / (0.75 * fmin)",
+        f"let tstop = {CLOSE_NS}e-9 + {FIRST_RISE + PERIODS} / ({margin} * fmin)",
         f"tran {STEP} $&tstop",
         f"let half = {supply / 2}",
         "let fmin = 1e12",
@@ -129,8 +140,9 @@ def transient_block(label, supply, temperature, rings):
     return lines
 
 
-def grid_control(devices, pair):
-    """Role shifts on the rings of one pair at every grid point."""
+def grid_control(devices, pair, corner_point=None):
+    """Role shifts on the rings of one pair at every grid point. The lowest nominal frequency
+    at the corner's own point is kept in the variable fcorner, which outlives the run's plot."""
     a, b = 2 * pair, 2 * pair + 1
     by_ring_role = {}
     for device in devices:
@@ -143,7 +155,7 @@ def grid_control(devices, pair):
     lines += [f"let {nominal_name(device)} = {instance(device)}" for device in mine]
     lines += ["", f"let fmin = {SLOWEST_MHZ}e6", ""]
 
-    def run(label, shifts, supply, temperature):
+    def run(label, shifts, supply, temperature, margin=NEW_POINT_MARGIN):
         block = []
         shifted = []
         for ring, shift in zip((a, b), shifts):
@@ -152,28 +164,40 @@ def grid_control(devices, pair):
                 group = by_ring_role[(ring, role)]
                 block += shift_lines(group, lambda d: f"{nominal_name(d)} + {sign * shift_v(role)}")
                 shifted += group
-        block += transient_block(label, supply, temperature, (a, b))
+        block += transient_block(label, supply, temperature, (a, b), margin)
         block += shift_lines(shifted, nominal_name)
         return block + [""]
 
     for supply in SUPPLIES:
         for temperature in TEMPERATURES:
-            for label, shifts in GRID_RUNS.items():
-                lines += run(label, shifts, supply, temperature)
+            for index, (label, shifts) in enumerate(GRID_RUNS.items()):
+                margin = NEW_POINT_MARGIN if index == 0 else SAME_POINT_MARGIN
+                lines += run(label, shifts, supply, temperature, margin)
+                if label == "nominal" and (supply, temperature) == corner_point:
+                    lines += ["set fcorner = \"$&fmin\"", ""]
     return lines, run
 
 
-def sample_control(devices, pair, samples):
+def sample_control(devices, pair, samples, expected, corner_point):
+    """Threshold samples of one pair at enrollment and the four extremes, then the pair
+    without mismatch at the corner's own point. expected maps a point to the nominal ring
+    frequency there."""
     a, b = 2 * pair, 2 * pair + 1
     mine = [device for device in devices if device.ring in (a, b)]
-    lines = []
-    for index, draws in enumerate(samples):
+    lines = [".control", "set num_threads=1", "set noaskquit", "",
+             "* read the nominal thresholds"]
+    lines += [f"let {nominal_name(device)} = {instance(device)}" for device in mine]
+    lines.append("")
+    for index, draws in samples:
         lines.append(f"* threshold sample {index}")
         lines += shift_lines(mine, lambda d: f"{nominal_name(d)} + {draws[d.name]:.6e}")
         for supply, temperature in (ENROLLMENT,) + EXTREMES:
-            lines += transient_block(f"sample{index}", supply, temperature, (a, b))
+            lines.append(f"let fmin = {expected[(supply, temperature)]:.6e}")
+            lines += transient_block(f"sample{index}", supply, temperature, (a, b), SAMPLE_MARGIN)
         lines += shift_lines(mine, nominal_name)
         lines.append("")
+    lines.append(f"let fmin = {expected[corner_point]:.6e}")
+    lines += transient_block("system", corner_point[0], corner_point[1], (a, b), SAME_POINT_MARGIN)
     return lines
 
 
@@ -262,8 +286,8 @@ def slew_lines(supply, ring):
     ]
 
 
-def idle_netlist(header, netlist, root, pair=3, enable_ns=30.0):
-    """The whole core, disabled by its controller after one enable of a pair."""
+def idle_netlist(header, netlist, root, supply, pair=3, enable_ns=30.0):
+    """The whole core at one supply, disabled by its controller after one enable of a pair."""
     bits = [(pair >> bit) & 1 for bit in range(3)]
     lines = [
         "* ARO model idle bias",
@@ -275,16 +299,16 @@ def idle_netlist(header, netlist, root, pair=3, enable_ns=30.0):
         f".include {root}/spice/aro_periphery.spice",
         "",
         "* supplies",
-        "vsupply vdd 0 {vdd}",
-        "vsupply_ctrl vdd_ctrl 0 {vdd}",
+        f"vsupply vdd 0 {supply}",
+        f"vsupply_ctrl vdd_ctrl 0 {supply}",
         "",
         "* inputs through the bench's own drivers",
-        f"venable en_source 0 pwl(0 0 5n 0 5.1n {{vdd}} {5 + enable_ns:g}n {{vdd}} {5.1 + enable_ns:g}n 0)",
+        f"venable en_source 0 pwl(0 0 5n 0 5.1n {supply} {5 + enable_ns:g}n {supply} {5.1 + enable_ns:g}n 0)",
         inverter("en1", "en_source", "en_mid", 0.84, 0.42, "vdd_ctrl").rstrip(),
         inverter("en2", "en_mid", "en", 1.68, 0.84, "vdd_ctrl").rstrip(),
     ]
     for bit, level in enumerate(bits):
-        value = "{vdd}" if level else "0"
+        value = f"{supply}" if level else "0"
         lines += [f"vpair{bit} pair{bit}_source 0 {value}",
                   inverter(f"pair{bit}a", f"pair{bit}_source", f"pair{bit}_mid", 0.84, 0.42, "vdd_ctrl").rstrip(),
                   inverter(f"pair{bit}b", f"pair{bit}_mid", f"pair{bit}", 1.68, 0.84, "vdd_ctrl").rstrip()]
@@ -306,8 +330,8 @@ def idle_netlist(header, netlist, root, pair=3, enable_ns=30.0):
     return "\n".join(lines) + "\n", probes
 
 
-def idle_control(probes, settle_us=2.0):
-    lines = [".control", "set num_threads=1", "set noaskquit",
+def idle_control(probes, temperature, settle_us=2.0):
+    lines = [".control", "set num_threads=1", "set noaskquit", f"option temp = {temperature}",
              "* steps of up to 20 ns once the rings have stopped",
              f"tran 50p {settle_us}u 0 20n",
              "let half = v(vdd)[0] / 2",

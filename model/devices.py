@@ -151,13 +151,15 @@ def threshold_sigma(kind, width, length):
 
 
 def stage_of(device):
-    """Stage index of a ring device, from the first stage net on its terminals."""
-    for net in (device.gate, device.drain, device.source):
-        match = RING_NET.match(net)
-        if match:
-            found = re.match(r"(?:in|out)(\d+)$", match.group(2))
-            if found:
-                return int(found.group(1))
+    """Stage index of a ring device: the stage whose input it drives or is driven by, else the
+    stage of an output on its terminals."""
+    for pattern in (r"in(\d+)$", r"out(\d+)$"):
+        for net in (device.gate, device.drain, device.source):
+            match = RING_NET.match(net)
+            if match:
+                found = re.match(pattern, match.group(2))
+                if found:
+                    return int(found.group(1))
     return None
 
 

@@ -17,7 +17,7 @@ def case_text(name):
     return (CASES / name).read_text()
 
 
-# read a good log with two failing cases among twenty passes
+# read a good log with two failing cases among thirty passes
 def test_bench_log_counts_failures():
     assert logic.parse_bench(case_text("logic_bench_good.log")) == 2
 
@@ -68,7 +68,7 @@ def test_reset_log_rejects_unequal_missing_and_garbled():
     with pytest.raises(logic.BenchError, match="did not reach its final line"):
         logic.parse_reset(good.replace("reset_unknowns = 4\n", ""))
     with pytest.raises(logic.BenchError, match="checks missing"):
-        logic.parse_reset(good.replace("check after_release unknowns 1 of 54 bits\n", "")
+        logic.parse_reset(good.replace("check after_release unknowns 1 of 62 bits\n", "")
                           .replace("reset_unknowns = 4", "reset_unknowns = 3"))
     with pytest.raises(logic.BenchError, match="garbled figure"):
         logic.parse_reset(good.replace("reset_unknowns = 4", "reset_unknowns = 4 bits"))

@@ -17,7 +17,7 @@ TIMEOUT_S = 300
 
 FIGURE = re.compile(r"^(smoke\.\w+)\s*=\s*(\S+)\s*$")
 SMOKE_NAMES = [
-    "reset_sum", "count_a", "count_b", "edges_a", "edges_b", "bit", "invalid",
+    "reset_sum", "count_a", "count_b", "edges_a", "edges_b", "bit", "invalid", "weak",
     "pair", "busy_end", "done_end", "window_a_ns", "window_b_ns", "en_ns",
 ]
 
@@ -131,6 +131,7 @@ def test_cosim_smoke(tmp_path):
     assert figures["count_a"] > figures["count_b"]
     assert figures["bit"] == 1
     assert figures["invalid"] == 0
+    assert figures["weak"] == 1
     assert figures["pair"] == 6
     assert figures["busy_end"] == 0
     assert figures["done_end"] == 1

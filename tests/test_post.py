@@ -12,6 +12,7 @@ import measure  # noqa: E402
 import post  # noqa: E402
 import runstats  # noqa: E402
 
+CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
 NS = 1e-9
 STEP = 5e-12
@@ -552,6 +553,16 @@ SLOW_A = dict(SIDE_A, frequency=125e6)
 FAST_B = dict(SIDE_B, frequency=140e6)
 
 
+def response_events(pair, count_a=COUNT_A, count_b=COUNT_B, bit=1, flag=0, margin=0, weak=0):
+    """Events of a response run, with every other pair's weak mark cleared."""
+    events = system_events(pair, count_a, count_b)
+    events.update({f"response{pair}": float(bit), f"invalid{pair}": float(flag),
+                   "margin": float(margin)})
+    for other in range(8):
+        events[f"weak{other}"] = float(weak if other == pair else 0)
+    return events
+
+
 @pytest.mark.parametrize("name, sides, shift, bit, flag, answer", [
     ("a above b", (SIDE_A, SIDE_B), (0, 0), 1, 0, 1),
     ("a above b, swapped compare", (SIDE_A, SIDE_B), (0, 0), 0, 0, 0),
@@ -568,7 +579,7 @@ def test_response(name, sides, shift, bit, flag, answer):
     pair = 5
     count_a = window_edges(sides[0]) + shift[0]
     count_b = window_edges(sides[1]) + shift[1]
-    events = system_events(pair, count_a, count_b)
+    events = response_events(pair, count_a, count_b, bit, flag)
 
     # give every other pair the opposite bit and flag
     for other in range(8):
@@ -583,8 +594,7 @@ def test_response(name, sides, shift, bit, flag, answer):
 
 @pytest.mark.parametrize("skip_a, skip_b", [((5, 6), ()), ((), (5, 6))])
 def test_response_route_off_by_2(skip_a, skip_b):
-    events = system_events(5)
-    events.update({"response5": 1.0, "invalid5": 0.0})
+    events = response_events(5)
     figures = post.response_figures(events, system_data(5, skip_a=skip_a, skip_b=skip_b))
     print(f"response: taps missing pulses {skip_a} and {skip_b} give response_ok {figures['response_ok']}")
     assert figures["route_error"] == 2
@@ -596,14 +606,78 @@ def test_response_sides_differ():
     assert window_edges(SLOW_A) == 16 and window_edges(FAST_B) == 19
 
 
-@pytest.mark.parametrize("name", ["response5", "invalid5"])
+@pytest.mark.parametrize("name", ["response5", "invalid5", "weak5", "weak0", "margin"])
 def test_response_missing_event(name):
-    events = system_events(5)
-    events.update({"response5": 1.0, "invalid5": 0.0})
+    events = response_events(5)
     del events[name]
     print(f"response: no {name} event")
     with pytest.raises(ValueError, match=name):
         post.response_figures(events, system_data(5))
+
+
+# Counts 18 and 17 differ by 1, which is below 18 >> 3 = 2 and equal to 18 >> 4 = 1.
+# Counts 16 and 19 differ by 3, which is below 19 >> 2 = 4 and above 19 >> 3 = 2.
+@pytest.mark.parametrize("sides, margin, weak, answer", [
+    ((SIDE_A, SIDE_B), 3, 1, 1),
+    ((SIDE_A, SIDE_B), 3, 0, 0),
+    ((SIDE_A, SIDE_B), 4, 0, 1),
+    ((SIDE_A, SIDE_B), 4, 1, 0),
+    ((SLOW_A, FAST_B), 2, 1, 1),
+    ((SLOW_A, FAST_B), 2, 0, 0),
+    ((SLOW_A, FAST_B), 3, 0, 1),
+    ((SLOW_A, FAST_B), 3, 1, 0),
+    ((SIDE_A, SIDE_B), 0, 0, 1),
+    ((SIDE_A, SIDE_B), 0, 1, 0),
+    ((SIDE_A, SIDE_B), 15, 0, 1),
+    ((SIDE_A, SIDE_B), 15, 1, 0),
+])
+def test_response_weak_rule(sides, margin, weak, answer):
+    count_a, count_b = window_edges(sides[0]), window_edges(sides[1])
+    events = response_events(5, count_a, count_b, 1 if count_a > count_b else 0, 0, margin, weak)
+    figures = post.response_figures(events, system_data(5, *sides))
+    print(f"response: counts {count_a} and {count_b} at margin {margin}, weak {weak} "
+          f"give response_ok {figures['response_ok']}")
+    assert figures["response_ok"] == answer
+    assert (figures["weak"], figures["margin"]) == (weak, margin)
+
+
+def test_response_weak_on_another_pair():
+    events = response_events(5, margin=4)
+    assert post.response_figures(events, system_data(5))["response_ok"] == 1
+    events["weak2"] = 1.0
+    print("response: a weak mark on pair 2, which was not evaluated")
+    assert post.response_figures(events, system_data(5))["response_ok"] == 0
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"margin": 3.5}, "whole number"),
+    ({"margin": 16.0}, "whole number"),
+    ({"margin": -1.0}, "whole number"),
+    ({"weak5": 0.5}, "0 or 1"),
+])
+def test_response_bad_weak_events(change, reason):
+    events = response_events(5, margin=3, weak=1)
+    events.update(change)
+    print(f"response: {change} must raise")
+    with pytest.raises(ValueError, match=reason):
+        post.response_figures(events, system_data(5))
+
+
+# Hand-written logs of pair 4 at margin 3, counts 18 and 17
+@pytest.mark.parametrize("log, answer", [("response_good.log", 1), ("response_weak_wrong.log", 0)])
+def test_response_log(log, answer):
+    events = post.read_events((CASES / log).read_text())
+    figures = post.response_figures(events, system_data(4))
+    print(f"response: {log} gives {figures}")
+    assert figures["response_ok"] == answer
+    assert (figures["pair"], figures["margin"]) == (4, 3)
+
+
+def test_response_log_without_weak_line():
+    events = post.read_events((CASES / "response_weak_missing.log").read_text())
+    print("response: response_weak_missing.log must raise")
+    with pytest.raises(ValueError, match="weak4"):
+        post.response_figures(events, system_data(4))
 
 
 # settle_figures

@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import aro_puf  # noqa: E402
+
 CONFIG = "signoff/aro_puf.toml"
 ENROLLMENT = (1.8, 25.0)
 EXTREMES = ((1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0))
@@ -44,29 +47,7 @@ def read_pair_differences(folder):
     return differences
 
 
-def drift(enrolled, extreme):
-    """Flips, slope, residual drift and Gaussian flip share of one extreme against enrollment.
-
-    Both arguments map a sample to its pair difference in %. The slope is the
-    least-squares fit through the origin, because a pair with no mismatch has
-    no difference anywhere; a common shift therefore stays in the residual.
-    """
-    if set(enrolled) != set(extreme):
-        raise ValueError("enrollment and extreme hold different samples")
-    if len(enrolled) < 3:
-        raise ValueError("at least 3 samples are needed")
-    samples = sorted(enrolled)
-    x = np.array([enrolled[sample] for sample in samples])
-    y = np.array([extreme[sample] for sample in samples])
-    if not np.any(x):
-        raise ValueError("every enrolled pair difference is zero")
-    slope = float(np.dot(x, y) / np.dot(x, x))
-    residual = float(np.sqrt(np.mean((y - slope * x) ** 2)))
-    sigma = float(np.std(x, ddof=1))
-    flips = int(np.count_nonzero(np.sign(x) != np.sign(y)))
-    share = math.atan2(residual, slope * sigma) / math.pi
-    return {"samples": len(samples), "flips": flips, "slope": slope, "residual_pct": residual,
-            "sigma_pct": sigma, "flip_share_pct": 100 * share}
+drift = aro_puf.sample_drift
 
 
 def condition_name(vdd, temp):

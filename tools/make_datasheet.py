@@ -14,12 +14,22 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MODEL_FIGURES = {
     "jitter_estimate_ps": ("Period jitter, estimate from .noise", "ps"),
-    "drift_error_pct": ("RMS error of the predicted pair-difference drift", "%"),
-    "idle_gate_v": ("Largest idle PMOS gate-source voltage, end of a 2 us idle", "V"),
-    "idle_deficit_200ns_v": ("Largest idle deficit 200 ns after disable, model's idle run", "V"),
-    "grid_consistency_pct": ("Ring 7 in the grid run against the 8-pair run", "%"),
-    "model_cpu_s": ("CPU seconds of the model's own statistics", "s"),
+    "drift_error_pct": ("RMS error of the predicted pair-difference drift, 20 samples (model_drift row)", "%"),
+    "flip_share_gap": ("Flip share against the transistor samples, worst extreme (model_flip_share row)", "ratio"),
+    "idle_gate_v": ("Largest idle PMOS gate-source voltage, end of a 2 us idle at 1.98 V and 125 C", "V"),
+    "idle_deficit_200ns_v": ("Largest idle deficit 200 ns after disable, 1.98 V and 125 C", "V"),
+    "grid_consistency_pct": ("Ring 7 in the grid run against its pair's own run", "%"),
+    "model_cpu_s": ("CPU seconds of the model bench, ngspice included", "s"),
 }
+KEY_LINE = re.compile(r"^model: key of 128 bits, more than (\d+) flipped: fresh (\S+), aged (\S+), "
+                      r"masked fresh (\S+), masked aged (\S+)$")
+EXTREME_LINE = re.compile(r"^model: (\S+): transistors slope (\S+), residual (\S+)%, sigma (\S+)%, Gaussian share "
+                          r"(\S+)%, (\d+) of (\d+) flipped; model on the same samples slope (\S+), residual "
+                          r"(\S+)%, on 8000 chips residual (\S+)%, sigma (\S+)%, Gaussian share (\S+)%, scale "
+                          r"(\S+); drift error (\S+)%; population (\S+)%, (\S+)% of 8000 chips$")
+RECOMMENDED_MARGIN = "9"
+AGEING_FIGURES = ("flip_pct", "aged_flip_pct", "conventional_flip_pct", "aged_shift_mv", "conventional_shift_mv",
+                  "masked_pct", "kept_flip_pct")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # Figures with the array's wire resistance, from the `make resistance` runs outside CI (design notes,
@@ -50,7 +60,7 @@ SUPPLY_DROP = [
 
 HEAD = """# ARO-PUF macro datasheet
 
-The macro returns an 8-bit response from eight pairs of aging-resistant ring oscillators. You start an evaluation with `start`, and the sequencer enables one pair at a time, counts both rings of the pair over a window of 2^WINDOW_LOG2 system clocks, and sets the pair's bit when ring 2p ran faster than ring 2p+1. A bit that cannot be trusted (a tie, a counter carry-out, a dead ring or a handshake timeout) is flagged in `invalid`. While no pair is enabled every ring rests in its aging-resistant state, with its transmission gates open, its footer off and every inverter input held near VDD less a threshold.
+The macro returns an 8-bit response from eight pairs of aging-resistant ring oscillators. You start an evaluation with `start`, and the sequencer enables one pair at a time, counts both rings of the pair over a window of 2^WINDOW_LOG2 system clocks, and sets the pair's bit when ring 2p ran faster than ring 2p+1. A bit that cannot be trusted (a tie, a counter carry-out, a dead ring or a handshake timeout) is flagged in `invalid`, and with a margin set, a bit whose two counts lie too close is marked in `weak_mask`. While no pair is enabled every ring rests in its aging-resistant state, with its transmission gates open, its footer off and every inverter input held near VDD less a threshold.
 
 ## Operating conditions
 
@@ -71,9 +81,11 @@ Enrollment is at 1.8 V and 25 C.
 | `start` | in | Starts an evaluation when high in idle; drive it as a pulse |
 | `single` | in | Evaluates only `pair` |
 | `pair[2:0]` | in | Pair of a single evaluation, latched at `start` |
+| `margin[3:0]` | in | Margin k of the weak mark, latched at `start`; 0 marks no bit weak |
 | `busy`, `done` | out | Evaluation running; results ready (a level until the next `start`) |
 | `response[7:0]` | out | Bit p is 1 when ring 2p counted more than ring 2p+1 |
 | `invalid[7:0]` | out | Bit p marks response bit p as unusable |
+| `weak_mask[7:0]` | out | Bit p marks response bit p as weak at the margin (the margin mode below) |
 | `count_a[15:0]`, `count_b[15:0]` | out | Counts of the last evaluated pair |
 | `VDD`, `VSS` | supply | One supply for the whole macro |
 
@@ -160,7 +172,7 @@ def read_model_figures(spec_folder):
             match = FIGURE_LINE.match(line)
             if match:
                 found[match.group(1)] = float(match.group(2))
-        missing = [name for name in MODEL_FIGURES if name not in found]
+        missing = [name for name in list(MODEL_FIGURES) + list(AGEING_FIGURES) if name not in found]
         if missing:
             raise SystemExit(f"{log} lacks " + ", ".join(missing))
         figures[corner] = found
@@ -296,6 +308,86 @@ def flips_table(spec_folder):
     return "\n".join(lines)
 
 
+def model_log(spec_folder, corner):
+    return (Path(spec_folder) / "model" / corner / "command.log").read_text().splitlines()
+
+
+def population(spec_folder, corner):
+    import json
+    path = Path(spec_folder) / "model" / corner / "population.json"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    return json.loads(path.read_text())
+
+
+def extremes_table(spec_folder):
+    """The model against the transistor samples at the four extremes, every corner."""
+    lines = ["| Corner | VDD, temperature | Transistors: slope, residual, sigma, Gaussian share | Model on the same "
+             "samples: slope, residual | Model alone, 8000 chips: residual, sigma, Gaussian share | Residual factor "
+             "| Drift error | Model, 1000 chips | Model, 8000 chips |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = [EXTREME_LINE.match(line) for line in model_log(spec_folder, corner)]
+        found = [match.groups() for match in found if match]
+        if len(found) != 4:
+            raise SystemExit(f"model log of {corner} holds {len(found)} extreme lines, not 4")
+        for (point, slope, residual, sigma, share, flips, samples, own_slope, own_residual, alone_residual,
+             alone_sigma, alone_share, scale, error, model, large) in found:
+            lines.append(f"| {corner} | {point.replace('/', ' V, ')} C | {float(slope):.3f}, {float(residual):.3f}%, "
+                         f"{float(sigma):.2f}%, {float(share):.2f}% ({flips} of {samples} flipped) | "
+                         f"{float(own_slope):.3f}, {float(own_residual):.3f}% | {float(alone_residual):.3f}%, "
+                         f"{float(alone_sigma):.2f}%, {float(alone_share):.2f}% | {float(scale):.2f} | "
+                         f"{float(error):.3f}% | {float(model):.2f}% | {float(large):.2f}% |")
+    return "\n".join(lines)
+
+
+def ageing_table(figures):
+    lines = ["| Corner | Fresh | Aged, aging-resistant idle | Aged, conventional idle | Stage pfet shift, "
+             "aging-resistant idle | Stage pfet shift, conventional idle |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        f = figures[corner]
+        lines.append(f"| {corner} | {f['flip_pct']:.2f}% | {f['aged_flip_pct']:.2f}% | "
+                     f"{f['conventional_flip_pct']:.2f}% | {f['aged_shift_mv']:.1f} mV | "
+                     f"{f['conventional_shift_mv']:.1f} mV |")
+    return "\n".join(lines)
+
+
+def margin_table(spec_folder):
+    lines = ["| Corner | Margin | Masked at enrollment | Worst kept-bit flips, fresh | Worst kept-bit flips, aged |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        data = population(spec_folder, corner)
+        for k in sorted(data["fresh"]["masked_pct"], key=int):
+            fresh = max(data["fresh"]["kept_flip_pct"][k].values())
+            aged = max(data["aged"]["kept_flip_pct"][k].values())
+            mark = " (recommended)" if k == RECOMMENDED_MARGIN else ""
+            lines.append(f"| {corner} | {k}{mark} | {data['fresh']['masked_pct'][k]:.2f}% | {fresh:.3f}% | "
+                         f"{aged:.3f}% |")
+    return "\n".join(lines)
+
+
+def key_table(spec_folder, figures):
+    """Key error at the corner that is worst for each column."""
+    columns = (("fresh", "flip_pct"), ("aged", "aged_flip_pct"), ("masked fresh", "kept_flip_pct"),
+               ("masked aged", "kept_flip_pct"))
+    tables = {}
+    for corner in CORNERS:
+        found = [KEY_LINE.match(line) for line in model_log(spec_folder, corner)]
+        found = [match.groups() for match in found if match]
+        if [int(row[0]) for row in found] != list(range(17)):
+            raise SystemExit(f"model log of {corner} lacks its key table")
+        tables[corner] = {name: [float(row[index + 1]) for row in found] for index, (name, _) in enumerate(columns)}
+    header, picks = [], []
+    for name, figure in columns:
+        corner = max(CORNERS, key=lambda c: tables[c][name][0])
+        picks.append((name, corner))
+        header.append(f"{name} ({corner})")
+    lines = ["| More than t bits flipped | " + " | ".join(header) + " |", "|---|" + "---|" * len(picks)]
+    for t in range(17):
+        lines.append(f"| {t} | " + " | ".join(f"{tables[corner][name][t]:.2e}" for name, corner in picks) + " |")
+    return "\n".join(lines)
+
+
 def rows_table(rows, values, sources):
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -342,9 +434,9 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 
 ## Model
 
-The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets, taken from shifts of their threshold sigma (55 mV). Its parameters come from the model bench at each corner: nominal frequency over three supplies and five temperatures, the delay change of each device role at every grid point, the systematic term of all eight pairs, and the idle gate bias of every ring PMOS, all from the extracted array. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate. The model adds the RMS error of its predicted pair-difference drift, found against two fixed-seed transistor samples of pair 3, to every evaluation away from enrollment; on the two samples that the present drawing gives, that error is over the 0.05% of its row at ff_cold and ff_hot, which stands in the pending list (design notes, failure 20). The corner's own supply and temperature are left out of the frequency fit and give the agreement row.
+The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets, taken from shifts of their threshold sigma (55 mV). Its parameters come from the model bench at each corner, all on the extracted array: nominal frequency over three supplies and five temperatures, and the delay change of each device role at every grid point, on pair 3; the pull-ups, the tap gates and the stage 0 nfet are shifted at the corner's own point only, and carried over the grid as a share of the period (the stage 0 nfet in step with the other stage nfets); the systematic term of each ring, from its own pair without mismatch at the corner's own point; and the idle gate bias of every ring PMOS. The corner's own supply and temperature are left out of the frequency fit.
 
-The ten-year NBTI shift of each ring PMOS follows the reaction-diffusion power law of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006), a threshold shift growing as the sixth root of stress time, with its field and Arrhenius factors. It is driven by the idle gate bias of the model's own power-down run and by the active stress of evaluations, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design". Its magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of that paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. The aged row uses the corner's own supply and temperature as the stress condition. The idle bias stays below the PMOS threshold, so the idle stress adds nearly nothing, and the aged figure is set by the evaluations.
+The bench also simulates twenty fixed-seed threshold samples, spread over the eight pairs, at enrollment and at the four supply and temperature extremes, with draws that follow each device's ring, role and stage. Each sample ring's frequency at the corner's own point, predicted from its own draws, gives the agreement row, ring by ring. The same samples give the drift comparison (model_drift row) and, at each extreme, the transistors' residual drift of the pair difference after its slope against enrollment. The model's own residual on those samples is smaller or larger than the transistors', so the model scales the residual drift that its terms give by the ratio of the two, a measured parameter of each extreme; between the extremes the factor moves from 1 at enrollment towards the nearest extreme's. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate, and the model_flip_share row holds its flip share at each extreme to the Gaussian share of the transistor samples.
 
 Jitter is an estimate from .noise, because ngspice's devices are silent in a transient: the output noise of one stage at its trip point over the slope of the stage in the ring gives a stage's timing sigma, and 26 independent transitions make a period.
 
@@ -356,9 +448,39 @@ Jitter is an estimate from .noise, because ngspice's devices are silent in a tra
 
 The plots come from the tt model run of `{run}`, made by `make plots`.
 
-At tt the model also gives its flip share at the four extremes of the range beside the recorded `make flips` run on transistors (60 fixed-seed samples of two schematic rings, commit 072aff5):
+### The model against the transistor samples
+
+Each line is one corner's model bench in `{run}`: the twenty samples on transistors and in the model at each extreme, in the project's form (slope through the origin against the enrolled pair difference, residual drift, and the Gaussian flip share that the residual gives against the samples' pair sigma), the factor that the model takes from them, the RMS error of the predicted drift, and the model's own flip share with 1,000 chips. The two ff corners and the two ss corners share their process, so their samples are the same.
+
+{extremes}
+
+At tt the model also gives its flip share at the four extremes beside the recorded `make flips` run on transistors (60 fixed-seed samples of two schematic rings, commit 072aff5):
 
 {flips}
+
+## Ageing
+
+Every corner's population is aged by one mission profile: ten years at 1.98 V and 125 C, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design", and idling the rest of the time in the state that the model's own power-down run finds at 1.98 V and 125 C. The aged population is then evaluated at every supply and temperature of the grid against its fresh enrollment.
+
+The NBTI shift of each ring PMOS follows the static-stress law of the reaction-diffusion model of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006): the shift grows as the sixth root of stress time and as the cube root of the overdrive and of the field factor exp(2 Eox/E0), with an activation term exp(-Ea/6kT) (Ea = 0.49 eV, E0 = 0.335 V/nm). Stress segments add as equivalent stress time, and the recovery between them is not applied, which can only overstate the shift. The magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of the same ARO-PUF paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. While a ring runs, its stage and transmission-gate pfets see AC stress at half duty. While it idles in the aging-resistant state every stage input is held near VDD less a threshold, so the stage pfets see no overdrive and the transmission-gate pfets are off.
+
+The same rings are also aged as if they idled as a conventional ring oscillator, stopped by a gate in their first stage: the stage inputs then rest at alternating levels, six of the thirteen stage pfets sit with their gates at 0 V through the idle time, and seven transmission-gate pfets conduct a high level. The table gives the worst flip share over the grid of each population and the mean ten-year shift of the stage pfets.
+
+{ageing}
+
+## Margin mode
+
+With `margin` = k > 0, the sequencer marks response bit p weak in `weak_mask` when the two counts differ by less than the larger count shifted right by k, so the threshold is relative and holds over supply and temperature; k = 0 marks no bit weak. The margin is sampled at `start`. At enrollment you store the weak mask as public helper data and later ignore the masked bits; the mask tells which bits are weak, not their values. The recommended margin is 9 (a threshold of 0.2% of the count, 18 counts at 117 MHz and the 4096-clock window): in the model it masks 6 to 8% of the bits and keeps the kept bits' flip share under 0.1% at every corner, fresh and after the mission profile, except where the table below shows otherwise. The kept_flip_stretch and masked_share_stretch rows hold the margin at 9 to those goals.
+
+![Kept-bit flips against the masked share](model_margin.png)
+
+{margins}
+
+## Key error
+
+A 128-bit key is taken from sixteen macros on one die, at one corner, supply and temperature. Each bit flips on its own with the worst mean flip share of the grid, so the number of flipped bits is binomial; masked, a masked bit never flips and a kept bit flips with the worst kept-bit share at margin 9. Each column is the corner that is worst for it, from `{run}`. A fuzzy extractor sized to correct t errors fails with the probability in row t.
+
+{key}
 
 ## Drawn periphery
 
@@ -404,6 +526,7 @@ def main():
     array_run = run.replace("aro_puf", "aro_array")
     periphery_run = run.replace("aro_puf", "aro_periphery")
     text = HEAD.format(run=run)
+    figures = read_model_figures(spec)
     size, pitch = array_size()
     text += BODY.format(run=run, array_run=array_run, periphery_run=periphery_run,
                         rows=rows_table(rows, values, bench_sources()),
@@ -411,7 +534,9 @@ def main():
                         other=other_figures(spec, array_spec),
                         resistance=resistance_table(spec),
                         array_size=size, slice_pitch=pitch,
-                        model=model_table(read_model_figures(spec)), flips=flips_table(spec))
+                        model=model_table(figures), flips=flips_table(spec),
+                        extremes=extremes_table(spec), ageing=ageing_table(figures),
+                        margins=margin_table(spec), key=key_table(spec, figures))
     print(text, end="")
 
 

@@ -4,19 +4,20 @@
 module aro_seq_reset_tb;
 
   localparam real CLK_PERIOD = 20.0;
-  localparam int OUTPUT_BITS = 54;
+  localparam int OUTPUT_BITS = 62;
 
   logic        clk = 1'b0;
   logic        rst_n;
   logic        start = 1'b0;
   logic        single = 1'b0;
   logic [2:0]  pair = 3'd0;
+  logic [3:0]  margin = 4'd0;
   logic        CLK_A = 1'b0;
   logic        CLK_B = 1'b0;
   logic        EN;
   logic [2:0]  PAIR;
   logic        busy, done;
-  logic [7:0]  response, invalid;
+  logic [7:0]  response, invalid, weak_mask;
   logic [15:0] count_a, count_b;
 
   aro_seq dut (.*);
@@ -35,7 +36,8 @@ module aro_seq_reset_tb;
     return tally(phase, "EN", 16'(EN)) + tally(phase, "PAIR", 16'(PAIR)) +
            tally(phase, "busy", 16'(busy)) + tally(phase, "done", 16'(done)) +
            tally(phase, "response", 16'(response)) + tally(phase, "invalid", 16'(invalid)) +
-           tally(phase, "count_a", count_a) + tally(phase, "count_b", count_b);
+           tally(phase, "weak_mask", 16'(weak_mask)) + tally(phase, "count_a", count_a) +
+           tally(phase, "count_b", count_b);
   endfunction
 
   int in_reset;

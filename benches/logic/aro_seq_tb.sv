@@ -15,12 +15,13 @@ module aro_seq_tb;
   logic        start = 1'b0;
   logic        single = 1'b0;
   logic [2:0]  pair = 3'd0;
+  logic [3:0]  margin = 4'd0;
   logic        CLK_A = 1'b0;
   logic        CLK_B = 1'b0;
   logic        EN;
   logic [2:0]  PAIR;
   logic        busy, done;
-  logic [7:0]  response, invalid;
+  logic [7:0]  response, invalid, weak_mask;
   logic [15:0] count_a, count_b;
 
   aro_seq #(.WINDOW_LOG2(WINDOW_LOG2)) dut (.*);
@@ -32,6 +33,8 @@ module aro_seq_tb;
   // ring settings for each pair
   real  period_a [0:7];
   real  period_b [0:7];
+  int   limit_a [0:7];
+  int   limit_b [0:7];
   logic stuck_a = 1'b0;
   logic stuck_b = 1'b0;
   logic mirror_b = 1'b0;
@@ -45,6 +48,8 @@ module aro_seq_tb;
 
   // Start each ring 50 ns after EN rises at a random phase, and stop it at
   // once when EN falls, as the controller parks the multiplexer output low.
+  // A ring with a limit pauses once its counter holds the limit and resumes
+  // when the request falls, so that its counter ends at exactly limit + 2.
   always begin
     CLK_A = 1'b0;
     wait (EN === 1'b1);
@@ -52,6 +57,9 @@ module aro_seq_tb;
       begin
         #(WAKE_DELAY + start_phase(period_a[PAIR]));
         while (!stuck_a) begin
+          while (limit_a[PAIR] > 0 && dut.counter_a.count >= limit_a[PAIR] &&
+                 dut.request === 1'b1)
+            @(dut.request);
           CLK_A = 1'b1;
           #(period_a[PAIR] / 2);
           CLK_A = 1'b0;
@@ -86,6 +94,9 @@ module aro_seq_tb;
           end
         #(WAKE_DELAY + start_phase(period_b[PAIR]));
         while (!stuck_b) begin
+          while (limit_b[PAIR] > 0 && dut.counter_b.count >= limit_b[PAIR] &&
+                 dut.request === 1'b1)
+            @(dut.request);
           CLK_B = 1'b1;
           #(period_b[PAIR] / 2);
           CLK_B = 1'b0;
@@ -200,6 +211,20 @@ module aro_seq_tb;
     for (int i = 0; i < 8; i++) set_rings(i, mhz_a, mhz_b);
   endtask
 
+  // Pin the final counts of one pair, each 2 above its ring's limit.
+  task automatic set_counts(input int index, input int final_a, input int final_b);
+    limit_a[index] = final_a - 2;
+    limit_b[index] = final_b - 2;
+  endtask
+
+  // lift every count limit
+  task automatic free_rings();
+    for (int i = 0; i < 8; i++) begin
+      limit_a[i] = 0;
+      limit_b[i] = 0;
+    end
+  endtask
+
   task automatic reset_dut();
     @(negedge clk);
     rst_n = 1'b0;
@@ -245,10 +270,10 @@ module aro_seq_tb;
   endtask
 
   // Run one evaluation and judge it against the ring model and the known
-  // response and invalid bits.
+  // response, invalid and weak bits.
   task automatic evaluate(input string name, input logic single_mode, input logic [2:0] index,
                           input logic [7:0] expect_response, input logic [7:0] expect_invalid,
-                          output logic ok);
+                          input logic [7:0] expect_weak, output logic ok);
     logic finished;
     int   expect_windows;
     int   ideal_a, ideal_b;
@@ -267,7 +292,7 @@ module aro_seq_tb;
     first_pair     = single_mode ? index : 3'd0;
     ok = finished && busy_at_start && !done_with_busy && !pair_moved &&
          windows == expect_windows && response === expect_response &&
-         invalid === expect_invalid;
+         invalid === expect_invalid && weak_mask === expect_weak;
     expected = $sformatf("windows %0d", expect_windows);
     seen     = $sformatf("windows %0d", windows);
     for (int i = 0; i < windows && i < 16; i++) begin
@@ -280,8 +305,16 @@ module aro_seq_tb;
       seen = {seen, $sformatf(" pair %0d a %0d b %0d", window_pair[i], captured_a[i],
                               captured_b[i])};
 
-      // check the window itself against an ideal ring
-      if (!close(expect_a[i], ideal_a) || !close(expect_b[i], ideal_b)) begin
+      // check a limited ring's exact count, or the window against an ideal ring
+      if (limit_a[window_pair[i]] > 0 || limit_b[window_pair[i]] > 0) begin
+        if (captured_a[i] !== 16'(limit_a[window_pair[i]] + 2) ||
+            captured_b[i] !== 16'(limit_b[window_pair[i]] + 2)) begin
+          ok = 1'b0;
+          seen = {seen, $sformatf(" counts %0d %0d against limits %0d %0d plus 2", captured_a[i],
+                                  captured_b[i], limit_a[window_pair[i]],
+                                  limit_b[window_pair[i]])};
+        end
+      end else if (!close(expect_a[i], ideal_a) || !close(expect_b[i], ideal_b)) begin
         ok = 1'b0;
         seen = {seen, $sformatf(" window edges %0d %0d against ideal %0d %0d", expect_a[i],
                                 expect_b[i], ideal_a, ideal_b)};
@@ -289,10 +322,10 @@ module aro_seq_tb;
     end
     if (windows > 0) ok = ok && count_a === captured_a[windows-1] &&
                           count_b === captured_b[windows-1];
-    expected = {expected, $sformatf(" response %02h invalid %02h busy 0 done 1",
-                                    expect_response, expect_invalid)};
-    seen = {seen, $sformatf(" response %02h invalid %02h busy %b done %b", response, invalid,
-                            busy, done)};
+    expected = {expected, $sformatf(" response %02h invalid %02h weak %02h busy 0 done 1",
+                                    expect_response, expect_invalid, expect_weak)};
+    seen = {seen, $sformatf(" response %02h invalid %02h weak %02h busy %b done %b", response,
+                            invalid, weak_mask, busy, done)};
     if (!busy_at_start) seen = {seen, " no busy after start"};
     if (done_with_busy) seen = {seen, " done with busy"};
     if (pair_moved) seen = {seen, " PAIR moved with EN high"};
@@ -313,39 +346,39 @@ module aro_seq_tb;
 
     // idle state after reset
     ok = EN === 1'b0 && busy === 1'b0 && done === 1'b0 && response === 8'h00 &&
-         invalid === 8'hff && count_a === 16'd0 && count_b === 16'd0 &&
+         invalid === 8'hff && weak_mask === 8'h00 && count_a === 16'd0 && count_b === 16'd0 &&
          dut.counter_a.enable === 1'b0 && dut.counter_b.enable === 1'b0 &&
          dut.counter_a.count === 16'd0 && dut.counter_b.count === 16'd0 &&
          dut.counter_a.carry === 1'b0 && dut.counter_b.carry === 1'b0;
     report("reset_idle", ok,
-           "EN 0 busy 0 done 0 response 00 invalid ff counts 0 0 ring domain 00 0 0 00",
-           $sformatf({"EN %b busy %b done %b response %02h invalid %02h counts %0d %0d",
+           "EN 0 busy 0 done 0 response 00 invalid ff weak 00 counts 0 0 ring domain 00 0 0 00",
+           $sformatf({"EN %b busy %b done %b response %02h invalid %02h weak %02h counts %0d %0d",
                       " ring domain %b%b %0h %0h %b%b"},
-                     EN, busy, done, response, invalid, count_a, count_b,
+                     EN, busy, done, response, invalid, weak_mask, count_a, count_b,
                      dut.counter_a.enable, dut.counter_b.enable, dut.counter_a.count,
                      dut.counter_b.count, dut.counter_a.carry, dut.counter_b.carry));
 
     // rings near 45 MHz, clk at 20 MHz
     clk_period = 50.0;
     set_all_rings(45.0, 44.1);
-    evaluate("ring45_clk20", 1'b1, 3'd2, 8'h04, 8'hfb, ok);
+    evaluate("ring45_clk20", 1'b1, 3'd2, 8'h04, 8'hfb, 8'h00, ok);
 
     // all eight pairs, rings near 45 MHz, clk at 50 MHz, bits 01001101
     clk_period = 20.0;
     for (int i = 0; i < 8; i++)
       if ((8'h4d >> i) & 1) set_rings(i, 45.0, 44.1);
       else set_rings(i, 45.0, 45.9);
-    evaluate("ring45_clk50_full", 1'b0, 3'd0, 8'h4d, 8'h00, ok);
+    evaluate("ring45_clk50_full", 1'b0, 3'd0, 8'h4d, 8'h00, 8'h00, ok);
 
     // a second evaluation must not add to the first one's count
     set_all_rings(150.0, 140.0);
-    evaluate("previous_count_first", 1'b1, 3'd3, 8'h08, 8'hf7, ok);
+    evaluate("previous_count_first", 1'b1, 3'd3, 8'h08, 8'hf7, 8'h00, ok);
     held_a  = count_a;
     held_b  = count_b;
     first_a = expect_a[0];
     first_b = expect_b[0];
     set_all_rings(45.0, 46.0);
-    evaluate("previous_count_second", 1'b1, 3'd3, 8'h00, 8'hf7, ok);
+    evaluate("previous_count_second", 1'b1, 3'd3, 8'h00, 8'hf7, 8'h00, ok);
     report("previous_count", ok && held_a > 16'd10000 && count_a < 16'd5000 &&
            count_b < 16'd5000,
            $sformatf("first a %0d b %0d then a %0d b %0d", first_a, first_b, expect_a[0],
@@ -356,7 +389,7 @@ module aro_seq_tb;
     // still enabled at the fall would count it.
     set_all_rings(45.0, 44.1);
     runt_a = 1'b1;
-    evaluate("runt_after_en", 1'b1, 3'd4, 8'h10, 8'hef, ok);
+    evaluate("runt_after_en", 1'b1, 3'd4, 8'h10, 8'hef, 8'h00, ok);
     runt_a = 1'b0;
     report("runt_count_unchanged", runt_fired === 1'b1 && count_a === stopped_a[0],
            $sformatf("runt 1 count_a %0d as at the fall of EN", stopped_a[0]),
@@ -365,13 +398,13 @@ module aro_seq_tb;
     // equal rings tie
     set_all_rings(45.0, 45.0);
     mirror_b = 1'b1;
-    evaluate("tie", 1'b1, 3'd3, 8'h00, 8'hff, ok);
+    evaluate("tie", 1'b1, 3'd3, 8'h00, 8'hff, 8'h00, ok);
     mirror_b = 1'b0;
 
     // 83.3 ns clock with 250 and 249 MHz rings, both counters wrap
     clk_period = 83.3;
     set_all_rings(250.0, 249.0);
-    evaluate("clk12_ring250", 1'b1, 3'd7, 8'h80, 8'hff, ok);
+    evaluate("clk12_ring250", 1'b1, 3'd7, 8'h80, 8'hff, 8'h00, ok);
     report("clk12_ring250_carry", carry_a[0] === 1'b1 && carry_b[0] === 1'b1,
            "carry a 1 b 1", $sformatf("carry a %b b %b", carry_a[0], carry_b[0]));
 
@@ -379,22 +412,22 @@ module aro_seq_tb;
     clk_period = 20.0;
     set_all_rings(45.0, 45.0);
     stuck_b = 1'b1;
-    evaluate("stuck_b", 1'b1, 3'd0, 8'h01, 8'hff, ok);
+    evaluate("stuck_b", 1'b1, 3'd0, 8'h01, 8'hff, 8'h00, ok);
     stuck_b = 1'b0;
     stuck_a = 1'b1;
-    evaluate("stuck_a", 1'b1, 3'd1, 8'h00, 8'hff, ok);
+    evaluate("stuck_a", 1'b1, 3'd1, 8'h00, 8'hff, 8'h00, ok);
     stuck_a = 1'b0;
 
     // unequal rings in both orders
     set_all_rings(150.0, 140.0);
-    evaluate("a_faster", 1'b1, 3'd6, 8'h40, 8'hbf, ok);
+    evaluate("a_faster", 1'b1, 3'd6, 8'h40, 8'hbf, 8'h00, ok);
     set_all_rings(140.0, 150.0);
-    evaluate("b_faster", 1'b1, 3'd6, 8'h00, 8'hbf, ok);
+    evaluate("b_faster", 1'b1, 3'd6, 8'h00, 8'hbf, 8'h00, ok);
 
     // more than 2^16 edges of ring B at clk 20 MHz
     clk_period = 50.0;
     set_all_rings(200.0, 330.0);
-    evaluate("carry_b_only", 1'b1, 3'd5, 8'h20, 8'hff, ok);
+    evaluate("carry_b_only", 1'b1, 3'd5, 8'h20, 8'hff, 8'h00, ok);
     report("carry_b_only_carry", carry_a[0] === 1'b0 && carry_b[0] === 1'b1,
            "carry a 0 b 1", $sformatf("carry a %b b %b", carry_a[0], carry_b[0]));
 
@@ -403,7 +436,7 @@ module aro_seq_tb;
     set_all_rings(140.0, 150.0);
     set_rings(5, 150.0, 140.0);
     fork
-      evaluate("single_pair_latched", 1'b1, 3'd5, 8'h20, 8'hdf, ok);
+      evaluate("single_pair_latched", 1'b1, 3'd5, 8'h20, 8'hdf, 8'h00, ok);
       begin
         @(negedge start);
         pair = 3'd2;
@@ -416,7 +449,7 @@ module aro_seq_tb;
     set_all_rings(150.0, 140.0);
     busy_at_pulse = 1'b1;
     fork
-      evaluate("start_while_busy", 1'b1, 3'd1, 8'h02, 8'hfd, ok);
+      evaluate("start_while_busy", 1'b1, 3'd1, 8'h02, 8'hfd, 8'h00, ok);
       begin
         @(negedge start);
         @(negedge clk);
@@ -432,8 +465,61 @@ module aro_seq_tb;
            "busy 1 at each start during the evaluation",
            $sformatf("busy %b at each start during the evaluation", busy_at_pulse));
 
-    report("enables_low_at_en_fall", enable_faults == 0 && en_falls == 21,
-           "faults 0 at 21 EN falls",
+    // Pin the counts about the threshold at margin 4, where 4002 >> 4 is 250. A
+    // spread of 250 keeps the bit and a spread of 249 marks it weak, in both orders.
+    set_all_rings(150.0, 150.0);
+    margin = 4'd4;
+    set_counts(2, 4002, 3752);
+    evaluate("margin_a_faster_kept", 1'b1, 3'd2, 8'h04, 8'hfb, 8'h00, ok);
+    set_counts(2, 4002, 3753);
+    evaluate("margin_a_faster_weak", 1'b1, 3'd2, 8'h04, 8'hfb, 8'h04, ok);
+    set_counts(2, 3752, 4002);
+    evaluate("margin_b_faster_kept", 1'b1, 3'd2, 8'h00, 8'hfb, 8'h00, ok);
+    set_counts(2, 3753, 4002);
+    evaluate("margin_b_faster_weak", 1'b1, 3'd2, 8'h00, 8'hfb, 8'h04, ok);
+
+    // all eight pairs at margin 4, response 3c and weak a5
+    for (int i = 0; i < 8; i++)
+      if ((8'h3c >> i) & 1) set_counts(i, 4002, ((8'ha5 >> i) & 1) ? 3753 : 3752);
+      else set_counts(i, ((8'ha5 >> i) & 1) ? 3753 : 3752, 4002);
+    evaluate("margin_full", 1'b0, 3'd0, 8'h3c, 8'h00, 8'ha5, ok);
+
+    // Raise the margin to 8 while busy, which must wait for the next start. At
+    // margin 8, 4002 >> 8 is 15, so the spread of 249 keeps the bit.
+    free_rings();
+    margin = 4'd4;
+    set_counts(1, 4002, 3753);
+    fork
+      evaluate("margin_change_while_busy", 1'b1, 3'd1, 8'h02, 8'hfd, 8'h02, ok);
+      begin
+        @(negedge start);
+        @(negedge clk);
+        margin = 4'd8;
+      end
+    join
+    evaluate("margin_change_next_start", 1'b1, 3'd1, 8'h02, 8'hfd, 8'h00, ok);
+
+    // margin 0 marks no bit weak, not even at a spread of one count
+    margin = 4'd0;
+    for (int i = 0; i < 8; i++)
+      if (i % 2 == 0) set_counts(i, 4002, 4001);
+      else set_counts(i, 4001, 4002);
+    evaluate("margin_zero", 1'b0, 3'd0, 8'h55, 8'h00, 8'h00, ok);
+
+    // At margin 15, 40962 >> 15 is 1, so a spread of one count keeps the bit and a tie is weak.
+    clk_period = 50.0;
+    set_all_rings(250.0, 250.0);
+    free_rings();
+    margin = 4'd15;
+    set_counts(3, 40962, 40961);
+    evaluate("margin_fifteen_kept", 1'b1, 3'd3, 8'h08, 8'hf7, 8'h00, ok);
+    set_counts(3, 40962, 40962);
+    evaluate("margin_fifteen_weak", 1'b1, 3'd3, 8'h00, 8'hff, 8'h08, ok);
+    free_rings();
+    margin = 4'd0;
+
+    report("enables_low_at_en_fall", enable_faults == 0 && en_falls == 45,
+           "faults 0 at 45 EN falls",
            $sformatf("faults %0d at %0d EN falls", enable_faults, en_falls));
 
     $display("aro_seq_tb: %0d cases", cases);

@@ -12,12 +12,13 @@ module aro_seq_smoke_tb;
   logic        start = 1'b0;
   logic        single = 1'b0;
   logic [2:0]  pair = 3'd0;
+  logic [3:0]  margin = 4'd0;
   logic        CLK_A = 1'b0;
   logic        CLK_B = 1'b0;
   logic        EN;
   logic [2:0]  PAIR;
   logic        busy, done;
-  logic [7:0]  response, invalid;
+  logic [7:0]  response, invalid, weak_mask;
   logic [15:0] count_a, count_b;
 
   real period_a = 7.0;
@@ -116,8 +117,8 @@ module aro_seq_smoke_tb;
     #1;
     // Use an XOR reduction for the unknown test, because Icarus 13 returns 0
     // for !$isunknown() passed straight as a task argument.
-    check("reset outputs known", ^{EN, PAIR, busy, done, response, invalid, count_a,
-                                   count_b} !== 1'bx);
+    check("reset outputs known", ^{EN, PAIR, busy, done, response, invalid, weak_mask,
+                                   count_a, count_b} !== 1'bx);
     check("reset ring domain known", ^{dut.enable_a, dut.enable_b, dut.counter_a_value,
                                        dut.counter_b_value, dut.carry_a, dut.carry_b} !== 1'bx);
     rst_n = 1'b1;

@@ -18,20 +18,30 @@ vpair2 pair2_v 0 {vdd}
 vpair1 pair1_v 0 {vdd}
 vpair0 pair0_v 0 0
 
+* Margin 3 makes pair 6 weak, since 47 >> 3 is 5 against a spread of about 2.
+* Reversed margin bits would give margin 12 and a kept bit.
+vmargin3 margin3_v 0 0
+vmargin2 margin2_v 0 0
+vmargin1 margin1_v 0 {vdd}
+vmargin0 margin0_v 0 {vdd}
+
 * ring clocks
 vclka clka_v 0 pulse(0 {vdd} {tdela} {tedge} {tedge} {ta/2-tedge} {ta})
 vclkb clkb_v 0 pulse(0 {vdd} {tdelb} {tedge} {tedge} {tb/2-tedge} {tb})
 
 * bridges into the digital domain
-aadc [clk_v rst_v start_v single_v pair2_v pair1_v pair0_v clka_v clkb_v]
-+ [clk rst_n start single pair2 pair1 pair0 clka clkb] adc
+aadc [clk_v rst_v start_v single_v pair2_v pair1_v pair0_v
++ margin3_v margin2_v margin1_v margin0_v clka_v clkb_v]
++ [clk rst_n start single pair2 pair1 pair0
++ margin3 margin2 margin1 margin0 clka clkb] adc
 .model adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * sequencer with bits listed most significant first
-aseq [clk rst_n start single pair2 pair1 pair0 clka clkb]
+aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 clka clkb]
 + [en p2 p1 p0 busy done
 + r7 r6 r5 r4 r3 r2 r1 r0
 + i7 i6 i5 i4 i3 i2 i1 i0
++ w7 w6 w5 w4 w3 w2 w1 w0
 + ca15 ca14 ca13 ca12 ca11 ca10 ca9 ca8
 + ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb15 cb14 cb13 cb12 cb11 cb10 cb9 cb8
@@ -41,12 +51,12 @@ aseq [clk rst_n start single pair2 pair1 pair0 clka clkb]
 + sim_args=["$ROOT/build/logic/aro_seq_w4"]
 
 * bridges back to voltages of 0 and 1 V
-adac [en p2 p1 p0 busy done r6 i6 win_a win_b
+adac [en p2 p1 p0 busy done r6 i6 w6 win_a win_b
 + ca15 ca14 ca13 ca12 ca11 ca10 ca9 ca8
 + ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb15 cb14 cb13 cb12 cb11 cb10 cb9 cb8
 + cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0]
-+ [en_v p2_v p1_v p0_v busy_v done_v r6_v i6_v win_a_v win_b_v
++ [en_v p2_v p1_v p0_v busy_v done_v r6_v i6_v w6_v win_a_v win_b_v
 + ca15_v ca14_v ca13_v ca12_v ca11_v ca10_v ca9_v ca8_v
 + ca7_v ca6_v ca5_v ca4_v ca3_v ca2_v ca1_v ca0_v
 + cb15_v cb14_v cb13_v cb12_v cb11_v cb10_v cb9_v cb8_v
@@ -64,7 +74,7 @@ bcountb count_b_v 0 v=32768*v(cb15_v) + 16384*v(cb14_v) + 8192*v(cb13_v) + 4096*
 + + 128*v(cb7_v) + 64*v(cb6_v) + 32*v(cb5_v) + 16*v(cb4_v)
 + + 8*v(cb3_v) + 4*v(cb2_v) + 2*v(cb1_v) + 1*v(cb0_v)
 
-.save v(clka_v) v(clkb_v) v(en_v) v(pair_v) v(busy_v) v(done_v) v(r6_v) v(i6_v)
+.save v(clka_v) v(clkb_v) v(en_v) v(pair_v) v(busy_v) v(done_v) v(r6_v) v(i6_v) v(w6_v)
 + v(win_a_v) v(win_b_v) v(count_a_v) v(count_b_v)
 
 .control
@@ -84,6 +94,7 @@ meas tran count_a find v(count_a_v) at=990n
 meas tran count_b find v(count_b_v) at=990n
 meas tran bit find v(r6_v) at=990n
 meas tran flag find v(i6_v) at=990n
+meas tran weak find v(w6_v) at=990n
 meas tran pair_on find v(pair_v) when v(en_v)=0.5 rise=1
 
 * find each counter window
@@ -116,6 +127,7 @@ echo "smoke.edges_a = $&edges_a"
 echo "smoke.edges_b = $&edges_b"
 echo "smoke.bit = $&bit"
 echo "smoke.invalid = $&flag"
+echo "smoke.weak = $&weak"
 echo "smoke.pair = $&pair_on"
 echo "smoke.busy_end = $&busy_end"
 echo "smoke.done_end = $&done_end"

@@ -3,7 +3,7 @@
 athwart-ring is a hard macro that gives an 8-bit physical unclonable function response from sixteen aging-resistant ring oscillators (AROs) on SKY130. Sixteen macros tiled side by side give the 128-bit root of a device key. Each ring stage has a transmission gate between its inverters. While the macro idles these gates are open, an nfet_01v8_lvt pull-up holds every inverter input near VDD less a threshold, and a per-ring footer is off, so no PMOS gate of a ring sits at a DC zero and NBTI cannot erode the response over the years. The technique and its metrics come from "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design" (Rahman, Forte, Fahrny, Tehranipoor, Design, Automation and Test in Europe, 2014), Section III.A.
 
 ```
- clk rst_n start single pair[2:0]    response[7:0] invalid[7:0] busy done count_a count_b
+ clk rst_n start single pair margin           response invalid weak_mask busy done count_a count_b
    |                                                   ^
  +-v---------------------------------------------------+-------+
  | aro_seq (SystemVerilog): pair loop, handshake, counters A, B |

@@ -336,7 +336,44 @@ Each figure below is the model bench at tt, run with ngspice on that CI run's ex
 | Attempt 2: the stage 0 nfet shifted at every grid point, not only at the corner's own | 0.0968% |
 | Attempt 3: a second-order term for the stage pfets and the pass nfets (a grid run with both shifted down) | 0.0923% |
 
-The wider pull-up moves the figure by 0.012% only. No run separated the new draws from the rest of the drawing change (the straps and the wider slice), so the share of each is not known. The draws follow the order of the extracted netlist, so any redrawing gives the row new samples; drawing them by ring, role and stage would keep them across drawings, but would also replace the present two samples, and is left to the model's repair with more samples. The stage nfets have the widest draws (55 mV sigma at 0.42/0.15); with their second-order term taken over shifts of one sigma instead of 30 mV, and nothing else changed, the error halves (attempt 1). Attempt 1 is kept: at the other corners it gives 0.0395% (ss_cold), 0.0408% (ss_hot), 0.0540% (ff_cold) and 0.0516% (ff_hot), so the row is still missed at the fast corners. It moves the model's flip shares at tt to 0.81, 0.88, 0.92 and 0.76% at the four extremes, against 1.56, 1.44, 1.75 and 1.50% before and the Gaussian shares of `make flips` (1.23, 0.79, 0.77 and 0.83%). The row stands in signoff/pending as aro_puf:spec:model_drift with its best figure. The term that the model still misses at 1.62 V and -40 C, and a comparison on more than two samples, are the repairs of design review finding 24.
+The wider pull-up moves the figure by 0.012% only. No run separated the new draws from the rest of the drawing change (the straps and the wider slice), so the share of each is not known. The draws follow the order of the extracted netlist, so any redrawing gives the row new samples; drawing them by ring, role and stage would keep them across drawings, but would also replace the present two samples, and is left to the model's repair with more samples. The stage nfets have the widest draws (55 mV sigma at 0.42/0.15); with their second-order term taken over shifts of one sigma instead of 30 mV, and nothing else changed, the error halves (attempt 1). Attempt 1 is kept: at the other corners it gives 0.0395% (ss_cold), 0.0408% (ss_hot), 0.0540% (ff_cold) and 0.0516% (ff_hot), so the row is still missed at the fast corners. It moves the model's flip shares at tt to 0.81, 0.88, 0.92 and 0.76% at the four extremes, against 1.56, 1.44, 1.75 and 1.50% before and the Gaussian shares of `make flips` (1.23, 0.79, 0.77 and 0.83%). The row stands in signoff/pending as aro_puf:spec:model_drift with its best figure. The term that the model still misses at 1.62 V and -40 C, and a comparison on more than two samples, are the repairs of design review finding 24. They are done in failure 21, where the row holds at every corner.
+
+### 21. Model repairs: samples, carried slopes and the residual at the extremes
+
+The model bench now simulates twenty fixed-seed threshold samples, spread over the eight pairs (three on pairs 0 to 3, two on pairs 4 to 7), at enrollment and the four extremes. Each device's draw follows its ring, role and stage, so a redrawing that renumbers the extracted devices keeps the draws. The systematic term of each ring comes from its own pair without mismatch at the corner's own point, instead of one run of all eight pairs. The figures below are the model bench run outside signoff on the extracted core and headers of the CI run of commit a524df0, whose drawing is the present one, with the bench's environment variables set by hand; the last column of the first table and every other figure are from the kept bench.
+
+| Corner | Drift error, corner roles held in s/V | Drift error, kept | Model CPU |
+|---|---|---|---|
+| tt | 0.0602% | 0.0445% | 282 s |
+| ss_cold | not run | 0.0466% | 342 s |
+| ss_hot | not run | 0.0481% | 339 s |
+| ff_cold | 0.0629% | 0.0464% | 250 s |
+| ff_hot | 0.0565% | 0.0479% | 248 s |
+
+| Problem | Cause | Fix |
+|---|---|---|
+| With twenty samples the bench took 361 CPU seconds at tt (limit 6 minutes); the slow corners, whose rings are slower, were not run with that stop | Each transient ran 6.3 periods past close at 0.75 of the last run's frequency, where the last measured rise comes 3.6 periods after close; the first run of a deck ran to 171 ns | A run stops (FIRST_RISE + PERIODS) / margin periods after close, with 0.9 of its point's own nominal run (0.93 for a sample) and 0.64 of the last run's frequency at a new point; the samples take their point's nominal frequency from the grid |
+| The slow corners' first run of the tighter stop failed its measurement | The corner runs follow the grid's last point (1.98 V, 125 C) and took its frequency, 40% above that of the corner's own point | The nominal frequency at the corner's own point is kept in an ngspice variable (`set`), because a vector made with `let` belongs to its run's plot and is gone after the next `tran` |
+| The model's drift missed the samples by 0.056 to 0.063% RMS, and the two ff corners, which share their process and samples, gave the model's own residual at 1.62 V and -40 C as 0.065% and 0.029% | The pull-ups, the tap gates and the stage 0 nfet are shifted at the corner's own point only and were held over the grid in seconds per volt. Their mismatch then moves the pair difference by the change of the period alone, a drift that the transistors do not show, and at ff_cold the corner run gave the pull-ups and tap gates 0.024% and 0.086% of the period per sigma, against 0.001% and 0.002% at ff_hot. Recomputed on the same samples with the pull-ups' and tap gates' slopes set to zero, the drift error is the same as with the fix below (0.0445% at tt), so these two roles carry nothing else | They keep their share of the period over the grid, and the stage 0 nfet follows the other stage nfets |
+| The model's own residual at the extremes is 0.68 to 1.04 times the transistor samples' in pair sigmas (Gaussian shares 0.33 to 1.00% against 0.49 to 1.11%, in the datasheet), and at ss, 1.98 V and 125 C it is 0.68 times | The term that remains was not found. A regression of the drift error on each candidate sum over the samples at tt, before the fix of the carried slopes, explains about a quarter of it at 1.62 V with the third and fourth powers of the stage nfets' draws (R^2 0.22 and 0.27) and nothing over 0.11 at 1.98 V | The residual drift at each extreme is a measured parameter (attempts below) |
+
+The residual drift that the model's terms give is scaled at each extreme, keeping each pair's slope against enrollment. Three ways of setting it were tried on the same runs:
+
+| Attempt | Residual at an extreme | Worst gap of the model_flip_share row |
+|---|---|---|
+| 1 | The RMS drift error added as Gaussian noise, as before (model 1.12% against 0.59% at tt, 1.98 V and -40 C, 1,000 chips) | 3.07 (tt) |
+| 2 | The model's residual scaled by the transistors' residual over the model's on the same samples; the samples' pair sigma is 13% over the 8,000-chip population's at tt and ss, and their model residual 18% under it at ss, 1.98 V and 125 C | 2.33 (tt), 1.54 (ss_cold) |
+| 3 | Scaled so that the residual over the slope and pair sigma equals the samples' own ratio, against the model's own population of 8,000 chips; kept | 0.06 to 0.31 |
+
+Attempt 3 takes the ratio that the Gaussian share depends on from the samples, whose residual and sigma come from the same draws. The factors are 0.96 to 1.47. The row is then held mostly by the counters' quantization and the jitter, which the population has and the Gaussian share does not, and by the 8,000-chip population's sampling error. The model's own Gaussian shares before the factor are in the datasheet beside the transistors'.
+
+The 50 ps step leaves part of the transistor drift in the integration. Rerunning the tt bench at 25 ps moved the samples' drift by 0.019% RMS (0.060% at most) and the drift error from 0.0445% to 0.0418%, at 537 CPU seconds against 328 at 50 ps with the same stop, so 50 ps is kept. Between 12.5 ps with reltol 1e-4 and 12 ps the drift of two samples agreed within 0.001%.
+
+The ageing follows the static law of the cited reaction-diffusion model with its exponents (model/nbti.py, tested against hand values at two temperatures and two overdrives). Every corner is aged by one mission profile, ten years at 1.98 V and 125 C with 23% activation, after the idle run at that supply and temperature. The mean ten-year shift of a stage pfet is 41 to 52 mV with the aging-resistant idle state and 61 to 76 mV (84 to 105 mV on the six pfets whose gates rest at 0 V) had the same rings idled as a conventional ring oscillator. The activation sets most of the shift in the aging-resistant state, because the idle inputs rest near VDD less a threshold.
+
+### 22. Sequencer flow with the margin compare
+
+With the margin compare added, the stock flow missed setup at the slow corner by 0.07 ns on counter A's enable-to-count path, against 0.387 ns of slack before, in `signoff sim signoff/aro_puf.toml flow --corner tt` on the working tree. The compare itself has 6.8 ns of slack on the 20 ns clk. Keeping each counter as its own module through synthesis (`SYNTH_KEEP_MODULES` in flow/config.mk) closed it, with 0.529 ns of setup slack at the slow corner and no route violation. The margin input has the same input delay as the other clk inputs.
 
 ## Crossings of the ranges
 

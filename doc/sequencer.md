@@ -1,6 +1,6 @@
 # Sequencer logic
 
-The sequencer `aro_seq` measures the eight disjoint ring pairs of the macro in turn and returns one response bit and one invalid flag for each pair. Pair p compares ring 2p (counter A) against ring 2p+1 (counter B). It runs on the system clock `clk`, except for the two counters in `aro_counter`, which are clocked by the buffered ring outputs `CLK_A` and `CLK_B`. The sources are `logic/aro_seq.sv` and `logic/aro_counter.sv`. The top `logic/aro_seq_cosim.sv` wraps the sequencer for d_cosim in ngspice.
+The sequencer `aro_seq` measures the eight disjoint ring pairs of the macro in turn and returns one response bit, one invalid flag and one weak mark for each pair. Pair p compares ring 2p (counter A) against ring 2p+1 (counter B). It runs on the system clock `clk`, except for the two counters in `aro_counter`, which are clocked by the buffered ring outputs `CLK_A` and `CLK_B`. The sources are `logic/aro_seq.sv` and `logic/aro_counter.sv`. The top `logic/aro_seq_cosim.sv` wraps the sequencer for d_cosim in ngspice.
 
 ## Ports
 
@@ -11,6 +11,7 @@ The sequencer `aro_seq` measures the eight disjoint ring pairs of the macro in t
 | `start` | in | 1 | clk | Starts an evaluation when sampled high in idle, ignored while `busy` |
 | `single` | in | 1 | clk | Evaluates only `pair` instead of all eight pairs, latched at `start` |
 | `pair` | in | 3 | clk | Pair for a `single` evaluation, latched at `start` |
+| `margin` | in | 4 | clk | Margin k of the weak mark, latched at `start`, 0 marks no bit weak |
 | `CLK_A` | in | 1 | ring A | Buffered output of the even ring of the selected pair |
 | `CLK_B` | in | 1 | ring B | Buffered output of the odd ring of the selected pair |
 | `EN` | out | 1 | clk | Enable to the analog controller |
@@ -19,10 +20,11 @@ The sequencer `aro_seq` measures the eight disjoint ring pairs of the macro in t
 | `done` | out | 1 | clk | Goes high with the fall of `busy` and stays high until the next accepted `start` |
 | `response` | out | 8 | clk | Bit p is 1 when count A exceeded count B for pair p |
 | `invalid` | out | 8 | clk | Bit p marks response bit p as unusable |
+| `weak_mask` | out | 8 | clk | Bit p marks response bit p as weak at margin k |
 | `count_a` | out | 16 | clk | Count A of the last evaluated pair |
 | `count_b` | out | 16 | clk | Count B of the last evaluated pair |
 
-The results hold until the next accepted `start`. That `start` clears `response` to 0 and sets every `invalid` bit, and each evaluated pair then writes its own two bits. After a `single` evaluation the seven pairs that were not measured therefore read invalid. After reset `response` is 0, `invalid` is 0xFF and both counts are 0.
+The results hold until the next accepted `start`. That `start` clears `response` and `weak_mask` to 0 and sets every `invalid` bit, and each evaluated pair then writes its own three bits. After a `single` evaluation the seven pairs that were not measured therefore read invalid and not weak. After reset `response` and `weak_mask` are 0, `invalid` is 0xFF and both counts are 0.
 
 Because `start` is sampled as a level in idle, a `start` still high when `done` rises begins a new evaluation at once. Drive it as a pulse of one or a few clocks.
 
@@ -54,7 +56,7 @@ Every pair goes through the states below. The clock counts are those of the RTL.
 | WINDOW_OPEN | 2^WINDOW_LOG2 or more | high | low | high | Each returned enable is seen high |
 | DRAIN | until both returned enables read low, at most 64 | high | low | low | EN falls only after both enables are low |
 | CAPTURE | 1 | low | low | low | The static counts and carries are copied into `count_a`, `count_b` |
-| COMPARE | 1 | low | low | low | `response[p]` and `invalid[p]` are written |
+| COMPARE | 1 | low | low | low | `response[p]`, `invalid[p]` and `weak_mask[p]` are written |
 
 The clear is a level from the clock domain, combined with `rst_n` into the asynchronous reset of every ring-domain flop. It is asserted in idle and from COMPARE through SETUP, when the ring clocks are stopped, so no pulse has to cross into a ring domain.
 
@@ -70,6 +72,12 @@ A pair is marked invalid on any of these conditions:
 | carry-out of either counter | More than 65,535 edges, the count has wrapped |
 | either count below `FLOOR` | Dead or stalled ring |
 | handshake timeout | A ring clock stopped or never started |
+
+## Margin mode
+
+With `margin` = k greater than 0, response bit p is weak when its two counts differ by less than the larger count shifted right by k, that is when |count A - count B| < max(count A, count B) >> k. A difference equal to the threshold keeps the bit. With k = 0 no bit is weak. The threshold is a share of the count, 2^-k of it, so it follows the ring frequency over supply and temperature (0.2% at k = 9). You store `weak_mask` at enrollment as public helper data and ignore the masked bits when you regenerate the key. The mask says which bits are weak, not their values. The margin is latched at `start`, so a change while `busy` takes effect at the next `start`. The port is named `weak_mask` rather than `weak`, because `weak` is a SystemVerilog keyword.
+
+At WINDOW_LOG2 = 12 and a 50 MHz clock a 45 MHz ring counts about 3,700 edges, so k = 9 gives a threshold of 7 counts and k = 4 one of 230.
 
 ## Clock-domain crossings
 
@@ -110,10 +118,11 @@ The d_cosim top has the ports of `aro_seq` followed by two outputs, `win_a` and 
 The Icarus shim lists the inputs in declaration order in the first port list and the outputs in the second, and maps each vector most significant bit first. These instance lines worked in ngspice 45:
 
 ```
-aseq [clk rst_n start single pair2 pair1 pair0 clka clkb]
+aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 clka clkb]
 + [en p2 p1 p0 busy done
 + r7 r6 r5 r4 r3 r2 r1 r0
 + i7 i6 i5 i4 i3 i2 i1 i0
++ w7 w6 w5 w4 w3 w2 w1 w0
 + ca15 ca14 ca13 ca12 ca11 ca10 ca9 ca8
 + ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
 + cb15 cb14 cb13 cb12 cb11 cb10 cb9 cb8
@@ -139,7 +148,7 @@ The d_cosim output delay and the bridge delays default to 1 ns and must be set a
 
 The Icarus testbench resets with the ring clocks idle and checks every output and every ring-domain flop for unknown bits. It then runs a `single` evaluation with ring A faster and one with ring B faster, with a `start` while busy that must be ignored, and a full evaluation of eight pairs. It checks the counts against the ring edges inside each window, the `PAIR` order, the EN low gap and that both count enables are low at every EN fall.
 
-The d_cosim deck feeds a 50 MHz clock and ideal pulse ring clocks of 147 MHz (A) and 140 MHz (B) through adc bridges and evaluates pair 6 once. Pair 6 is 110 in binary, so a reversed bit order would show as pair 3. The deck derives the expected edges from the window edges on `win_a` and `win_b` and the source periods. The pytest requires both counts within 1 of those edges, the edges within 2 of the ideal 47.0 and 44.8, bit 1, invalid 0, `PAIR` = 6 while EN is high, and EN, `busy`, `done` and both counts at 0 after reset.
+The d_cosim deck feeds a 50 MHz clock and ideal pulse ring clocks of 147 MHz (A) and 140 MHz (B) through adc bridges and evaluates pair 6 once at margin 3. Pair 6 is 110 in binary, so a reversed bit order would show as pair 3. Margin 3 marks the pair weak, since 47 >> 3 is 5 and the counts differ by 2, while the reversed margin 12 would keep it. The deck derives the expected edges from the window edges on `win_a` and `win_b` and the source periods. The pytest requires both counts within 1 of those edges, the edges within 2 of the ideal 47.0 and 44.8, bit 1, invalid 0, weak 1, `PAIR` = 6 while EN is high, and EN, `busy`, `done` and both counts at 0 after reset.
 
 The last run gave these figures:
 
@@ -147,7 +156,7 @@ The last run gave these figures:
 |---|---|
 | count A, edges A | 47, 47 |
 | count B, edges B | 45, 45 |
-| response bit, invalid flag | 1, 0 |
+| response bit, invalid flag, weak mark | 1, 0, 1 |
 | window A, window B | 319.7 ns, 321.4 ns |
 | EN high | 440 ns |
 
@@ -155,6 +164,10 @@ The same deck pointed at `aro_seq_w5` gave 94 and 90 counts against 94 and 90 ed
 
 ## Verification
 
-The self-checking logic bench (benches/logic/aro_seq_tb.sv) runs the sequencer in Icarus with behavioural rings at the production WINDOW_LOG2 = 12. Its 22 cases cover 45 MHz rings starting 50 ns after EN with random phase, clk at 20 and 50 MHz, a second evaluation that must not add to the first count, a runt on CLK_A after EN falls, an 83.3 ns clock with rings at 250 and 249 MHz, a stuck ring on either side, unequal rings in both orders, more than 2^16 edges, `single` with `pair` latched at `start`, and `start` while busy. An assertion checks at every fall of EN that both ring-domain enables are low. The reset test (benches/logic/aro_seq_reset_tb.sv) holds CLK_A and CLK_B idle and counts unknown output bits in reset and after release. `python3 benches/logic.py --out DIR` runs both, and the sign-off runs them as the bench `logic`.
+The self-checking logic bench (benches/logic/aro_seq_tb.sv) runs the sequencer in Icarus with behavioural rings at the production WINDOW_LOG2 = 12. Its 32 cases cover 45 MHz rings starting 50 ns after EN with random phase, clk at 20 and 50 MHz, a second evaluation that must not add to the first count, a runt on CLK_A after EN falls, an 83.3 ns clock with rings at 250 and 249 MHz, a stuck ring on either side, unequal rings in both orders, more than 2^16 edges, `single` with `pair` latched at `start`, and `start` while busy. An assertion checks at every fall of EN that both ring-domain enables are low.
 
-The flow (flow/run.sh, run by benches/flow.py as the bench `flow`) takes the sequencer through the kit's stock OpenROAD flow on sky130hd at its ss_n40C_1v60 and ff_n40C_1v95 libraries, with clk at 20 ns, both ring clocks at 4.0 ns and a 5% derate, and reports the detailed-route violations and the worst setup and hold slack of each corner.
+The margin cases pin the counts exactly. A ring with a count limit pauses once its counter holds the limit and resumes when the request falls, so its counter ends at the limit plus 2. At margin 4 the counts 4002 and 3752 differ by the threshold 4002 >> 4 = 250 and keep the bit, and 4002 and 3753 mark it weak, with either ring the faster one. A full evaluation at margin 4 mixes both signs with weak and kept pairs. Margin 0 keeps eight pairs that differ by one count. Margin 15 keeps 40962 against 40961 and marks a tie at 40962 weak. A margin raised from 4 to 8 while busy leaves the mark of margin 4, and the next `start` applies margin 8.
+
+The reset test (benches/logic/aro_seq_reset_tb.sv) holds CLK_A and CLK_B idle and counts unknown output bits in reset and after release. `python3 benches/logic.py --out DIR` runs both, and the sign-off runs them as the bench `logic`.
+
+The flow (flow/run.sh, run by benches/flow.py as the bench `flow`) takes the sequencer through the kit's stock OpenROAD flow on sky130hd at its ss_n40C_1v60 and ff_n40C_1v95 libraries, with clk at 20 ns, both ring clocks at 4.0 ns and a 5% derate, and reports the detailed-route violations and the worst setup and hold slack of each corner. It keeps both counters as modules of their own through synthesis, so that ABC maps their toggle logic for the ring clock rather than relaxing it to the depth of the margin compare, which has a whole 20 ns clock.
