@@ -352,6 +352,31 @@ def ageing_table(figures):
     return "\n".join(lines)
 
 
+def ageing_summary(figures):
+    """What the aging-resistant idle state buys on this design, in one or two sentences."""
+    def span(name, digits=2):
+        values = [figures[corner][name] for corner in CORNERS]
+        return f"{min(values):.{digits}f} to {max(values):.{digits}f}"
+    return (f"On this design the aging-resistant idle state keeps the mean stage pfet shift at "
+            f"{span('aged_shift_mv', 0)} mV, against {span('conventional_shift_mv', 0)} mV in the conventional idle "
+            f"state, and the worst aged flip share at {span('aged_flip_pct')}%, against "
+            f"{span('conventional_flip_pct')}%. Fresh, the worst flip share is {span('flip_pct')}%.")
+
+
+def idle_text(spec_folder, figures):
+    """The idle gate voltage of the stage pfets against their threshold at the mission point."""
+    import json
+    thresholds = []
+    for corner in CORNERS:
+        path = Path(spec_folder) / "model" / corner / "model.json"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing")
+        thresholds.append(json.loads(path.read_text())["pfet_threshold_v"])
+    gate = max(figures[corner]["idle_gate_v"] for corner in CORNERS)
+    return (f"at most {gate:.2f} V of gate voltage, under their threshold at 1.98 V and 125 C "
+            f"({min(thresholds):.2f} to {max(thresholds):.2f} V)")
+
+
 def margin_table(spec_folder):
     lines = ["| Corner | Margin | Masked at enrollment | Worst kept-bit flips, fresh | Worst kept-bit flips, aged |",
              "|---|---|---|---|---|"]
@@ -364,6 +389,18 @@ def margin_table(spec_folder):
             lines.append(f"| {corner} | {k}{mark} | {data['fresh']['masked_pct'][k]:.2f}% | {fresh:.3f}% | "
                          f"{aged:.3f}% |")
     return "\n".join(lines)
+
+
+def margin_summary(spec_folder):
+    """One sentence on the recommended margin over the five corners."""
+    masked, kept = [], []
+    for corner in CORNERS:
+        data = population(spec_folder, corner)
+        masked.append(data["fresh"]["masked_pct"][RECOMMENDED_MARGIN])
+        kept.append(max(max(data[state]["kept_flip_pct"][RECOMMENDED_MARGIN].values()) for state in ("fresh", "aged")))
+    return (f"in the model it masks {min(masked):.1f} to {max(masked):.1f}% of the bits at enrollment, and the worst "
+            f"kept-bit flip share over the grid, fresh or after the mission profile, is {max(kept):.3f}% "
+            f"({CORNERS[kept.index(max(kept))]}).")
 
 
 def key_table(spec_folder, figures):
@@ -436,7 +473,7 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 
 The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets, taken from shifts of their threshold sigma (55 mV). Its parameters come from the model bench at each corner, all on the extracted array: nominal frequency over three supplies and five temperatures, and the delay change of each device role at every grid point, on pair 3; the pull-ups, the tap gates and the stage 0 nfet are shifted at the corner's own point only, and carried over the grid as a share of the period (the stage 0 nfet in step with the other stage nfets); the systematic term of each ring, from its own pair without mismatch at the corner's own point; and the idle gate bias of every ring PMOS. The corner's own supply and temperature are left out of the frequency fit.
 
-The bench also simulates twenty fixed-seed threshold samples, spread over the eight pairs, at enrollment and at the four supply and temperature extremes, with draws that follow each device's ring, role and stage. Each sample ring's frequency at the corner's own point, predicted from its own draws, gives the agreement row, ring by ring. The same samples give the drift comparison (model_drift row) and, at each extreme, the transistors' residual drift of the pair difference after its slope against enrollment. The model's own residual on those samples is smaller or larger than the transistors', so the model scales the residual drift that its terms give by the ratio of the two, a measured parameter of each extreme; between the extremes the factor moves from 1 at enrollment towards the nearest extreme's. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate, and the model_flip_share row holds its flip share at each extreme to the Gaussian share of the transistor samples.
+The bench also simulates twenty fixed-seed threshold samples, spread over the eight pairs, at enrollment and at the four supply and temperature extremes, with draws that follow each device's ring, role and stage. Each sample ring's frequency at the corner's own point, predicted from its own draws, gives the agreement row, ring by ring. The same samples give the drift comparison (model_drift row) and, at each extreme, the transistors' residual drift of the pair difference after its slope against enrollment. The model's own residual drift, over its slope and pair sigma in a population of 8,000 chips, is 0.68 to 1.04 times the samples' in the runs of the design notes (failure 21), so at each extreme the model scales the residual drift that its terms give until that ratio equals the samples' own, a measured parameter of each extreme; between the extremes the factor moves from 1 at enrollment towards the nearest extreme's. The table below gives the model's own figures beside the factor. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate, and the model_flip_share row holds its flip share at each extreme to the Gaussian share of the transistor samples.
 
 Jitter is an estimate from .noise, because ngspice's devices are silent in a transient: the output noise of one stage at its trip point over the slope of the stage in the ring gives a stage's timing sigma, and 26 independent transitions make a period.
 
@@ -450,7 +487,7 @@ The plots come from the tt model run of `{run}`, made by `make plots`.
 
 ### The model against the transistor samples
 
-Each line is one corner's model bench in `{run}`: the twenty samples on transistors and in the model at each extreme, in the project's form (slope through the origin against the enrolled pair difference, residual drift, and the Gaussian flip share that the residual gives against the samples' pair sigma), the factor that the model takes from them, the RMS error of the predicted drift, and the model's own flip share with 1,000 chips. The two ff corners and the two ss corners share their process, so their samples are the same.
+Each line is one corner's model bench in `{run}`: the twenty samples on transistors and in the model at each extreme, in the project's form (slope through the origin against the enrolled pair difference, residual drift, and the Gaussian flip share that the residual gives against the samples' pair sigma), the model on the same samples and, before the factor, on 8,000 chips of its own, the factor that the model takes from them, the RMS error of the predicted drift, and the model's flip share with 1,000 chips (the stability rows) and with 8,000 (the model_flip_share row). The two ff corners and the two ss corners share their process, so their samples are the same.
 
 {extremes}
 
@@ -462,15 +499,15 @@ At tt the model also gives its flip share at the four extremes beside the record
 
 Every corner's population is aged by one mission profile: ten years at 1.98 V and 125 C, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design", and idling the rest of the time in the state that the model's own power-down run finds at 1.98 V and 125 C. The aged population is then evaluated at every supply and temperature of the grid against its fresh enrollment.
 
-The NBTI shift of each ring PMOS follows the static-stress law of the reaction-diffusion model of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006): the shift grows as the sixth root of stress time and as the cube root of the overdrive and of the field factor exp(2 Eox/E0), with an activation term exp(-Ea/6kT) (Ea = 0.49 eV, E0 = 0.335 V/nm). Stress segments add as equivalent stress time, and the recovery between them is not applied, which can only overstate the shift. The magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of the same ARO-PUF paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. While a ring runs, its stage and transmission-gate pfets see AC stress at half duty. While it idles in the aging-resistant state every stage input is held near VDD less a threshold, so the stage pfets see no overdrive and the transmission-gate pfets are off.
+The NBTI shift of each ring PMOS follows the static-stress law of the reaction-diffusion model of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006): the shift grows as the sixth root of stress time and as the cube root of the overdrive and of the field factor exp(2 Eox/E0), with an activation term exp(-Ea/6kT) (Ea = 0.49 eV, E0 = 0.335 V/nm). Stress segments add as equivalent stress time, and the recovery between them is not applied, which can only overstate the shift. The magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of the same ARO-PUF paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. While a ring runs, its stage and transmission-gate pfets see AC stress at half duty. While it idles in the aging-resistant state every stage input is held near VDD less a threshold, so the stage pfets see {idle_text}, and the transmission-gate pfets are off.
 
-The same rings are also aged as if they idled as a conventional ring oscillator, stopped by a gate in their first stage: the stage inputs then rest at alternating levels, six of the thirteen stage pfets sit with their gates at 0 V through the idle time, and seven transmission-gate pfets conduct a high level. The table gives the worst flip share over the grid of each population and the mean ten-year shift of the stage pfets.
+The same rings are also aged as if they idled as a conventional ring oscillator, stopped by a gate in their first stage: the stage inputs then rest at alternating levels, six of the thirteen stage pfets sit with their gates at 0 V through the idle time, and seven transmission-gate pfets conduct a high level. The table gives the worst flip share over the grid of each population and the mean ten-year shift of the stage pfets. {ageing_summary}
 
 {ageing}
 
 ## Margin mode
 
-With `margin` = k > 0, the sequencer marks response bit p weak in `weak_mask` when the two counts differ by less than the larger count shifted right by k, so the threshold is relative and holds over supply and temperature; k = 0 marks no bit weak. The margin is sampled at `start`. At enrollment you store the weak mask as public helper data and later ignore the masked bits; the mask tells which bits are weak, not their values. The recommended margin is 9 (a threshold of 0.2% of the count, 18 counts at 117 MHz and the 4096-clock window): in the model it masks 6 to 8% of the bits and keeps the kept bits' flip share under 0.1% at every corner, fresh and after the mission profile, except where the table below shows otherwise. The kept_flip_stretch and masked_share_stretch rows hold the margin at 9 to those goals.
+With `margin` = k > 0, the sequencer marks response bit p weak in `weak_mask` when the two counts differ by less than the larger count shifted right by k, so the threshold is relative and holds over supply and temperature; k = 0 marks no bit weak. The margin is sampled at `start`. At enrollment you store the weak mask as public helper data and later ignore the masked bits; the mask tells which bits are weak, not their values. The recommended margin is 9 (a threshold of 0.2% of the count, 18 counts at 117 MHz and the 4096-clock window): {margin_summary} The kept_flip_stretch and masked_share_stretch rows hold margin 9 to the goals of at most 0.1% kept-bit flips and at most 10% masked.
 
 ![Kept-bit flips against the masked share](model_margin.png)
 
@@ -536,7 +573,9 @@ def main():
                         array_size=size, slice_pitch=pitch,
                         model=model_table(figures), flips=flips_table(spec),
                         extremes=extremes_table(spec), ageing=ageing_table(figures),
-                        margins=margin_table(spec), key=key_table(spec, figures))
+                        margins=margin_table(spec), key=key_table(spec, figures),
+                        margin_summary=margin_summary(spec), ageing_summary=ageing_summary(figures),
+                        idle_text=idle_text(spec, figures))
     print(text, end="")
 
 

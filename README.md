@@ -23,10 +23,10 @@ athwart-ring is a hard macro that gives an 8-bit physical unclonable function re
 
 ## Results
 
-Figures from the CI run of `.ci/run` in a clean clone of commit 59e14f0, with an empty HOME, on the machine's 8 cores while single-core ngspice runs outside CI used some of them (exit 0, 37 minutes 1 second). aro_array and aro_periphery gave SIGNOFF PASS; aro_puf gave SIGNOFF OPEN, for the model_drift row alone, which stands in signoff/pending with three recorded attempts and its best figure (design notes, failure 20). Every block of the analog core is drawn: the ring array, the multiplexer, the buffers and the controller each pass DRC (the kit's KLayout deck and Magic) with no error and match their schematics in LVS, and every core bench simulates the four extracted netlists (capacitance only), with estimated wire loads between the blocks. In the Source column, "extracted core" means these four blocks extracted. The mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
+Figures from the CI run of `.ci/run` in a clean clone of commit 35a84ff, with an empty HOME, on the machine's 8 free cores (exit 0, 24 minutes 1 second, 151.8 CPU minutes). aro_array, aro_periphery and aro_puf each gave SIGNOFF PASS. Every block of the analog core is drawn: the ring array, the multiplexer, the buffers and the controller each pass DRC (the kit's KLayout deck and Magic) with no error and match their schematics in LVS, and every core bench simulates the four extracted netlists (capacitance only), with estimated wire loads between the blocks. In the Source column, "extracted core" means these four blocks extracted. The mismatch row simulates two schematic rings, as the specification states. The model's rows come from the model bench, which fits the response model to the extracted array at each corner. The per-corner values are in the datasheet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | Power-down deficit, 200 ns after disable, whole core | at most 0.85 V | 0.632 V | ss_cold | extracted core | met |
 | Power-down deficit, array alone (aro_array configuration) | at most 0.85 V | 0.620 V | ss_cold | extracted array, kit inverters as drivers | met |
 | Highest stage input above VDD, 200 ns after disable | at most 0.1 V | 0.081 V | ff_cold | extracted core | met (own row) |
@@ -38,21 +38,24 @@ Figures from the CI run of `.ci/run` in a clean clone of commit 59e14f0, with an
 | Faster ring frequency | at most 250 MHz | 190.8 MHz | ff_cold | extracted core | met |
 | Counter result against ring edges in its window (system bench) | at most 1 count | 0 | every corner | extracted core, sequencer in d_cosim | met |
 | Response bit, counts and tie flag (three mismatch samples) | pass | pass | tt | extracted core, sequencer in d_cosim | met |
-| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 1.40% | ff_cold | model | met |
-| Stability, stretch | at most 3% | 1.40% | ff_cold | model | met (stretch) |
-| Stability after the ten-year NBTI shift, stretch | at most 6% | 1.48% | ff_cold | model | met (stretch) |
-| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 49.997 to 50.005% | every corner | model | met |
-| Model against transistors, ring frequency at the corner's own supply and temperature | at most 2% | 0.22% | ss_cold | model against extracted array | met |
+| Stability, mean flipped bits against enrollment at 1.8 V and 25 C, 1,000 chips | at most 6% | 1.00% | ss_hot | model | met |
+| Stability, stretch | at most 3% | 1.00% | ss_hot | model | met (stretch) |
+| Stability after the ten-year NBTI shift (mission profile: ten years at 1.98 V and 125 C, 23% active), stretch | at most 6% | 1.46% | ss_hot | model | met (stretch) |
+| Uniqueness, mean inter-chip Hamming distance | 45 to 55% | 49.993 to 50.006% | every corner | model | met |
+| Model against transistors, each sample ring's frequency from its own draws at the corner's own supply and temperature, 20 samples | at most 2% | 0.72% | ss_cold | model against extracted array | met |
 | Logic bench failures | 0 | 0 | once | logic in Icarus | met |
 | Unknown output bits after reset, CLK_A and CLK_B idle | 0 | 0 | once | logic in Icarus | met |
 | Detailed-route violations of the sequencer | 0 | 0 | once | OpenROAD flow, sky130hd | met |
-| Setup and hold slack at the slow corner (ss_n40C_1v60, 5% derate) | at least 0 | 0.387 and 0.652 ns | once | OpenROAD flow, sky130hd | met |
-| Setup and hold slack at the fast corner (ff_n40C_1v95, 5% derate) | at least 0 | 2.959 and 0.193 ns | once | OpenROAD flow, sky130hd | met |
+| Setup and hold slack at the slow corner (ss_n40C_1v60, 5% derate) | at least 0 | 0.529 and 0.691 ns | once | OpenROAD flow, sky130hd | met |
+| Setup and hold slack at the fast corner (ff_n40C_1v95, 5% derate) | at least 0 | 3.029 and 0.207 ns | once | OpenROAD flow, sky130hd | met |
 | Counter clock edges against the selected ring's own tap | at most 1 edge | 0 | every corner | extracted core | met (own row) |
 | Swap of a pair's rings, with one ring of each pair slowed | at most 1 edge | 0 | tt | extracted core | met (own row) |
 | T_settle over chain settling, both enables | at least 2 | 2.38 | ss_cold | extracted core | met (own row) |
 | Systematic pair offset of all eight pairs, 2 fF more on OUT_A | at most 0.02% | 0.0063% | tt | extracted core | met (own row) |
-| RMS error of the model's pair-difference drift against transistor samples | at most 0.05% | 0.054% | ff_cold | model against extracted array | missed, pending with three attempts (own row) |
+| RMS error of the model's pair-difference drift against 20 transistor samples | at most 0.05% | 0.0481% | ss_hot | model against extracted array | met (own row) |
+| Model's flip share at each extreme against the samples' Gaussian share, in units of 30% of it | at most 1 | 0.31 | tt | model against extracted array | met (own row) |
+| Kept-bit flip share at margin 9, worst over the grid, fresh or aged, stretch | at most 0.1% | 0.093% | ss_cold | model | met (stretch, own row) |
+| Bits masked at margin 9, stretch | at most 10% | 7.4% | ff_cold | model | met (stretch, own row) |
 | Multiplexer: tap 2p against tap 2p+1 capacitance, pair p selected | at most 0.03 fF | 0.0066 fF | ff_cold | extracted multiplexer (aro_periphery) | met (own row) |
 | Multiplexer: tap 2p to OUT_A against tap 2p+1 to OUT_B delay | at most 1 ps | 0.42 ps | ss_cold | extracted multiplexer (aro_periphery) | met (own row) |
 | Buffer: 10-90% edge into a counter clock pin and 50 fF | at most 300 ps | 237 ps | ss_hot | extracted buffer (aro_periphery) | met (own row) |
@@ -61,34 +64,35 @@ Figures from the CI run of `.ci/run` in a clean clone of commit 59e14f0, with an
 
 Outside CI, with the array's wire resistance extracted as well (`make resistance`, design notes, failures 14, 18 and 19, on the tree of commit f892699, whose drawing and benches are those of this run), the wake-up, power-down and pair offset rows hold (pair offset 0.0132% at pair 6), and the ring runs 9 to 12% slower than in the table. One of the three mismatch samples at ss_cold then gives T_settle over chain settling of 1.988, below the plan's 2 (wakeup_margin_mismatch in signoff/pending, with three attempts), beside the supply's switching drop (30.7 mV against a goal of 5 mV) and the CPU total (ci_cpu).
 
-All four planted faults of this tree are caught in that run: a pull-up drawn without its lvt implant fails LVS of the array; a multiplexer whose schematic and drawing both swap the two rings of pair 3 fails the pair swap row (6 edges at tt); a controller whose schematic and drawing both drive pair 3's CHAIN_EN_B from its decoder output fails the power-down row (1.01, 1.07 and 0.94 V at tt, ss_hot and ff_cold, and at ss_cold its rings made no third edge before the disable) and leaves the model's idle bias of pair 3 at its disabled levels; and a sequencer with its compare inverted fails the logic bench (14 failures). Each fault run simulates only the rows of its fault, so signoff also reports there that nothing fails under the pending model_drift row; each fault is caught by its own row as listed, which the fault's log in that run shows.
+All five planted faults of this tree are caught in that run: a pull-up drawn without its lvt implant fails LVS of the array; a multiplexer whose schematic and drawing both swap the two rings of pair 3 fails the pair swap row (6 edges at tt); a controller whose schematic and drawing both drive pair 3's CHAIN_EN_B from its decoder output fails the power-down row (1.01, 1.07 and 0.94 V at tt, ss_hot and ff_cold, and at ss_cold its rings made no third edge before the disable) and leaves the model's idle bias of pair 3 at its disabled levels; a sequencer with its compare inverted fails the logic bench (23 failures); and a margin compare that shifts the larger count by one more than the margin fails the logic bench (5 failures).
 
-The jitter, from .noise and so an estimate, is 1.6 to 10.7 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model's own prediction at the four supply and temperature extremes at tt is beside the recorded `make flips` result in the datasheet. `make flips`, run outside CI on commit 072aff5, measured a residual drift of at most 0.083% of frequency on 60 transistor samples, and the model, on its drift comparison with two samples, is within 0.040 to 0.054% RMS of the transistors (0.05% is the row's limit, missed at ff_cold and ff_hot).
+The jitter, from .noise and so an estimate, is 1.6 to 10.7 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model bench compares its predicted drift with 20 transistor samples of the extracted array at every corner (0.045 to 0.048% RMS, against the row's 0.05%), and takes the residual drift at each extreme from them as a measured parameter; the datasheet gives the model beside the samples at every extreme, and beside the recorded `make flips` result at tt. The sequencer's margin mode marks weak bits in `weak_mask`; at the recommended margin of 9 the model masks 5.6 to 7.4% of the bits and its kept bits flip at most 0.093%, and the datasheet gives the 128-bit key error from which a fuzzy extractor is sized.
 
-The CI of commit e631906 and that of commit 552bc97, whose array alone was drawn, ran side by side in clean clones on the same machine on the same day, each held to 3 of the 8 cores, while two single-core ngspice runs outside CI used two others. Commit 552bc97 took 58 minutes 24 seconds of wall time and 161.6 CPU minutes (the user and system time of every process that it started); commit e631906 took 67 minutes 1 second and 181.3 CPU minutes, 12.2% more, over the 10% that the drawn periphery may add. The longer enables of the wakeup, powerdown and active benches, which give the slowest ring with wire resistance its edges (design notes, failure 15), add 22%, 29% and 13% of time steps to those benches; the periphery's own configuration adds 3.2 CPU minutes; and the time of a step of the whole-core benches rose by 4 to 15%. The mismatch bench, whose deck and steps are the same in both and which holds no periphery, took 24% longer a step in the later run, so part of the difference is the machine's. Earlier runs of this machine varied from 136 to 230 CPU minutes for the same iterations. No attempt has recovered the excess yet, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The CI run of commit 59e14f0, whose slice is 13% wider and whose model bench shifts the stage nfets further, took 212.3 CPU minutes (user and system time) in 37 minutes 1 second on 8 cores while up to eight single-core ngspice runs outside CI shared the machine; it was not run beside commit 552bc97, so it is not a like-for-like figure and the table keeps the side-by-side pair. The table gives each bench's CPU time, from the CPU seconds that each ngspice run prints (tools/ci_cpu.py); the flow's figure is the user and system time of its processes.
+The CI of commit e631906 and that of commit 552bc97, whose array alone was drawn, ran side by side in clean clones on the same machine on the same day, each held to 3 of the 8 cores, while two single-core ngspice runs outside CI used two others. Commit 552bc97 took 58 minutes 24 seconds of wall time and 161.6 CPU minutes (the user and system time of every process that it started); commit e631906 took 67 minutes 1 second and 181.3 CPU minutes, 12.2% more, over the 10% that the drawn periphery may add. The longer enables of the wakeup, powerdown and active benches, which give the slowest ring with wire resistance its edges (design notes, failure 15), add 22%, 29% and 13% of time steps to those benches; the periphery's own configuration adds 3.2 CPU minutes; and the time of a step of the whole-core benches rose by 4 to 15%. The mismatch bench, whose deck and steps are the same in both and which holds no periphery, took 24% longer a step in the later run, so part of the difference is the machine's. Earlier runs of this machine varied from 136 to 230 CPU minutes for the same iterations. No attempt has recovered the excess yet, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The CI run of commit 59e14f0, whose slice is 13% wider and whose model bench shifts the stage nfets further, took 212.3 CPU minutes (user and system time) in 37 minutes 1 second on 8 cores while up to eight single-core ngspice runs outside CI shared the machine; it was not run beside commit 552bc97, so it is not a like-for-like figure and the table keeps the side-by-side pair. The CI run of commit 35a84ff, whose model bench simulates twenty transistor samples at each corner (248 to 346 CPU seconds a corner, against the plan's 6 minutes), took 151.8 CPU minutes in 24 minutes 1 second on 8 free cores, 145.5 of them in ngspice. It was not run beside commit 552bc97 either; the response, system and offset benches, whose circuits did not change, took 26 to 31% less CPU than in the run of commit e631906, so the machine was faster that day and this figure is not like-for-like. The table gives each bench's CPU time, from the CPU seconds that each ngspice run prints (tools/ci_cpu.py); the flow's figure is the user and system time of its processes.
 
-| Configuration | Bench | Runs | CPU minutes, 552bc97 | CPU minutes, e631906 | CPU seconds a run, e631906 |
-|---|---|---|---|---|---|
-| aro_array | array_powerdown | 5 corners | 3.1 | 3.6 | 30 to 78 |
-| aro_array | planted fault pullup_without_lvt (LVS only) | LVS | no ngspice run | no ngspice run | |
-| aro_periphery | periphery_aro_mux | 5 corners | | 1.1 | 11 to 15 |
-| aro_periphery | periphery_aro_buffer | 5 corners | | 0.1 | 1 |
-| aro_periphery | periphery_aro_ctrl | 5 corners | | 2.0 | 23 to 25 |
-| aro_puf | active | tt | 1.1 | 1.7 | 105 |
-| aro_puf | flow | once | 3.4 | 3.3 | 196 |
-| aro_puf | idle | ff_hot | 0.6 | 0.7 | 41 |
-| aro_puf | logic | once | not counted (Icarus) | not counted (Icarus) | |
-| aro_puf | mismatch | 30 samples at tt | 7.1 | 8.8 | 15 to 20 |
-| aro_puf | model | 5 corners | 20.1 | 21.9 | up to 206 |
-| aro_puf | offset | tt | 10.6 | 12.1 | 729 |
-| aro_puf | powerdown | 5 corners | 3.5 | 4.9 | 33 to 128 |
-| aro_puf | response | 3 samples at tt | 42.5 | 43.1 | 824 to 923 |
-| aro_puf | swap | tt | 3.2 | 3.7 | 220 |
-| aro_puf | system | 5 corners | 41.1 | 41.5 | 314 to 771 |
-| aro_puf | wakeup | 5 corners and 3 samples at ss_cold | 16.0 | 22.0 | 117 to 205 |
-| aro_puf | planted fault chain_b_from_decoder | powerdown, 5 corners | 5.2 | 7.1 | 43 to 156 |
-| aro_puf | planted fault mux_pair_swap | swap, tt | 3.9 | 2.9 | 177 |
-| aro_puf | planted fault seq_compare_inverted | logic, once | not counted (Icarus) | not counted (Icarus) | |
+| Configuration | Bench | Runs | CPU minutes, 552bc97 | CPU minutes, e631906 | CPU seconds a run, e631906 | CPU minutes, 35a84ff |
+|---|---|---|---|---|---|---|
+| aro_array | array_powerdown | 5 corners | 3.1 | 3.6 | 30 to 78 | 2.9 |
+| aro_array | planted fault pullup_without_lvt (LVS only) | LVS | no ngspice run | no ngspice run | | no ngspice run |
+| aro_periphery | periphery_aro_mux | 5 corners | | 1.1 | 11 to 15 | 1.1 |
+| aro_periphery | periphery_aro_buffer | 5 corners | | 0.1 | 1 | 0.1 |
+| aro_periphery | periphery_aro_ctrl | 5 corners | | 2.0 | 23 to 25 | 2.0 |
+| aro_puf | active | tt | 1.1 | 1.7 | 105 | 1.4 |
+| aro_puf | flow | once | 3.4 | 3.3 | 196 | not measured |
+| aro_puf | idle | ff_hot | 0.6 | 0.7 | 41 | 0.6 |
+| aro_puf | logic | once | not counted (Icarus) | not counted (Icarus) | | not counted (Icarus) |
+| aro_puf | mismatch | 30 samples at tt | 7.1 | 8.8 | 15 to 20 | 8.0 |
+| aro_puf | model | 5 corners | 20.1 | 21.9 | up to 206 | 24.9 |
+| aro_puf | offset | tt | 10.6 | 12.1 | 729 | 8.9 |
+| aro_puf | powerdown | 5 corners | 3.5 | 4.9 | 33 to 128 | 5.4 |
+| aro_puf | response | 3 samples at tt | 42.5 | 43.1 | 824 to 923 | 32.0 |
+| aro_puf | swap | tt | 3.2 | 3.7 | 220 | 2.7 |
+| aro_puf | system | 5 corners | 41.1 | 41.5 | 314 to 771 | 28.6 |
+| aro_puf | wakeup | 5 corners and 3 samples at ss_cold | 16.0 | 22.0 | 117 to 205 | 19.7 |
+| aro_puf | planted fault chain_b_from_decoder | powerdown, 5 corners | 5.2 | 7.1 | 43 to 156 | 4.7 |
+| aro_puf | planted fault mux_pair_swap | swap, tt | 3.9 | 2.9 | 177 | 2.3 |
+| aro_puf | planted fault seq_compare_inverted | logic, once | not counted (Icarus) | not counted (Icarus) | | not counted (Icarus) |
+| aro_puf | planted fault margin_shift_off_by_one | logic, once | | | | not counted (Icarus) |
 
 `make`, tried in a clean clone of commit 76786c5 with its processes held to 6 cores, ran every bench at the typical corner in one `signoff sim` call and the idle bench at ff_hot, and printed one results table after 16 minutes 18 seconds.
 
@@ -118,7 +122,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 |---|---|
 | spice/ | One subcircuit a file: aro_ring, aro_array, aro_mux, aro_buffer, aro_ctrl and aro_periphery, which holds the controller, multiplexer and buffers that the testbenches place beside the array |
 | logic/ | aro_seq, aro_counter and the d_cosim top |
-| model/ | The response model (aro_puf.py) and its bench, which fits it to the extracted array at each corner |
+| model/ | The response model (aro_puf.py), its NBTI law (nbti.py) and its bench, which fits it to the extracted array at each corner |
 | flow/ | The OpenROAD flow settings, constraints and script for the sequencer |
 | benches/ | Plain ngspice decks, one for each row, their post-processing in Python, the supply drop bench, the logic testbenches and the flow bench |
 | sizing/ | The gm/ID and delay table deck and its generator |

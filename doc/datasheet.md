@@ -1,6 +1,6 @@
 # ARO-PUF macro datasheet
 
-The macro returns an 8-bit response from eight pairs of aging-resistant ring oscillators. You start an evaluation with `start`, and the sequencer enables one pair at a time, counts both rings of the pair over a window of 2^WINDOW_LOG2 system clocks, and sets the pair's bit when ring 2p ran faster than ring 2p+1. A bit that cannot be trusted (a tie, a counter carry-out, a dead ring or a handshake timeout) is flagged in `invalid`. While no pair is enabled every ring rests in its aging-resistant state, with its transmission gates open, its footer off and every inverter input held near VDD less a threshold.
+The macro returns an 8-bit response from eight pairs of aging-resistant ring oscillators. You start an evaluation with `start`, and the sequencer enables one pair at a time, counts both rings of the pair over a window of 2^WINDOW_LOG2 system clocks, and sets the pair's bit when ring 2p ran faster than ring 2p+1. A bit that cannot be trusted (a tie, a counter carry-out, a dead ring or a handshake timeout) is flagged in `invalid`, and with a margin set, a bit whose two counts lie too close is marked in `weak_mask`. While no pair is enabled every ring rests in its aging-resistant state, with its transmission gates open, its footer off and every inverter input held near VDD less a threshold.
 
 ## Operating conditions
 
@@ -21,9 +21,11 @@ Enrollment is at 1.8 V and 25 C.
 | `start` | in | Starts an evaluation when high in idle; drive it as a pulse |
 | `single` | in | Evaluates only `pair` |
 | `pair[2:0]` | in | Pair of a single evaluation, latched at `start` |
+| `margin[3:0]` | in | Margin k of the weak mark, latched at `start`; 0 marks no bit weak |
 | `busy`, `done` | out | Evaluation running; results ready (a level until the next `start`) |
 | `response[7:0]` | out | Bit p is 1 when ring 2p counted more than ring 2p+1 |
 | `invalid[7:0]` | out | Bit p marks response bit p as unusable |
+| `weak_mask[7:0]` | out | Bit p marks response bit p as weak at the margin (the margin mode below) |
 | `count_a[15:0]`, `count_b[15:0]` | out | Counts of the last evaluated pair |
 | `VDD`, `VSS` | supply | One supply for the whole macro |
 
@@ -33,11 +35,11 @@ The sequencer's full register and state description is in the sequencer document
 
 ![Wake-up of pair 6 at tt](wakeup_tt.png)
 
-The plot shows the wakeup bench at tt, with the extracted core (array, multiplexer, buffers and controller), from clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+The plot shows the wakeup bench at tt, with the extracted core (array, multiplexer, buffers and controller), from clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
 
 ## Electrical characteristics
 
-Every figure below comes from `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the estimated wire loads between blocks. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
+Every figure below comes from `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the estimated wire loads between blocks. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
 
 The pair sigma of the mismatch row and every flip figure rest on the kit's own mismatch model as ngspice simulates it: a threshold shift only, drawn per device with the kit's coefficients (about 56 mV at 0.42/0.15 um for an nfet_01v8). The kit varies no current factor, so neither does the model.
 
@@ -51,64 +53,174 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 | mismatch | at least 0.5 | % | 2.058 (sigma of 30 samples) |  |  |  |  | schematic |
 | active_current | at most 400 | uA | 378.7 |  |  |  |  | extracted core |
 | idle_current | at most 20 | uA |  |  |  |  | 2.347 | extracted core |
-| stability | at most 6 | % | 0.925 | 1.113 | 1.125 | 1.4 | 1.2 | model, fitted to the extracted array |
-| uniqueness | at least 45, at most 55 | % | 50 | 50 | 50 | 50 | 50 | model, fitted to the extracted array |
-| stability_stretch (stretch) | at most 3 | % | 0.925 | 1.113 | 1.125 | 1.4 | 1.2 | model, fitted to the extracted array |
-| aged_stability_stretch (stretch) | at most 6 | % | 1.075 | 1.1 | 1.337 | 1.475 | 1.45 | model, fitted to the extracted array |
-| model_agreement | at most 2 | % | 0.0214 | 0.2151 | 0.0099 | 0.0271 | 0.108 | model, fitted to the extracted array |
+| stability | at most 6 | % | 0.75 | 0.9625 | 1 | 0.825 | 0.7875 | model, fitted to the extracted array |
+| uniqueness | at least 45, at most 55 | % | 50 | 49.99 | 50 | 50.01 | 50 | model, fitted to the extracted array |
+| stability_stretch (stretch) | at most 3 | % | 0.75 | 0.9625 | 1 | 0.825 | 0.7875 | model, fitted to the extracted array |
+| aged_stability_stretch (stretch) | at most 6 | % | 1.188 | 1.425 | 1.462 | 1.125 | 1.137 | model, fitted to the extracted array |
+| model_agreement | at most 2 | % | 0.3911 | 0.7208 | 0.4695 | 0.5112 | 0.4769 | model, fitted to the extracted array |
 | function | at most 1 | counts | 0 | 0 | 0 | 0 | 0 | extracted core, sequencer in d_cosim |
 | function_tt | at least 1 | pass | 1 (worst of 3 samples) |  |  |  |  | extracted core, sequencer in d_cosim |
 | ring_frequency | at most 250 | MHz | 117.4 | 68.39 | 68.34 | 190.8 | 175.9 | extracted core |
 | logic_bench | at most 0 | failures | 0 |  |  |  |  | logic in Icarus |
 | logic_reset | at most 0 | bits | 0 |  |  |  |  | logic in Icarus |
 | flow_routing | at most 0 | violations | 0 |  |  |  |  | OpenROAD flow, routed sequencer |
-| flow_setup_slow | at least 0 | ns | 0.3871 |  |  |  |  | OpenROAD flow, routed sequencer |
-| flow_hold_slow | at least 0 | ns | 0.652 |  |  |  |  | OpenROAD flow, routed sequencer |
-| flow_setup_fast | at least 0 | ns | 2.959 |  |  |  |  | OpenROAD flow, routed sequencer |
-| flow_hold_fast | at least 0 | ns | 0.193 |  |  |  |  | OpenROAD flow, routed sequencer |
+| flow_setup_slow | at least 0 | ns | 0.5289 |  |  |  |  | OpenROAD flow, routed sequencer |
+| flow_hold_slow | at least 0 | ns | 0.691 |  |  |  |  | OpenROAD flow, routed sequencer |
+| flow_setup_fast | at least 0 | ns | 3.029 |  |  |  |  | OpenROAD flow, routed sequencer |
+| flow_hold_fast | at least 0 | ns | 0.207 |  |  |  |  | OpenROAD flow, routed sequencer |
 | powerdown_overshoot | at most 0.1 | V | 0.07374 | 0.07479 | 0.0632 | 0.0808 | 0.002779 | extracted core |
 | pair_offset | at most 0.02 | % | 0.006338 |  |  |  |  | extracted core |
 | routing | at most 1 | edges | 0 | 0 | 0 | 0 | 0 | extracted core, sequencer in d_cosim |
 | pair_swap | at most 1 | edges | 0 |  |  |  |  | extracted core |
 | wakeup_margin | at least 2 | ratio | 4.867 | 2.384 | 2.973 | 3.384 | 8.733 | extracted core |
 | wakeup_edges_mismatch | at least 1, at most 1 | edges |  | 1 (worst of 3 samples) |  |  |  | extracted core |
-| model_drift | at most 0.05 | % | 0.0472 | 0.03951 | 0.04077 | 0.05404 | 0.05164 | model, fitted to the extracted array |
+| model_drift | at most 0.05 | % | 0.04453 | 0.0466 | 0.04809 | 0.04638 | 0.04785 | model, fitted to the extracted array |
+| model_flip_share | at most 1 | ratio | 0.3096 | 0.1839 | 0.1371 | 0.0648 | 0.2422 | model, fitted to the extracted array |
+| kept_flip_stretch (stretch) | at most 0.1 | % | 0.0267 | 0.0928 | 0.0927 | 0 | 0.027 | model, fitted to the extracted array |
+| masked_share_stretch (stretch) | at most 10 | % | 6.263 | 5.662 | 5.625 | 7.425 | 7.425 | model, fitted to the extracted array |
 
 ## Model
 
-The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets, taken from shifts of their threshold sigma (55 mV). Its parameters come from the model bench at each corner: nominal frequency over three supplies and five temperatures, the delay change of each device role at every grid point, the systematic term of all eight pairs, and the idle gate bias of every ring PMOS, all from the extracted array. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate. The model adds the RMS error of its predicted pair-difference drift, found against two fixed-seed transistor samples of pair 3, to every evaluation away from enrollment; on the two samples that the present drawing gives, that error is over the 0.05% of its row at ff_cold and ff_hot, which stands in the pending list (design notes, failure 20). The corner's own supply and temperature are left out of the frequency fit and give the agreement row.
+The response model (model/aro_puf.py) computes each ring's period as the nominal ring's period at the supply and temperature, scaled by the ring's systematic term, plus every device's delay change for its threshold shift, with a second-order term for the stage nfets, taken from shifts of their threshold sigma (55 mV). Its parameters come from the model bench at each corner, all on the extracted array: nominal frequency over three supplies and five temperatures, and the delay change of each device role at every grid point, on pair 3; the pull-ups, the tap gates and the stage 0 nfet are shifted at the corner's own point only, and carried over the grid as a share of the period (the stage 0 nfet in step with the other stage nfets); the systematic term of each ring, from its own pair without mismatch at the corner's own point; and the idle gate bias of every ring PMOS. The corner's own supply and temperature are left out of the frequency fit.
 
-The ten-year NBTI shift of each ring PMOS follows the reaction-diffusion power law of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006), a threshold shift growing as the sixth root of stress time, with its field and Arrhenius factors. It is driven by the idle gate bias of the model's own power-down run and by the active stress of evaluations, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design". Its magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of that paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. The aged row uses the corner's own supply and temperature as the stress condition. The idle bias stays below the PMOS threshold, so the idle stress adds nearly nothing, and the aged figure is set by the evaluations.
+The bench also simulates twenty fixed-seed threshold samples, spread over the eight pairs, at enrollment and at the four supply and temperature extremes, with draws that follow each device's ring, role and stage. Each sample ring's frequency at the corner's own point, predicted from its own draws, gives the agreement row, ring by ring. The same samples give the drift comparison (model_drift row) and, at each extreme, the transistors' residual drift of the pair difference after its slope against enrollment. The model's own residual drift, over its slope and pair sigma in a population of 8,000 chips, is 0.68 to 1.04 times the samples' in the runs of the design notes (failure 21), so at each extreme the model scales the residual drift that its terms give until that ratio equals the samples' own, a measured parameter of each extreme; between the extremes the factor moves from 1 at enrollment towards the nearest extreme's. The table below gives the model's own figures beside the factor. A population of 1,000 chips at the corner's process is enrolled at 1.8 V and 25 C and evaluated at every grid point, with counter phase and the jitter estimate, and the model_flip_share row holds its flip share at each extreme to the Gaussian share of the transistor samples.
 
 Jitter is an estimate from .noise, because ngspice's devices are silent in a transient: the output noise of one stage at its trip point over the slope of the stage in the ring gives a stage's timing sigma, and 26 independent transitions make a period.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Period jitter, estimate from .noise | ps | 3.981 | 6.446 | 10.66 | 1.573 | 2.102 |
-| RMS error of the predicted pair-difference drift | % | 0.0472 | 0.03951 | 0.04077 | 0.05404 | 0.05164 |
-| Largest idle PMOS gate-source voltage, end of a 2 us idle | V | 0.3909 | 0.5585 | 0.3297 | 0.421 | 0.0068 |
-| Largest idle deficit 200 ns after disable, model's idle run | V | 0.484 | 0.6302 | 0.4575 | 0.4975 | 0.2806 |
-| Ring 7 in the grid run against the 8-pair run | % | 0.0017 | 0.00015 | 0.00015 | 0.00576 | 0.00114 |
-| CPU seconds of the model's own statistics | s | 0.5 | 0.7 | 0.7 | 1.1 | 0.9 |
+| RMS error of the predicted pair-difference drift, 20 samples (model_drift row) | % | 0.04453 | 0.0466 | 0.04809 | 0.04638 | 0.04785 |
+| Flip share against the transistor samples, worst extreme (model_flip_share row) | ratio | 0.3096 | 0.1839 | 0.1371 | 0.0648 | 0.2422 |
+| Largest idle PMOS gate-source voltage, end of a 2 us idle at 1.98 V and 125 C | V | 0.2435 | 0.3464 | 0.3464 | 0.0068 | 0.0068 |
+| Largest idle deficit 200 ns after disable, 1.98 V and 125 C | V | 0.3721 | 0.4675 | 0.4675 | 0.2806 | 0.2806 |
+| Ring 7 in the grid run against its pair's own run | % | 0 | 0 | 0 | 0 | 0 |
+| CPU seconds of the model bench, ngspice included | s | 282.9 | 346 | 344.9 | 261.8 | 248.2 |
 
 ![Nominal ring frequency against temperature at tt](model_frequency_tt.png)
 
 ![Flip share over supply and temperature at tt](model_flips_tt.png)
 
-The plots come from the tt model run of `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml`, made by `make plots`.
+The plots come from the tt model run of `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`, made by `make plots`.
 
-At tt the model also gives its flip share at the four extremes of the range beside the recorded `make flips` run on transistors (60 fixed-seed samples of two schematic rings, commit 072aff5):
+### The model against the transistor samples
+
+Each line is one corner's model bench in `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`: the twenty samples on transistors and in the model at each extreme, in the project's form (slope through the origin against the enrolled pair difference, residual drift, and the Gaussian flip share that the residual gives against the samples' pair sigma), the model on the same samples and, before the factor, on 8,000 chips of its own, the factor that the model takes from them, the RMS error of the predicted drift, and the model's flip share with 1,000 chips (the stability rows) and with 8,000 (the model_flip_share row). The two ff corners and the two ss corners share their process, so their samples are the same.
+
+| Corner | VDD, temperature | Transistors: slope, residual, sigma, Gaussian share | Model on the same samples: slope, residual | Model alone, 8000 chips: residual, sigma, Gaussian share | Residual factor | Drift error | Model, 1000 chips | Model, 8000 chips |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 V, -40 C | 1.162, 0.079%, 2.59%, 0.84% (0 of 20 flipped) | 1.154, 0.048% | 0.051%, 2.29%, 0.61% | 1.38 | 0.064% | 0.75% | 0.89% |
+| tt | 1.62 V, 125 C | 1.143, 0.061%, 2.59%, 0.65% (0 of 20 flipped) | 1.139, 0.048% | 0.047%, 2.29%, 0.58% | 1.13 | 0.042% | 0.59% | 0.69% |
+| tt | 1.98 V, -40 C | 0.862, 0.041%, 2.59%, 0.59% (0 of 20 flipped) | 0.863, 0.029% | 0.030%, 2.29%, 0.48% | 1.23 | 0.036% | 0.62% | 0.63% |
+| tt | 1.98 V, 125 C | 0.855, 0.035%, 2.59%, 0.50% (0 of 20 flipped) | 0.856, 0.019% | 0.026%, 2.29%, 0.43% | 1.18 | 0.027% | 0.36% | 0.55% |
+| ss_cold | 1.62 V, -40 C | 1.179, 0.117%, 2.86%, 1.11% (1 of 20 flipped) | 1.169, 0.099% | 0.092%, 2.52%, 1.00% | 1.11 | 0.063% | 0.96% | 1.13% |
+| ss_cold | 1.62 V, 125 C | 1.176, 0.072%, 2.86%, 0.69% (0 of 20 flipped) | 1.173, 0.071% | 0.066%, 2.52%, 0.71% | 0.97 | 0.045% | 0.57% | 0.71% |
+| ss_cold | 1.98 V, -40 C | 0.843, 0.050%, 2.86%, 0.67% (0 of 20 flipped) | 0.844, 0.043% | 0.042%, 2.52%, 0.62% | 1.06 | 0.037% | 0.79% | 0.67% |
+| ss_cold | 1.98 V, 125 C | 0.862, 0.038%, 2.86%, 0.49% (0 of 20 flipped) | 0.865, 0.019% | 0.023%, 2.52%, 0.33% | 1.47 | 0.036% | 0.40% | 0.52% |
+| ss_hot | 1.62 V, -40 C | 1.179, 0.117%, 2.86%, 1.11% (1 of 20 flipped) | 1.167, 0.099% | 0.092%, 2.52%, 1.00% | 1.11 | 0.067% | 1.00% | 1.14% |
+| ss_hot | 1.62 V, 125 C | 1.176, 0.072%, 2.86%, 0.69% (0 of 20 flipped) | 1.172, 0.070% | 0.066%, 2.52%, 0.71% | 0.97 | 0.046% | 0.56% | 0.71% |
+| ss_hot | 1.98 V, -40 C | 0.843, 0.050%, 2.86%, 0.67% (0 of 20 flipped) | 0.844, 0.043% | 0.042%, 2.52%, 0.62% | 1.07 | 0.037% | 0.80% | 0.66% |
+| ss_hot | 1.98 V, 125 C | 0.862, 0.038%, 2.86%, 0.49% (0 of 20 flipped) | 0.865, 0.018% | 0.023%, 2.52%, 0.33% | 1.47 | 0.036% | 0.43% | 0.50% |
+| ff_cold | 1.62 V, -40 C | 1.165, 0.051%, 2.33%, 0.59% (0 of 20 flipped) | 1.159, 0.041% | 0.043%, 2.06%, 0.57% | 1.04 | 0.048% | 0.61% | 0.60% |
+| ff_cold | 1.62 V, 125 C | 1.123, 0.052%, 2.33%, 0.64% (0 of 20 flipped) | 1.120, 0.042% | 0.041%, 2.06%, 0.56% | 1.13 | 0.039% | 0.76% | 0.64% |
+| ff_cold | 1.98 V, -40 C | 0.862, 0.049%, 2.33%, 0.77% (0 of 20 flipped) | 0.872, 0.052% | 0.041%, 2.06%, 0.73% | 1.06 | 0.060% | 0.83% | 0.75% |
+| ff_cold | 1.98 V, 125 C | 0.843, 0.039%, 2.33%, 0.64% (0 of 20 flipped) | 0.846, 0.039% | 0.036%, 2.06%, 0.66% | 0.96 | 0.034% | 0.62% | 0.65% |
+| ff_hot | 1.62 V, -40 C | 1.165, 0.051%, 2.33%, 0.59% (0 of 20 flipped) | 1.159, 0.027% | 0.035%, 2.06%, 0.47% | 1.25 | 0.049% | 0.64% | 0.62% |
+| ff_hot | 1.62 V, 125 C | 1.123, 0.052%, 2.33%, 0.64% (0 of 20 flipped) | 1.120, 0.035% | 0.037%, 2.06%, 0.51% | 1.26 | 0.040% | 0.76% | 0.68% |
+| ff_hot | 1.98 V, -40 C | 0.862, 0.049%, 2.33%, 0.77% (0 of 20 flipped) | 0.872, 0.041% | 0.036%, 2.06%, 0.64% | 1.20 | 0.062% | 0.79% | 0.80% |
+| ff_hot | 1.98 V, 125 C | 0.843, 0.039%, 2.33%, 0.64% (0 of 20 flipped) | 0.847, 0.021% | 0.027%, 2.06%, 0.50% | 1.27 | 0.037% | 0.56% | 0.68% |
+
+At tt the model also gives its flip share at the four extremes beside the recorded `make flips` run on transistors (60 fixed-seed samples of two schematic rings, commit 072aff5):
 
 | VDD (V) | Temp (C) | make flips, flipped pairs | make flips, Gaussian share | Model, 1000 chips |
 |---|---|---|---|---|
-| 1.62 | -40 | 0 of 60 | 1.23% | 0.81% |
-| 1.62 | 125 | 0 of 60 | 0.79% | 0.88% |
-| 1.98 | -40 | 1 of 60 | 0.77% | 0.92% |
-| 1.98 | 125 | 0 of 60 | 0.83% | 0.76% |
+| 1.62 | -40 | 0 of 60 | 1.23% | 0.75% |
+| 1.62 | 125 | 0 of 60 | 0.79% | 0.59% |
+| 1.98 | -40 | 1 of 60 | 0.77% | 0.62% |
+| 1.98 | 125 | 0 of 60 | 0.83% | 0.36% |
+
+## Ageing
+
+Every corner's population is aged by one mission profile: ten years at 1.98 V and 125 C, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design", and idling the rest of the time in the state that the model's own power-down run finds at 1.98 V and 125 C. The aged population is then evaluated at every supply and temperature of the grid against its fresh enrollment.
+
+The NBTI shift of each ring PMOS follows the static-stress law of the reaction-diffusion model of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006): the shift grows as the sixth root of stress time and as the cube root of the overdrive and of the field factor exp(2 Eox/E0), with an activation term exp(-Ea/6kT) (Ea = 0.49 eV, E0 = 0.335 V/nm). Stress segments add as equivalent stress time, and the recovery between them is not applied, which can only overstate the shift. The magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of the same ARO-PUF paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. While a ring runs, its stage and transmission-gate pfets see AC stress at half duty. While it idles in the aging-resistant state every stage input is held near VDD less a threshold, so the stage pfets see at most 0.35 V of gate voltage, under their threshold at 1.98 V and 125 C (0.50 to 0.63 V), and the transmission-gate pfets are off.
+
+The same rings are also aged as if they idled as a conventional ring oscillator, stopped by a gate in their first stage: the stage inputs then rest at alternating levels, six of the thirteen stage pfets sit with their gates at 0 V through the idle time, and seven transmission-gate pfets conduct a high level. The table gives the worst flip share over the grid of each population and the mean ten-year shift of the stage pfets. On this design the aging-resistant idle state keeps the mean stage pfet shift at 41 to 52 mV, against 61 to 76 mV in the conventional idle state, and the worst aged flip share at 1.12 to 1.46%, against 1.29 to 1.75%. Fresh, the worst flip share is 0.75 to 1.00%.
+
+| Corner | Fresh | Aged, aging-resistant idle | Aged, conventional idle | Stage pfet shift, aging-resistant idle | Stage pfet shift, conventional idle |
+|---|---|---|---|---|---|
+| tt | 0.75% | 1.19% | 1.48% | 47.0 mV | 69.2 mV |
+| ss_cold | 0.96% | 1.43% | 1.70% | 51.9 mV | 76.4 mV |
+| ss_hot | 1.00% | 1.46% | 1.75% | 51.9 mV | 76.4 mV |
+| ff_cold | 0.82% | 1.12% | 1.35% | 41.5 mV | 61.1 mV |
+| ff_hot | 0.79% | 1.14% | 1.29% | 41.5 mV | 61.1 mV |
+
+## Margin mode
+
+With `margin` = k > 0, the sequencer marks response bit p weak in `weak_mask` when the two counts differ by less than the larger count shifted right by k, so the threshold is relative and holds over supply and temperature; k = 0 marks no bit weak. The margin is sampled at `start`. At enrollment you store the weak mask as public helper data and later ignore the masked bits; the mask tells which bits are weak, not their values. The recommended margin is 9 (a threshold of 0.2% of the count, 18 counts at 117 MHz and the 4096-clock window): in the model it masks 5.6 to 7.4% of the bits at enrollment, and the worst kept-bit flip share over the grid, fresh or after the mission profile, is 0.093% (ss_cold). The kept_flip_stretch and masked_share_stretch rows hold margin 9 to the goals of at most 0.1% kept-bit flips and at most 10% masked.
+
+![Kept-bit flips against the masked share](model_margin.png)
+
+| Corner | Margin | Masked at enrollment | Worst kept-bit flips, fresh | Worst kept-bit flips, aged |
+|---|---|---|---|---|
+| tt | 6 | 50.68% | 0.000% | 0.000% |
+| tt | 7 | 26.34% | 0.000% | 0.000% |
+| tt | 8 | 13.36% | 0.000% | 0.000% |
+| tt | 9 (recommended) | 6.26% | 0.000% | 0.027% |
+| tt | 10 | 2.89% | 0.064% | 0.257% |
+| tt | 11 | 1.14% | 0.278% | 0.721% |
+| ss_cold | 6 | 46.36% | 0.000% | 0.000% |
+| ss_cold | 7 | 23.84% | 0.000% | 0.000% |
+| ss_cold | 8 | 12.03% | 0.000% | 0.014% |
+| ss_cold | 9 (recommended) | 5.66% | 0.000% | 0.093% |
+| ss_cold | 10 | 2.39% | 0.218% | 0.602% |
+| ss_cold | 11 | 1.04% | 0.493% | 1.010% |
+| ss_hot | 6 | 46.34% | 0.000% | 0.000% |
+| ss_hot | 7 | 23.89% | 0.000% | 0.000% |
+| ss_hot | 8 | 12.03% | 0.000% | 0.014% |
+| ss_hot | 9 (recommended) | 5.62% | 0.013% | 0.093% |
+| ss_hot | 10 | 2.34% | 0.230% | 0.602% |
+| ss_hot | 11 | 1.04% | 0.467% | 0.998% |
+| ff_cold | 6 | 55.49% | 0.000% | 0.000% |
+| ff_cold | 7 | 29.44% | 0.000% | 0.000% |
+| ff_cold | 8 | 14.72% | 0.000% | 0.000% |
+| ff_cold | 9 (recommended) | 7.42% | 0.000% | 0.000% |
+| ff_cold | 10 | 3.48% | 0.013% | 0.168% |
+| ff_cold | 11 | 1.59% | 0.279% | 0.495% |
+| ff_hot | 6 | 55.89% | 0.000% | 0.000% |
+| ff_hot | 7 | 29.55% | 0.000% | 0.000% |
+| ff_hot | 8 | 15.10% | 0.000% | 0.000% |
+| ff_hot | 9 (recommended) | 7.42% | 0.000% | 0.027% |
+| ff_hot | 10 | 3.21% | 0.013% | 0.168% |
+| ff_hot | 11 | 1.59% | 0.254% | 0.483% |
+
+## Key error
+
+A 128-bit key is taken from sixteen macros on one die, at one corner, supply and temperature. Each bit flips on its own with the worst mean flip share of the grid, so the number of flipped bits is binomial; masked, a masked bit never flips and a kept bit flips with the worst kept-bit share at margin 9. Each column is the corner that is worst for it, from `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`. A fuzzy extractor sized to correct t errors fails with the probability in row t.
+
+| More than t bits flipped | fresh (ss_hot) | aged (ss_hot) | masked fresh (ss_hot) | masked aged (ss_cold) |
+|---|---|---|---|---|
+| 0 | 7.24e-01 | 8.48e-01 | 1.59e-02 | 1.06e-01 |
+| 1 | 3.67e-01 | 5.60e-01 | 1.26e-04 | 5.78e-03 |
+| 2 | 1.38e-01 | 2.88e-01 | 6.59e-07 | 2.11e-04 |
+| 3 | 4.03e-02 | 1.19e-01 | 2.57e-09 | 5.73e-06 |
+| 4 | 9.61e-03 | 4.06e-02 | 7.97e-12 | 1.24e-07 |
+| 5 | 1.92e-03 | 1.17e-02 | 2.04e-14 | 2.22e-09 |
+| 6 | 3.29e-04 | 2.91e-03 | 4.45e-17 | 3.38e-11 |
+| 7 | 4.93e-05 | 6.33e-04 | 8.41e-20 | 4.48e-13 |
+| 8 | 6.54e-06 | 1.22e-04 | 1.40e-22 | 5.22e-15 |
+| 9 | 7.76e-07 | 2.12e-05 | 2.09e-25 | 5.43e-17 |
+| 10 | 8.32e-08 | 3.32e-06 | 2.79e-28 | 5.10e-19 |
+| 11 | 8.12e-09 | 4.73e-07 | 3.41e-31 | 4.35e-21 |
+| 12 | 7.26e-10 | 6.19e-08 | 3.80e-34 | 3.40e-23 |
+| 13 | 5.99e-11 | 7.48e-09 | 3.90e-37 | 2.44e-25 |
+| 14 | 4.57e-12 | 8.36e-10 | 3.71e-40 | 1.63e-27 |
+| 15 | 3.24e-13 | 8.70e-11 | 3.27e-43 | 1.00e-29 |
+| 16 | 2.15e-14 | 8.45e-12 | 2.69e-46 | 5.80e-32 |
 
 ## Drawn periphery
 
-The multiplexer, the buffer and the controller are signed off on their own in `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_periphery.toml`, with one row on each block's extracted netlist (DRC and LVS clean). The periphery document describes their floorplans.
+The multiplexer, the buffer and the controller are signed off on their own in `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_periphery.toml`, with one row on each block's extracted netlist (DRC and LVS clean). The periphery document describes their floorplans.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -123,7 +235,7 @@ The multiplexer, the buffer and the controller are signed off on their own in `c
 
 ## Other figures
 
-These come from the benches' own printed figures in `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml` and `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_array.toml`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
+These come from the benches' own printed figures in `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml` and `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_array.toml`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
@@ -140,7 +252,7 @@ These come from the benches' own printed figures in `clean-clone CI run of commi
 
 ## Wire resistance
 
-CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner), the figures below were measured on the first layout of the array (commit 552bc97, on the trees of commits 7d7a178 to 8e39eef), on the 9.46 um slice with its supply grid and met1 straps (same trees), and on the present layout (tree of commit f892699, whose drawing and benches are those of this run). The capacitance-only column is `clean-clone CI run of commit 59e14f0, signoff run signoff/aro_puf.toml`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failures 14, 18 and 19) give each run; the wire resistance slows the ring of the present layout by 9 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up, power-down and offset rows hold on the present layout; one of the three mismatch samples at ss_cold gives T_settle over chain settling of 1.988, below the plan's 2, and stands in the pending list.
+CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner), the figures below were measured on the first layout of the array (commit 552bc97, on the trees of commits 7d7a178 to 8e39eef), on the 9.46 um slice with its supply grid and met1 straps (same trees), and on the present layout (tree of commit f892699, whose drawing and benches are those of this run). The capacitance-only column is `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failures 14, 18 and 19) give each run; the wire resistance slows the ring of the present layout by 9 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up, power-down and offset rows hold on the present layout; one of the three mismatch samples at ss_cold gives T_settle over chain settling of 1.988, below the plan's 2, and stands in the pending list.
 
 | Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid and straps, 9.46 um slice | Wire resistance, present layout |
 |---|---|---|---|---|---|

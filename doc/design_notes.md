@@ -340,7 +340,7 @@ The wider pull-up moves the figure by 0.012% only. No run separated the new draw
 
 ### 21. Model repairs: samples, carried slopes and the residual at the extremes
 
-The model bench now simulates twenty fixed-seed threshold samples, spread over the eight pairs (three on pairs 0 to 3, two on pairs 4 to 7), at enrollment and the four extremes. Each device's draw follows its ring, role and stage, so a redrawing that renumbers the extracted devices keeps the draws. The systematic term of each ring comes from its own pair without mismatch at the corner's own point, instead of one run of all eight pairs. The figures below are the model bench run outside signoff on the extracted core and headers of the CI run of commit a524df0, whose drawing is the present one, with the bench's environment variables set by hand; the last column of the first table and every other figure are from the kept bench.
+The model bench now simulates twenty fixed-seed threshold samples, spread over the eight pairs (three on pairs 0 to 3, two on pairs 4 to 7), at enrollment and the four extremes. Each device's draw follows its ring, role and stage, so a redrawing that renumbers the extracted devices keeps the draws. The systematic term of each ring comes from its own pair without mismatch at the corner's own point, instead of one run of all eight pairs. The figures below are the model bench run outside signoff on the extracted core and headers of the CI run of commit a524df0, whose drawing is the present one, with the bench's environment variables set by hand; the last column of the first table and every other figure are from the kept bench. The clean-clone CI run of commit 35a84ff, which holds the kept bench, gave the same drift errors, flip shares and factors, with 248 to 346 CPU seconds a corner.
 
 | Corner | Drift error, corner roles held in s/V | Drift error, kept | Model CPU |
 |---|---|---|---|
