@@ -219,41 +219,6 @@ def measured_samples(sample_runs, samples):
     return measured
 
 
-def drift_comparison(model, measured, samples, found):
-    """Drift of each sample's pair difference from enrollment, on transistors and in the model,
-    with the RMS error over every sample and extreme and the error at each extreme."""
-    rows = []
-    for pair, index, draws in samples:
-        a, b = 2 * pair, 2 * pair + 1
-        runs = measured[index]
-        enrolled = pair_difference(*runs[decks.ENROLLMENT])
-        f = predicted_rings(model, decks.ENROLLMENT, draws, found)
-        predicted_enrolled = pair_difference(f[a], f[b])
-        for point in decks.EXTREMES:
-            f = predicted_rings(model, point, draws, found)
-            rows.append((index, pair, point, enrolled, pair_difference(*runs[point]) - enrolled,
-                         pair_difference(f[a], f[b]) - predicted_enrolled))
-    errors = np.array([row[5] - row[4] for row in rows])
-    at = {point: float(np.sqrt(np.mean([(row[5] - row[4]) ** 2 for row in rows if row[2] == point])))
-          for point in decks.EXTREMES}
-    return float(np.sqrt(np.mean(np.square(errors)))), at, rows
-
-
-def ring_agreement(model, measured, samples, found, point):
-    """Largest error of a sample ring's predicted frequency, from its own draws, against the
-    transistors at one point, in %, with the ring that gives it."""
-    worst = (-1.0, None)
-    for pair, index, draws in samples:
-        f = predicted_rings(model, point, draws, found)
-        for side, ring in enumerate((2 * pair, 2 * pair + 1)):
-            error = abs(f[ring] / measured[index][point][side] - 1) * 100
-            if not math.isfinite(error):
-                raise ValueError(f"sample {index} ring {ring}: no agreement figure")
-            if error > worst[0]:
-                worst = (error, (index, ring))
-    return worst
-
-
 def predicted_samples(model, samples, found):
     """The model's two ring frequencies of every sample, in the form of the measured ones."""
     predicted = {}
@@ -263,6 +228,36 @@ def predicted_samples(model, samples, found):
             f = predicted_rings(model, point, draws, found)
             predicted[index][point] = [f[2 * pair], f[2 * pair + 1]]
     return predicted
+
+
+def drift_comparison(measured, predicted, samples):
+    """Drift of each sample's pair difference from enrollment, on transistors and in the model,
+    with the RMS error over every sample and extreme and the error at each extreme."""
+    rows = []
+    for pair, index, _ in samples:
+        enrolled = pair_difference(*measured[index][decks.ENROLLMENT])
+        predicted_enrolled = pair_difference(*predicted[index][decks.ENROLLMENT])
+        for point in decks.EXTREMES:
+            rows.append((index, pair, point, enrolled, pair_difference(*measured[index][point]) - enrolled,
+                         pair_difference(*predicted[index][point]) - predicted_enrolled))
+    errors = np.array([row[5] - row[4] for row in rows])
+    at = {point: float(np.sqrt(np.mean([(row[5] - row[4]) ** 2 for row in rows if row[2] == point])))
+          for point in decks.EXTREMES}
+    return float(np.sqrt(np.mean(np.square(errors)))), at, rows
+
+
+def ring_agreement(measured, predicted, samples, point):
+    """Largest error of a sample ring's predicted frequency, from its own draws, against the
+    transistors at one point, in %, with the ring that gives it."""
+    worst = (-1.0, None)
+    for pair, index, _ in samples:
+        for side, ring in enumerate((2 * pair, 2 * pair + 1)):
+            error = abs(predicted[index][point][side] / measured[index][point][side] - 1) * 100
+            if not math.isfinite(error):
+                raise ValueError(f"sample {index} ring {ring}: no agreement figure")
+            if error > worst[0]:
+                worst = (error, (index, ring))
+    return worst
 
 
 def relative_residual(figures):
@@ -336,9 +331,10 @@ def main():
 
     # fit, then set the residual drift at each extreme to the samples', in pair sigmas
     model = build_model(env, found, grid_runs, corner_runs, systematic, idle, vth, noise, slew)
-    drift_rms, drift_error, rows = drift_comparison(model, measured, samples, found)
+    frequencies = predicted_samples(model, samples, found)
+    drift_rms, drift_error, rows = drift_comparison(measured, frequencies, samples)
     transistors = sample_shares(measured, samples)
-    predicted = sample_shares(predicted_samples(model, samples, found), samples)
+    predicted = sample_shares(frequencies, samples)
     own = aro_puf.population_drift(model, decks.EXTREMES, COMPARISON_CHIPS)
     for point in decks.EXTREMES:
         if own[point]["residual_pct"] <= 0:
@@ -351,7 +347,7 @@ def main():
               f"{point[1]:.0f} C {measured_drift:+.4f}% on transistors, {model_drift:+.4f}% in the model")
 
     # agreement, ring by ring, at the corner's own point
-    ring_error, (worst_sample, worst_ring) = ring_agreement(model, measured, samples, found, key)
+    ring_error, (worst_sample, worst_ring) = ring_agreement(measured, frequencies, samples, key)
     print(f"model: ring agreement at {key[0]} V {key[1]:.0f} C, worst ring {worst_ring} of sample "
           f"{worst_sample}: {ring_error:.4f}%")
     consistency = abs(model["nominal"][aro_puf.grid_key(key)] / systematic[2 * GRID_PAIR + 1] - 1) * 100

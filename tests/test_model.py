@@ -230,25 +230,29 @@ def agreement_case():
 
 def test_ring_agreement_catches_a_wrong_systematic_term_or_swapped_role():
     bench, model, found, samples, measured, point = agreement_case()
-    error, worst = bench.ring_agreement(model, measured, samples, found, point)
+    def agreement(candidate):
+        return bench.ring_agreement(measured, bench.predicted_samples(candidate, samples, found), samples, point)
+
+    error, worst = agreement(model)
     assert error == pytest.approx(0.0, abs=1e-9)
     wrong = dict(model, systematic=[0.03] + [0.0] * 15)
-    error, worst = bench.ring_agreement(wrong, measured, samples, found, point)
+    error, worst = agreement(wrong)
     print(f"agreement with ring 0's systematic term 3% off: {error:.3f}% on ring {worst[1]}")
     assert error > 2 and worst == (0, 0)
     swapped = dict(model, linear={key: dict(slopes, inv_n=slopes["inv_p"], inv_p=slopes["inv_n"])
                                   for key, slopes in model["linear"].items()})
-    error, worst = bench.ring_agreement(swapped, measured, samples, found, point)
+    error, worst = agreement(swapped)
     print(f"agreement with the stage nfet and pfet slopes swapped: {error:.3f}%")
     assert error > 2
 
 
 def test_ring_agreement_needs_every_measurement():
     bench, model, found, samples, measured, point = agreement_case()
+    predicted = bench.predicted_samples(model, samples, found)
     with pytest.raises(KeyError):
-        bench.ring_agreement(model, {0: {}}, samples, found, point)
+        bench.ring_agreement({0: {}}, predicted, samples, point)
     with pytest.raises(ValueError):
-        bench.ring_agreement(model, {0: {point: (float("nan"), 1e8)}}, samples, found, point)
+        bench.ring_agreement({0: {point: (float("nan"), 1e8)}}, predicted, samples, point)
 
 
 def test_sample_runs_must_be_complete():
@@ -425,3 +429,20 @@ def test_relative_residual_in_pair_sigmas():
     assert bench.relative_residual({"residual_pct": 0.05, "slope": 0.8, "sigma_pct": 2.5}) == pytest.approx(0.025)
     with pytest.raises(KeyError):
         bench.relative_residual({"residual_pct": 0.05, "slope": 0.8})
+
+
+def test_drift_comparison_known_answer():
+    import bench
+    import decks
+    points = (decks.ENROLLMENT,) + decks.EXTREMES
+    predicted = {0: {point: [1.01e8, 0.99e8] for point in points}}
+    measured = {0: {point: [1.01e8, 0.99e8] for point in points}}
+    rms, at, rows = bench.drift_comparison(measured, predicted, [(2, 0, {})])
+    assert rms == pytest.approx(0.0, abs=1e-12)
+    # the transistors drift by +0.1% at 1.62 V and -40 C only
+    measured[0][(1.62, -40.0)] = [1.0105e8, 0.9895e8]
+    rms, at, rows = bench.drift_comparison(measured, predicted, [(2, 0, {})])
+    assert at[(1.62, -40.0)] == pytest.approx(0.1, rel=1e-9)
+    assert at[(1.98, 125.0)] == pytest.approx(0.0, abs=1e-12)
+    assert rms == pytest.approx(0.05, rel=1e-9)
+    assert len(rows) == 4 and rows[0][1] == 2

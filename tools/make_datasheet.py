@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import re
 import tomllib
 from collections import defaultdict
@@ -313,7 +314,6 @@ def model_log(spec_folder, corner):
 
 
 def population(spec_folder, corner):
-    import json
     path = Path(spec_folder) / "model" / corner / "population.json"
     if not path.is_file():
         raise SystemExit(f"{path} is missing")
@@ -365,7 +365,6 @@ def ageing_summary(figures):
 
 def idle_text(spec_folder, figures):
     """The idle gate voltage of the stage pfets against their threshold at the mission point."""
-    import json
     thresholds = []
     for corner in CORNERS:
         path = Path(spec_folder) / "model" / corner / "model.json"

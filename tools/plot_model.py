@@ -48,6 +48,17 @@ def frequency_plot(model, out_path, title):
     print(f"plot_model: wrote {out_path}")
 
 
+def finish(figure, axes, out_path, title, xlabel, ylabel, columns):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=6, ncol=columns)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out_path)
+    print(f"plot_model: wrote {out_path}")
+
+
 def flip_plot(population, out_path, title):
     """Mean flip share against enrollment over supply and temperature, fresh and aged."""
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
@@ -59,14 +70,7 @@ def flip_plot(population, out_path, title):
                       label=f"{supply:.2f} V{words}")
     axes.axhline(6, color="red", linewidth=0.8, label="limit, 6%")
     axes.axhline(3, color="orange", linewidth=0.8, linestyle=":", label="stretch, 3%")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("flipped bits (%)")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=6, ncol=3)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out_path)
-    print(f"plot_model: wrote {out_path}")
+    finish(figure, axes, out_path, title, "temperature (C)", "flipped bits (%)", columns=3)
 
 
 def margin_plot(populations, out_path, title):
@@ -89,14 +93,8 @@ def margin_plot(populations, out_path, title):
     axes.set_xscale("log")
     axes.set_yscale("symlog", linthresh=0.01)
     axes.set_ylim(bottom=0)
-    axes.set_xlabel("bits masked at enrollment (%)")
-    axes.set_ylabel("worst kept-bit flip share (%)")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out_path)
-    print(f"plot_model: wrote {out_path}")
+    finish(figure, axes, out_path, title, "bits masked at enrollment (%)", "worst kept-bit flip share (%)",
+           columns=2)
 
 
 def main(folder, frequency_png, flip_png, margin_png, run_name):

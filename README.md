@@ -66,7 +66,7 @@ Outside CI, with the array's wire resistance extracted as well (`make resistance
 
 All five planted faults of this tree are caught in that run: a pull-up drawn without its lvt implant fails LVS of the array; a multiplexer whose schematic and drawing both swap the two rings of pair 3 fails the pair swap row (6 edges at tt); a controller whose schematic and drawing both drive pair 3's CHAIN_EN_B from its decoder output fails the power-down row (1.01, 1.07 and 0.94 V at tt, ss_hot and ff_cold, and at ss_cold its rings made no third edge before the disable) and leaves the model's idle bias of pair 3 at its disabled levels; a sequencer with its compare inverted fails the logic bench (23 failures); and a margin compare that shifts the larger count by one more than the margin fails the logic bench (5 failures).
 
-The jitter, from .noise and so an estimate, is 1.6 to 10.7 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. The model bench compares its predicted drift with 20 transistor samples of the extracted array at every corner (0.045 to 0.048% RMS, against the row's 0.05%), and takes the residual drift at each extreme from them as a measured parameter; the datasheet gives the model beside the samples at every extreme, and beside the recorded `make flips` result at tt. The sequencer's margin mode marks weak bits in `weak_mask`; at the recommended margin of 9 the model masks 5.6 to 7.4% of the bits and its kept bits flip at most 0.093%, and the datasheet gives the 128-bit key error from which a fuzzy extractor is sized.
+The jitter, from .noise and so an estimate, is 1.6 to 10.7 ps (ff_cold to ss_hot) of period jitter, which over a window of 4,096 clocks at 50 MHz is under 0.1 count. In the CI run of commit 35a84ff, the model bench compares its predicted drift with 20 transistor samples of the extracted array at every corner (0.045 to 0.048% RMS, against the row's 0.05%), and takes the residual drift at each extreme from them as a measured parameter; the datasheet gives the model beside the samples at every extreme, and beside the recorded `make flips` result at tt. The sequencer's margin mode marks weak bits in `weak_mask`; at the recommended margin of 9 the model masks 5.6 to 7.4% of the bits and its kept bits flip at most 0.093%, and the datasheet gives the 128-bit key error from which a fuzzy extractor is sized.
 
 The CI of commit e631906 and that of commit 552bc97, whose array alone was drawn, ran side by side in clean clones on the same machine on the same day, each held to 3 of the 8 cores, while two single-core ngspice runs outside CI used two others. Commit 552bc97 took 58 minutes 24 seconds of wall time and 161.6 CPU minutes (the user and system time of every process that it started); commit e631906 took 67 minutes 1 second and 181.3 CPU minutes, 12.2% more, over the 10% that the drawn periphery may add. The longer enables of the wakeup, powerdown and active benches, which give the slowest ring with wire resistance its edges (design notes, failure 15), add 22%, 29% and 13% of time steps to those benches; the periphery's own configuration adds 3.2 CPU minutes; and the time of a step of the whole-core benches rose by 4 to 15%. The mismatch bench, whose deck and steps are the same in both and which holds no periphery, took 24% longer a step in the later run, so part of the difference is the machine's. Earlier runs of this machine varied from 136 to 230 CPU minutes for the same iterations. No attempt has recovered the excess yet, and the row ci_cpu stands in signoff/pending with the attempts of the design notes (failure 8). The CI run of commit 59e14f0, whose slice is 13% wider and whose model bench shifts the stage nfets further, took 212.3 CPU minutes (user and system time) in 37 minutes 1 second on 8 cores while up to eight single-core ngspice runs outside CI shared the machine; it was not run beside commit 552bc97, so it is not a like-for-like figure and the table keeps the side-by-side pair. The CI run of commit 35a84ff, whose model bench simulates twenty transistor samples at each corner (248 to 346 CPU seconds a corner, against the plan's 6 minutes), took 151.8 CPU minutes in 24 minutes 1 second on 8 free cores, 145.5 of them in ngspice. It was not run beside commit 552bc97 either; the response, system and offset benches, whose circuits did not change, took 26 to 31% less CPU than in the run of commit e631906, so the machine was faster that day and this figure is not like-for-like. The table gives each bench's CPU time, from the CPU seconds that each ngspice run prints (tools/ci_cpu.py); the flow's figure is the user and system time of its processes.
 
