@@ -73,7 +73,7 @@ crossings: logic
 	$(SIGNOFF) sim benches/crossings.toml wakeup powerdown mismatch $(PERIPHERY_BENCHES) --out build/crossings
 
 # timing, supply drop and offset with the array's wire resistance, outside CI
-RC_CONFIG = signoff/resistance/aro_puf_rc.toml
+RC_CONFIG = studies/aro_puf_rc.toml
 resistance: logic layout
 	$(SIGNOFF) sim $(RC_CONFIG) supply_drop offset --corner tt --out build/resistance/tt
 	$(SIGNOFF) sim $(RC_CONFIG) wakeup powerdown --corner tt,ss_cold,ff_cold --out build/resistance/timing

@@ -136,7 +136,7 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - The array's VDD arrived through one 0.3 um met1 strap fed from its left end and a 0.26 um met2 track in each slice, so ring 2p+1 sat one strap segment further from the pin than ring 2p in every pair, invisible to a capacitance-only extraction, and no supply pin sat on an upper metal.
      - high
      - Every slice carries a met4 VDD strip, dropped onto its met2 VDD track once a stage, and three met5 VDD straps feed every ring's strip through its own vias. A met5 VSS strap crosses the foot. The VDD and VSS pins are on met5 at the array's left edge. Within each stage the pfet source row and the output row are strapped on met1.
-     - The supply_drop bench (largest static and switching drop at a stage of pair 7) and the offset bench, both on the resistance-extracted array in signoff/resistance/aro_puf_rc.toml (`make resistance`), before and after the grid (design notes, failure 14). The test_supply_straps layout test: every ring slice and no dummy takes VDD through its own vias. The static drop meets the plan's 5 mV; the switching drop (31.0 mV at best) does not, and stands in signoff/pending as supply_switching_drop with its three attempts. With wire resistance the pair offset row was missed (0.0242% at pair 0 with the grid, 0.0320% before it); with each pair's enable straps drawn over both of its slices it holds, 0.0132% with wire resistance on the present layout (design notes, failure 18).
+     - The supply_drop bench (largest static and switching drop at a stage of pair 7) and the offset bench, both on the resistance-extracted array in studies/aro_puf_rc.toml (`make resistance`), before and after the grid (design notes, failure 14). The test_supply_straps layout test: every ring slice and no dummy takes VDD through its own vias. The static drop meets the plan's 5 mV; the switching drop (31.0 mV at best) does not, and stands in signoff/pending as supply_switching_drop with its three attempts. With wire resistance the pair offset row was missed (0.0242% at pair 0 with the grid, 0.0320% before it); with each pair's enable straps drawn over both of its slices it holds, 0.0132% with wire resistance on the present layout (design notes, failure 18).
    * - 20
      - The ageing law of the model was not the cited one, and each corner was aged at its own supply and temperature.
      - high
@@ -166,4 +166,4 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - The capacitance-only extraction hid about a tenth of the ring's delay, and at ss_cold with resistance extracted the wakeup bench's first enable left too few clock edges to measure the frequency, so its rows went unmeasured.
      - medium
      - The wakeup bench's first enable lasts 130 ns, and its post-processing needs at least four periods of each clock in that enable. The timing rows were run on the resistance-extracted array, and the datasheet gives the ring frequency with both extractions. Each stage's pfet source row and output row are strapped on met1. Runs with one group of nets' wire resistance shorted at a time put the largest measured share in the footer nodes (5.1% of the ring frequency at tt), through each slice's 0.26 um met2 footer track; widening that track is not done yet, and the wire resistance still slows the ring by about a tenth.
-     - tests/test_post.py (a first enable with three periods must fail). The wakeup and powerdown benches on signoff/resistance/aro_puf_rc.toml at tt, ss_cold and ff_cold, recorded in the design notes (failure 14), and again on the present layout (failures 18 and 19).
+     - tests/test_post.py (a first enable with three periods must fail). The wakeup and powerdown benches on studies/aro_puf_rc.toml at tt, ss_cold and ff_cold, recorded in the design notes (failure 14), and again on the present layout (failures 18 and 19).

@@ -112,7 +112,7 @@ You need ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts with 
 | `make layout-plot` | Redraws doc/aro_array.png and doc/aro_periphery.png from the GDS files (needs klayout's Python module, found through `PYTHON_EXE`) |
 | `make flips` | Measures response flips on transistors at tt process, 60 fixed-seed samples at enrollment and the four supply and temperature extremes (outside CI) |
 | `make crossings` | Runs the wakeup, powerdown and mismatch benches at corners that cross the devices' and the passives' corners (outside CI) |
-| `make resistance` | Runs the supply drop, offset, wakeup and powerdown benches with the array's wire resistance extracted (signoff/resistance/aro_puf_rc.toml, outside CI; the offset bench alone takes about two hours of one core) |
+| `make resistance` | Runs the supply drop, offset, wakeup and powerdown benches with the array's wire resistance extracted (studies/aro_puf_rc.toml, outside CI; the offset bench alone takes about two hours of one core) |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 

@@ -45,7 +45,7 @@ Pins are drawn on datatype 16 and labels on datatype 5 of their metal.
 
 VSS is the met3 plane, which carries the MIM bottom plates and reaches every tap and source through the slice's VSS and shield tracks. VDD reaches each slice on three paths in parallel: the met2 VDD track of the slice, a met4 strip 2.8 um wide beside it (between the previous slice's MIM and this slice's MIM island), joined to the track once a stage through a met3 bar in a hole of the plane, and the met1 strap over the head. Three met5 straps, 3.2 um wide, cross the stages and land on every ring slice's met4 strip through two via4 cuts each, so every ring takes its supply straight from the straps and no ring of a pair sits further from the pins than the other. A met5 strap across the foot lands on the plane in every slice. You reach the macro's supply on met5, which is free above the MIM stack; the pins are at the left edge of the straps. Within each stage the pfet source row and the output row are strapped on met1 through every other licon.
 
-CI extracts capacitance only. The supply and the timing with wire resistance are checked by `make resistance`, outside CI (design notes, failures 14, 18 and 19). Its runs, at tt unless named (`signoff sim signoff/resistance/aro_puf_rc.toml BENCH`; the first two columns on the trees of commits 7d7a178 to 8e39eef, the last on the tree of commit f892699):
+CI extracts capacitance only. The supply and the timing with wire resistance are checked by `make resistance`, outside CI (design notes, failures 14, 18 and 19). Its runs, at tt unless named (`signoff sim studies/aro_puf_rc.toml BENCH`; the first two columns on the trees of commits 7d7a178 to 8e39eef, the last on the tree of commit f892699):
 
 | Figure | First layout (one VDD strap fed from its left end) | Supply grid and met1 straps, 9.46 um slice | This layout |
 |---|---|---|---|

@@ -252,7 +252,7 @@ These come from the benches' own printed figures in `clean-clone CI run of commi
 
 ## Wire resistance
 
-CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, signoff/resistance/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner), the figures below were measured on the first layout of the array (commit 552bc97, on the trees of commits 7d7a178 to 8e39eef), on the 9.46 um slice with its supply grid and met1 straps (same trees), and on the present layout (tree of commit f892699, whose drawing and benches are those of this run). The capacitance-only column is `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failures 14, 18 and 19) give each run; the wire resistance slows the ring of the present layout by 9 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up, power-down and offset rows hold on the present layout; one of the three mismatch samples at ss_cold gives T_settle over chain settling of 1.988, below the plan's 2, and stands in the pending list.
+CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, studies/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner), the figures below were measured on the first layout of the array (commit 552bc97, on the trees of commits 7d7a178 to 8e39eef), on the 9.46 um slice with its supply grid and met1 straps (same trees), and on the present layout (tree of commit f892699, whose drawing and benches are those of this run). The capacitance-only column is `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failures 14, 18 and 19) give each run; the wire resistance slows the ring of the present layout by 9 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up, power-down and offset rows hold on the present layout; one of the three mismatch samples at ss_cold gives T_settle over chain settling of 1.988, below the plan's 2, and stands in the pending list.
 
 | Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid and straps, 9.46 um slice | Wire resistance, present layout |
 |---|---|---|---|---|---|

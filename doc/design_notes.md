@@ -183,11 +183,11 @@ The rising edge of CHAIN_EN_B sets most of the overshoot (attempts 1 and 2), and
 
 ### 14. Supply of the array and its wire resistance
 
-CI extracts capacitance only. The configuration signoff/resistance/aro_puf_rc.toml, which CI does not run, extracts the array with its wire resistance (about 17,000 resistors) and runs the supply_drop, offset, wakeup and powerdown benches on it (`make resistance`). The supply_drop bench (benches/supply_drop.py) finds, in the extracted netlist, the VDD piece at the source of every inverter pfet of pair 7, runs the whole core with pair 7 enabled for 80 ns, and prints the largest drop from the supply pin averaged over 40 ns of running (static) and the largest drop at any instant (switching). Pair 7 was the pair furthest from the only VDD pin of the first layout.
+CI extracts capacitance only. The configuration studies/aro_puf_rc.toml, which CI does not run, extracts the array with its wire resistance (about 17,000 resistors) and runs the supply_drop, offset, wakeup and powerdown benches on it (`make resistance`). The supply_drop bench (benches/supply_drop.py) finds, in the extracted netlist, the VDD piece at the source of every inverter pfet of pair 7, runs the whole core with pair 7 enabled for 80 ns, and prints the largest drop from the supply pin averaged over 40 ns of running (static) and the largest drop at any instant (switching). Pair 7 was the pair furthest from the only VDD pin of the first layout.
 
 The first layout fed VDD from the left end of one 0.3 um met1 strap over the head, down a 0.26 um met2 track in each slice. Each slice now also carries a met4 VDD strip, 2.8 um wide, between the previous slice's MIM and its own MIM island, dropped onto the met2 track through a met3 bar in a hole of the VSS plane once a stage. Three met5 VDD straps, 3.2 um wide, cross the stages and reach every ring's strip through two via4 cuts each, and a met5 VSS strap crosses the foot with a via stack onto the plane in every slice. The VDD and VSS pins are on met5 at the left edge. The dummies get no via4, because their tracks are tied to VSS.
 
-Every figure below is from `signoff sim signoff/resistance/aro_puf_rc.toml BENCH --corner CORNER`, with `-D array_layout=` set to the GDS that layout/aro_array.py draws at the layout's commit, on the trees of commits 7d7a178 to 8e39eef, whose benches and whose configuration of these benches do not differ (since 8e39eef the supply_drop bench also prints the ring frequency of pair 7). Pair offset is the offset bench (all eight pairs, 2 fF more on OUT_A, no mismatch); ring frequency, first edge and T_settle over chain settling are the wakeup bench's (pair 6).
+Every figure below is from `signoff sim studies/aro_puf_rc.toml BENCH --corner CORNER`, with `-D array_layout=` set to the GDS that layout/aro_array.py draws at the layout's commit, on the trees of commits 7d7a178 to 8e39eef, whose benches and whose configuration of these benches do not differ (since 8e39eef the supply_drop bench also prints the ring frequency of pair 7). Pair offset is the offset bench (all eight pairs, 2 fF more on OUT_A, no mismatch); ring frequency, first edge and T_settle over chain settling are the wakeup bench's (pair 6).
 
 | Layout | Static drop (mV) | Switching drop (mV) | Pair offset, tt | Ring, tt (MHz) | Ring, ss_cold (MHz) | Ring, ff_cold (MHz) | First edge, tt and ss_cold (ns) | T_settle over settling, tt and ss_cold |
 |---|---|---|---|---|---|---|---|---|
@@ -259,7 +259,7 @@ The offset bench (all eight pairs, 2 fF more on OUT_A, no mismatch) at tt gives,
 | 6 | -0.0094 | +0.0148 | -0.0107 |
 | 7 | -0.0047 | +0.0085 | -0.0043 |
 
-The wire resistance runs are `signoff sim signoff/resistance/aro_puf_rc.toml offset --corner tt -j 1`, with `-D array_layout=` set to the first layout's GDS for the middle column, on the tree of commit 8e39eef (6,274 CPU seconds for the last layout, 4,590 for the first). On the first layout ring 2p ran faster in every pair, largest in the middle pairs, as the one-ended VDD strap would give. With the grid the sign turned and the spread across the pairs became nearly flat, but the offset grew by about 0.004% in every pair against the capacitance-only run, and pair 0, which is also the worst with capacitance only, went over the limit: 0.0242% against 0.02%.
+The wire resistance runs are `signoff sim studies/aro_puf_rc.toml offset --corner tt -j 1`, with `-D array_layout=` set to the first layout's GDS for the middle column, on the tree of commit 8e39eef (6,274 CPU seconds for the last layout, 4,590 for the first). On the first layout ring 2p ran faster in every pair, largest in the middle pairs, as the one-ended VDD strap would give. With the grid the sign turned and the spread across the pairs became nearly flat, but the offset grew by about 0.004% in every pair against the capacitance-only run, and pair 0, which is also the worst with capacitance only, went over the limit: 0.0242% against 0.02%.
 
 To find where it sits, pair 0 was run alone on copies of the last layout's netlist from that run: its deck cut at 100 ns (`tran 50p 100n`, which keeps the full run's 50 ps largest step) and tools/short_resistors.py applied to the cells. The unchanged copy gave the full run's figure to the last digit.
 
@@ -287,7 +287,7 @@ Neither the supply's resistance nor the footer's sets the offset of pair 0: with
 | 6 | -0.0085 | +0.0014 | +0.0026 | +0.0023 | -0.0132 |
 | 7 | -0.0047 | +0.0038 | +0.0126 | +0.0063 | +0.0045 |
 
-Each column is one run of the offset bench at tt with the span print: `signoff sim signoff/aro_puf.toml offset --corner tt` for capacitance only and `signoff sim signoff/resistance/aro_puf_rc.toml offset --corner tt -j 1` for wire resistance (5,417 CPU seconds for the straps alone). The first three columns ran on the tree of commit 5fc9212 with the span print, the second and third with the straps added; the last two on the tree of commit f892699, and the CI run of commit 59e14f0 gave the same capacitance-only figures (worst 0.0063%, pair 7). The straps alone bring the worst pair to 0.0040% with capacitance only and to 0.0126% with wire resistance, both within the 0.02% of the row; a copy of the deck cut to pair 0 alone, run without the hsa compatibility that signoff sets, gave the same -0.0071% for pair 0. The final slice is 10.72 um wide for the wider stage 0 pull-up of failure 19, with the same straps. On it the worst pair is 0.0132% with wire resistance (pair 6; 7,838 CPU seconds), and the row holds on the resistance-extracted netlist; pair_offset_resistance has left the pending list. The remaining pair-to-pair pattern has not been traced further.
+Each column is one run of the offset bench at tt with the span print: `signoff sim signoff/aro_puf.toml offset --corner tt` for capacitance only and `signoff sim studies/aro_puf_rc.toml offset --corner tt -j 1` for wire resistance (5,417 CPU seconds for the straps alone). The first three columns ran on the tree of commit 5fc9212 with the span print, the second and third with the straps added; the last two on the tree of commit f892699, and the CI run of commit 59e14f0 gave the same capacitance-only figures (worst 0.0063%, pair 7). The straps alone bring the worst pair to 0.0040% with capacitance only and to 0.0126% with wire resistance, both within the 0.02% of the row; a copy of the deck cut to pair 0 alone, run without the hsa compatibility that signoff sets, gave the same -0.0071% for pair 0. The final slice is 10.72 um wide for the wider stage 0 pull-up of failure 19, with the same straps. On it the worst pair is 0.0132% with wire resistance (pair 6; 7,838 CPU seconds), and the row holds on the resistance-extracted netlist; pair_offset_resistance has left the pending list. The remaining pair-to-pair pattern has not been traced further.
 
 ### 19. Wake-up margin in the mismatch samples
 
@@ -320,7 +320,7 @@ Because the settling depends on where the ring stopped, copies of sample 3's dec
 
 In sample 3's deck at the bench's own stop phase, stage 0's input stood at 0.941 V when CHAIN_EN rose with the 2.52 um pull-up, against 0.913 V. The pull-up's gate, CLOSE_EN_B, is low while the ring runs, so it adds only its junction to the return.
 
-**Attempt 3, kept.** Stage 0's pull-up is 2.52 um, which widens the slice from 9.46 to 10.72 um (the multiplexer and the controller take their pitch from the array script). On the drawn and extracted core, the wakeup bench at ss_cold gives 2.38 nominal and 2.38 to 2.80 in the three samples (chain settling 8.60 to 9.93 ns), and at tt a footer peak of 43.6 mV (on the tree of this change, before its CI run). The CI run's figures are in the README. With the array's wire resistance (`signoff sim signoff/resistance/aro_puf_rc.toml wakeup --corner ss_cold --samples 3 -j 4` on the tree of commit f892699), the nominal run gives 4.55 and samples 1 and 3 give 4.34 and 5.09, but sample 2 gives 1.988: after the 10 ns EN low its ring 12 settled in 11.91 ns, against 3.9 to 6.0 ns in every other enable of the four runs, with T_settle 23.67 ns. The sweep above found 10.8 ns in the slowest stop phase of sample 3 with capacitance only, and the wire resistance slows the ring by about 9%; in which phase this run stopped was not checked. Every run made one travelling edge. The shortfall stays in signoff/pending as wakeup_margin_mismatch, with its three attempts and its best figure, 1.988 with wire resistance.
+**Attempt 3, kept.** Stage 0's pull-up is 2.52 um, which widens the slice from 9.46 to 10.72 um (the multiplexer and the controller take their pitch from the array script). On the drawn and extracted core, the wakeup bench at ss_cold gives 2.38 nominal and 2.38 to 2.80 in the three samples (chain settling 8.60 to 9.93 ns), and at tt a footer peak of 43.6 mV (on the tree of this change, before its CI run). The CI run's figures are in the README. With the array's wire resistance (`signoff sim studies/aro_puf_rc.toml wakeup --corner ss_cold --samples 3 -j 4` on the tree of commit f892699), the nominal run gives 4.55 and samples 1 and 3 give 4.34 and 5.09, but sample 2 gives 1.988: after the 10 ns EN low its ring 12 settled in 11.91 ns, against 3.9 to 6.0 ns in every other enable of the four runs, with T_settle 23.67 ns. The sweep above found 10.8 ns in the slowest stop phase of sample 3 with capacitance only, and the wire resistance slows the ring by about 9%; in which phase this run stopped was not checked. Every run made one travelling edge. The shortfall stays in signoff/pending as wakeup_margin_mismatch, with its three attempts and its best figure, 1.988 with wire resistance.
 
 ### 20. Model drift on new samples
 
