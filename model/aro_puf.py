@@ -13,7 +13,9 @@ import nbti
 STAGES = 13
 PAIRS = 8
 RINGS = 16
-WINDOW_CLOCKS = 4096
+WINDOW_LOG2 = 12
+WINDOW_CODES = (0, 1, 2, 3)
+WINDOW_CLOCKS = 2 ** WINDOW_LOG2
 CLOCK_HZ = 50e6
 ENROLLMENT = (1.8, 25.0)
 EXTREMES = ((1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0))
@@ -78,22 +80,31 @@ def draw_shifts(rng, model, chips):
     return first, second
 
 
+# Window codes, as the sequencer shortens its window
+def window_clocks(code):
+    """System clocks of the window: the longest window shortened by the code in octaves, code 3
+    acting as code 2."""
+    if code not in WINDOW_CODES:
+        raise ValueError(f"window code {code!r} is not one of {WINDOW_CODES}")
+    return 2 ** (WINDOW_LOG2 - min(code, 2))
+
+
 # Counter result with jitter and phase
-def counts(rng, frequencies, count_sigma):
-    window = WINDOW_CLOCKS / CLOCK_HZ
+def counts(rng, frequencies, count_sigma, clocks=WINDOW_CLOCKS):
+    window = clocks / CLOCK_HZ
     phase = rng.random(frequencies.shape)
     noise = rng.standard_normal(frequencies.shape) * count_sigma
     return np.floor(frequencies * window + phase + noise)
 
 
-def responses(rng, frequencies, count_sigma):
+def responses(rng, frequencies, count_sigma, clocks=WINDOW_CLOCKS):
     """Bits of the eight pairs, 1 where ring A counts more than ring B; a tie gives 0."""
-    return bits_of(counts(rng, frequencies, count_sigma))
+    return bits_of(counts(rng, frequencies, count_sigma, clocks))
 
 
-def count_sigma(model, frequency):
+def count_sigma(model, frequency, clocks=WINDOW_CLOCKS):
     """Accumulated jitter over the window in counts, from the .noise estimate of a stage."""
-    periods = frequency * WINDOW_CLOCKS / CLOCK_HZ
+    periods = frequency * clocks / CLOCK_HZ
     period_sigma = math.sqrt(2 * STAGES) * model["stage_jitter_s"]
     return frequency * period_sigma * math.sqrt(periods)
 
@@ -153,16 +164,18 @@ def bits_of(result):
 
 
 # Population figures
-def population(model, chips=1000, seed=1, ageing=None, margins=()):
+def population(model, chips=1000, seed=1, ageing=None, margins=(), window=0):
     """Flip shares against enrollment at every grid point, the inter-chip distance, and for
     each margin the masked share and the kept bits' flip share.
 
     ageing is None for fresh chips, or the idle state ("aro" or "conventional") under which
-    the same chips are aged by the mission profile."""
+    the same chips are aged by the mission profile. window is the sequencer's window code, used
+    at enrollment and at every point."""
+    clocks = window_clocks(window)
     rng = np.random.default_rng(seed)
     first, second = draw_shifts(rng, model, chips)
     enroll_f = ring_frequencies(model, ENROLLMENT, first, second)
-    enrolled = counts(rng, enroll_f, count_sigma(model, float(np.mean(enroll_f))))
+    enrolled = counts(rng, enroll_f, count_sigma(model, float(np.mean(enroll_f)), clocks), clocks)
     enrolled_bits = bits_of(enrolled)
     aged = None if ageing is None else first + nbti.mission_role_sums(rng, model, chips, ageing)
     weak = {k: weak_bits(enrolled, k) for k in margins}
@@ -174,7 +187,7 @@ def population(model, chips=1000, seed=1, ageing=None, margins=()):
         f = scale_residual(fresh, enroll_f, residual_scale(model, point))
         if aged is not None:
             f = f + ring_frequencies(model, point, aged, second) - fresh
-        flipped = bits_of(counts(rng, f, count_sigma(model, float(np.mean(f))))) != enrolled_bits
+        flipped = bits_of(counts(rng, f, count_sigma(model, float(np.mean(f)), clocks), clocks)) != enrolled_bits
         figures["flip_pct"][key] = 100 * float(np.mean(flipped))
         for k in margins:
             kept = ~weak[k]

@@ -25,6 +25,8 @@ SAMPLE_SEED = 20261225
 PFET_OXIDE_NM = 4.23
 MARGINS = tuple(range(6, 12))
 RECOMMENDED_MARGIN = 9
+WINDOW_CODES = (0, 1, 2)
+KEY_T = 4
 # The flip shares held to the transistor samples come from a larger population, so that the
 # model's own sampling error (about 13% of a 0.8% share with 1,000 chips) stays small.
 COMPARISON_CHIPS = 8000
@@ -273,6 +275,20 @@ def sample_shares(frequencies, samples):
             for point in decks.EXTREMES}
 
 
+def window_figures(runs, clocks, frequency, jitter_counts):
+    """Flip, mask and key figures of one window code, the worse of fresh and aged at each."""
+    fresh, aged = runs["fresh"], runs["aged"]
+    counts = frequency * clocks / aro_puf.CLOCK_HZ
+    worst_kept = {k: max(max(fresh["kept_flip_pct"][k].values()), max(aged["kept_flip_pct"][k].values()))
+                  for k in MARGINS}
+    worst = max(max(fresh["flip_pct"].values()), max(aged["flip_pct"].values()))
+    kept = 1 - aged["masked_pct"][RECOMMENDED_MARGIN] / 100
+    key = (aro_puf.key_error(worst)[KEY_T], aro_puf.key_error(kept * worst_kept[RECOMMENDED_MARGIN])[KEY_T])
+    return {"clocks": clocks, "counts": counts, "count_pct": 100 / counts, "jitter_counts": jitter_counts,
+            "flip_pct": max(fresh["flip_pct"].values()), "aged_flip_pct": max(aged["flip_pct"].values()),
+            "masked_pct": aged["masked_pct"], "kept_flip_pct": worst_kept, "key_error": key}
+
+
 def main():
     env = environment()
     root = Path.cwd()
@@ -413,8 +429,25 @@ def main():
         print(f"model: key of {aro_puf.KEY_BITS} bits, more than {t} flipped: " +
               ", ".join(f"{name} {table[t]:.3e}" for name, table in tables.items()))
 
-    # jitter estimate from .noise, and idle bias at the mission point
+    # shorter windows: the same chips counted over each window code
     frequency = float(np.mean(systematic))
+    windows = {}
+    for code in WINDOW_CODES:
+        clocks = aro_puf.window_clocks(code)
+        runs = {"fresh": fresh, "aged": aged} if code == 0 else {
+            "fresh": aro_puf.population(model, margins=MARGINS, window=code),
+            "aged": aro_puf.population(model, ageing="aro", margins=MARGINS, window=code)}
+        windows[code] = window_figures(runs, clocks, frequency, aro_puf.count_sigma(model, frequency, clocks))
+        figures = windows[code]
+        print(f"model: window code {code}, {clocks} clocks: one count is {figures['count_pct']:.4f}% of "
+              f"{figures['counts']:.0f}, jitter {figures['jitter_counts']:.4f} counts; worst flips "
+              f"{figures['flip_pct']:.3f}% fresh, {figures['aged_flip_pct']:.3f}% aged; margin {k}: "
+              f"{figures['masked_pct'][k]:.2f}% masked, kept bits flip at most "
+              f"{figures['kept_flip_pct'][k]:.3f}%; key more than {KEY_T} flipped "
+              f"{figures['key_error'][0]:.3e} unmasked, {figures['key_error'][1]:.3e} masked")
+    (folder / "windows.json").write_text(json.dumps(windows, indent=1))
+
+    # jitter estimate from .noise, and idle bias at the mission point
     period_jitter = math.sqrt(2 * aro_puf.STAGES) * model["stage_jitter_s"]
     window_counts = aro_puf.count_sigma(model, frequency)
     print(f"model: jitter estimate from .noise: stage {model['stage_jitter_s'] * 1e12:.3f} ps, "

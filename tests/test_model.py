@@ -155,6 +155,40 @@ def test_counts_follow_frequency_and_window():
     assert abs(result[1] - 2e8 * window) <= 1
 
 
+def test_window_codes_shorten_by_octaves():
+    assert [aro_puf.window_clocks(code) for code in (0, 1, 2, 3)] == [4096, 2048, 1024, 1024]
+    for code in (-1, 4):
+        with pytest.raises(ValueError):
+            aro_puf.window_clocks(code)
+
+
+def test_counts_take_the_code_window():
+    rng = np.random.default_rng(3)
+    f = np.array([1e8, 2e8])
+    for code, expected in ((1, 2048), (2, 1024)):
+        result = aro_puf.counts(rng, f, 0.0, aro_puf.window_clocks(code))
+        assert abs(result[0] - 1e8 * expected / aro_puf.CLOCK_HZ) <= 1
+        assert abs(result[1] - 2e8 * expected / aro_puf.CLOCK_HZ) <= 1
+
+
+def test_jitter_grows_as_the_root_of_the_window():
+    model = synthetic(jitter_s=1e-12)
+    long = aro_puf.count_sigma(model, 1e8, 4096)
+    assert aro_puf.count_sigma(model, 1e8, 1024) == pytest.approx(long / 2, rel=1e-12)
+    # 26 stage jitters a period, 4096 periods at 100 MHz and 50 MHz
+    assert long == pytest.approx(1e8 * math.sqrt(26) * 1e-12 * math.sqrt(8192), rel=1e-12)
+
+
+def test_shorter_window_flips_more_on_the_same_chips():
+    model = synthetic(sigma_v=0.005, jitter_s=5e-12)
+    long = aro_puf.population(model, chips=400, window=0)
+    short = aro_puf.population(model, chips=400, window=2)
+    assert max(short["flip_pct"].values()) > max(long["flip_pct"].values())
+    assert aro_puf.population(model, chips=400, window=3) == short
+    with pytest.raises(ValueError):
+        aro_puf.population(model, chips=10, window=5)
+
+
 def test_residual_scale_between_the_extremes_known_answers():
     model = synthetic()
     model["residual_scale"] = {"1.62/-40": 1.4, "1.62/125": 1.0, "1.98/-40": 0.8, "1.98/125": 1.1}
@@ -446,3 +480,21 @@ def test_drift_comparison_known_answer():
     assert at[(1.98, 125.0)] == pytest.approx(0.0, abs=1e-12)
     assert rms == pytest.approx(0.05, rel=1e-9)
     assert len(rows) == 4 and rows[0][1] == 2
+
+
+def test_window_figures_take_the_worse_of_fresh_and_aged():
+    import bench
+    print("window figures from two hand-made populations, in both orders")
+    margins = {k: 0.0 for k in bench.MARGINS}
+    low = {"flip_pct": {"a": 0.5, "b": 1.0}, "masked_pct": {**margins, 9: 6.0},
+           "kept_flip_pct": {k: {"a": 0.0, "b": 0.01} for k in bench.MARGINS}}
+    high = {"flip_pct": {"a": 2.0, "b": 0.2}, "masked_pct": {**margins, 9: 6.0},
+            "kept_flip_pct": {k: {"a": 0.08, "b": 0.0} for k in bench.MARGINS}}
+    for fresh, aged in ((low, high), (high, low)):
+        figures = bench.window_figures({"fresh": fresh, "aged": aged}, 1024, 1e8, 0.02)
+        assert figures["counts"] == pytest.approx(2048)
+        assert figures["count_pct"] == pytest.approx(100 / 2048)
+        assert figures["kept_flip_pct"][9] == pytest.approx(0.08)
+        assert figures["key_error"][0] == pytest.approx(aro_puf.key_error(2.0)[bench.KEY_T])
+        assert figures["key_error"][1] == pytest.approx(aro_puf.key_error(0.94 * 0.08)[bench.KEY_T])
+    assert figures["flip_pct"] == 2.0 and figures["aged_flip_pct"] == 1.0
