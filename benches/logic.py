@@ -26,7 +26,16 @@ CASES = [
     "start_while_busy", "start_while_busy_pulse", "margin_a_faster_kept", "margin_a_faster_weak",
     "margin_b_faster_kept", "margin_b_faster_weak", "margin_full", "margin_change_while_busy",
     "margin_change_next_start", "margin_zero", "margin_fifteen_kept", "margin_fifteen_weak",
-    "enables_low_at_en_fall",
+    "window_code0", "window_code0_clocks", "window_code1", "window_code1_clocks", "window_code2",
+    "window_code2_clocks", "window_code3", "window_code3_clocks", "floor_code0_a_larger_below",
+    "floor_code0_a_larger_at", "floor_code0_b_larger_below", "floor_code0_b_larger_at",
+    "floor_code1_a_larger_below", "floor_code1_a_larger_at", "floor_code1_b_larger_below",
+    "floor_code1_b_larger_at", "floor_code2_a_larger_below", "floor_code2_a_larger_at",
+    "floor_code2_b_larger_below", "floor_code2_b_larger_at", "floor_code3_a_larger_below",
+    "floor_code3_a_larger_at", "floor_code3_b_larger_below", "floor_code3_b_larger_at",
+    "ring250_clk20_code3", "ring250_clk20_code3_carry", "ring250_clk20_code0",
+    "ring250_clk20_code0_carry", "window_change_while_busy", "window_change_while_busy_clocks",
+    "window_change_next_start", "window_change_next_start_clocks", "enables_low_at_en_fall",
 ]
 RESET_CHECKS = ["in_reset", "after_release"]
 

@@ -16,14 +16,21 @@ vmargin1 margin1_source 0 0
 vmargin2 margin2_source 0 0
 vmargin3 margin3_source 0 0
 
+* longest window unless the deck sets it
+vwindow0 window0_source 0 0
+vwindow1 window1_source 0 0
+
 * bridges into the sequencer, the ring clocks taken at the counter clock pins
 aadc [clock_source reset_source start_source single_source pair2_source pair1_source pair0_source
-+ margin3_source margin2_source margin1_source margin0_source clk_a clk_b]
-+ [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 ring_a ring_b] adc
++ margin3_source margin2_source margin1_source margin0_source window1_source window0_source
++ clk_a clk_b]
++ [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 window1 window0
++ ring_a ring_b] adc
 .model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * sequencer, every vector most significant bit first
-aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 ring_a ring_b]
+aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 window1 window0
++ ring_a ring_b]
 + [en_d p2 p1 p0 busy done
 + r7 r6 r5 r4 r3 r2 r1 r0
 + i7 i6 i5 i4 i3 i2 i1 i0

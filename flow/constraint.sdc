@@ -16,7 +16,7 @@ set_input_transition 0.3 [get_ports {CLK_A CLK_B}]
 
 # ports against clk
 set io_delay 4.0
-set clk_inputs [get_ports {rst_n start single pair[*] margin[*]}]
+set clk_inputs [get_ports {rst_n start single pair[*] margin[*] window[*]}]
 set_input_delay $io_delay -clock clk $clk_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat [get_ports clk] $clk_inputs]
 set_output_delay $io_delay -clock clk [all_outputs]

@@ -12,6 +12,7 @@ module aro_seq #(
     input  logic        single,
     input  logic [2:0]  pair,
     input  logic [3:0]  margin,
+    input  logic [1:0]  window,
     input  logic        CLK_A,
     input  logic        CLK_B,
     output logic        EN,
@@ -45,6 +46,9 @@ module aro_seq #(
   logic [TIMER_BITS-1:0] timer;
   logic                  single_run;
   logic [3:0]            margin_held;
+  logic [1:0]            window_held;
+  logic [TIMER_BITS-1:0] window_last;
+  logic [15:0]           floor_count;
   logic                  clear;
   logic                  request;
   logic                  seen_a, seen_b;
@@ -96,13 +100,31 @@ module aro_seq #(
   assign returned_a = return_a[1];
   assign returned_b = return_b[1];
 
+  // shorten the window and floor by the held code
+  always_comb
+    case (window_held)
+      2'd0: begin
+        window_last = TIMER_BITS'(WINDOW - 1);
+        floor_count = 16'(FLOOR);
+      end
+      2'd1: begin
+        window_last = TIMER_BITS'(WINDOW / 2 - 1);
+        floor_count = 16'(FLOOR / 2);
+      end
+      // codes 2 and 3
+      default: begin
+        window_last = TIMER_BITS'(WINDOW / 4 - 1);
+        floor_count = 16'(FLOOR / 4);
+      end
+    endcase
+
   // handshake and result terms
   assign rise_done    = (seen_a | returned_a) & (seen_b | returned_b);
   assign rise_expired = timer == TIMER_BITS'(TIMEOUT - 1);
-  assign window_over  = timer >= TIMER_BITS'(WINDOW - 1);
+  assign window_over  = timer >= window_last;
   assign last_pair    = single_run | (PAIR == 3'd7);
   assign pair_bad     = (count_a == count_b) | carry_a_held | carry_b_held |
-                        (count_a < 16'(FLOOR)) | (count_b < 16'(FLOOR)) | timed_out;
+                        (count_a < floor_count) | (count_b < floor_count) | timed_out;
 
   // mark a pair weak inside its margin
   assign a_larger  = count_a > count_b;
@@ -118,6 +140,7 @@ module aro_seq #(
       timer        <= '0;
       single_run   <= 1'b0;
       margin_held  <= 4'd0;
+      window_held  <= 2'd0;
       clear        <= 1'b1;
       request      <= 1'b0;
       seen_a       <= 1'b0;
@@ -140,6 +163,7 @@ module aro_seq #(
           if (start) begin
             single_run  <= single;
             margin_held <= margin;
+            window_held <= window;
             PAIR        <= single ? pair : 3'd0;
             busy        <= 1'b1;
             done        <= 1'b0;

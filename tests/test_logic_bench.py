@@ -17,7 +17,7 @@ def case_text(name):
     return (CASES / name).read_text()
 
 
-# read a good log with two failing cases among thirty passes
+# read a good log with two failing cases among sixty-two passes
 def test_bench_log_counts_failures():
     assert logic.parse_bench(case_text("logic_bench_good.log")) == 2
 

@@ -12,7 +12,7 @@ LOGIC = ROOT / "logic"
 CASES = ROOT / "tests" / "cases"
 SOURCES = [LOGIC / "aro_counter.sv", LOGIC / "aro_seq.sv"]
 COSIM_SOURCES = SOURCES + [LOGIC / "aro_seq_cosim.sv"]
-TB_CHECKS = 17
+TB_CHECKS = 19
 TIMEOUT_S = 300
 
 FIGURE = re.compile(r"^(smoke\.\w+)\s*=\s*(\S+)\s*$")

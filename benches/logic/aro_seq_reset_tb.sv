@@ -12,6 +12,7 @@ module aro_seq_reset_tb;
   logic        single = 1'b0;
   logic [2:0]  pair = 3'd0;
   logic [3:0]  margin = 4'd0;
+  logic [1:0]  window = 2'd3;
   logic        CLK_A = 1'b0;
   logic        CLK_B = 1'b0;
   logic        EN;

@@ -16,6 +16,7 @@ module aro_seq_tb;
   logic        single = 1'b0;
   logic [2:0]  pair = 3'd0;
   logic [3:0]  margin = 4'd0;
+  logic [1:0]  window = 2'd0;
   logic        CLK_A = 1'b0;
   logic        CLK_B = 1'b0;
   logic        EN;
@@ -133,6 +134,14 @@ module aro_seq_tb;
   int         enable_faults = 0;
   logic       pair_moved = 1'b0;
 
+  // time each window request in system clocks
+  realtime request_rise = 0.0;
+  int      request_clocks [0:15];
+  always @(posedge dut.request) request_rise = $realtime;
+  always @(negedge dut.request)
+    if (rst_n === 1'b1 && windows < 16)
+      request_clocks[windows] = $rtoi(($realtime - request_rise) / clk_period + 0.5);
+
   always @(posedge EN) begin
     model_a = 0;
     model_b = 0;
@@ -168,6 +177,7 @@ module aro_seq_tb;
     end
 
   // watch the handshake outputs
+  logic [1:0] window_at_start = 2'd0;
   logic busy_at_start = 1'b0;
   logic busy_at_pulse = 1'b0;
   logic done_with_busy = 1'b0;
@@ -182,12 +192,22 @@ module aro_seq_tb;
     return difference == 16'd0 || difference == 16'd1 || difference == 16'hffff;
   endfunction
 
-  // Give the edges of an ideal ring in a window of 2^WINDOW_LOG2 clocks, with the
+  // window of a code in clocks, code 3 as code 2
+  function automatic int window_clocks(input logic [1:0] code);
+    return 2 ** WINDOW_LOG2 >> (code == 2'd3 ? 2 : code);
+  endfunction
+
+  // count floor of a code
+  function automatic int code_floor(input logic [1:0] code);
+    return window_clocks(code) / 4;
+  endfunction
+
+  // Give the edges of an ideal ring in a window of the given clocks, with the
   // half period rounded to the 1 ps precision as the ring model runs it.
-  function automatic int ideal_edges(input real period, input logic stuck);
+  function automatic int ideal_edges(input real period, input logic stuck, input int clocks);
     real half;
     half = $rtoi(period * 500.0 + 0.5) / 1000.0;
-    return stuck ? 0 : $rtoi(2.0 ** WINDOW_LOG2 * clk_period / (2.0 * half) + 0.5);
+    return stuck ? 0 : $rtoi(clocks * clk_period / (2.0 * half) + 0.5);
   endfunction
 
   function automatic logic close(input int model, input int ideal);
@@ -236,12 +256,14 @@ module aro_seq_tb;
   task automatic start_evaluation(input logic single_mode, input logic [2:0] index);
     windows        = 0;
     pair_moved     = 1'b0;
+    foreach (request_clocks[i]) request_clocks[i] = -1;
     done_with_busy = 1'b0;
     runt_fired     = 1'b0;
     @(negedge clk);
     single = single_mode;
     pair   = index;
     start  = 1'b1;
+    window_at_start = window;
     @(negedge clk);
     start  = 1'b0;
     single = 1'b0;
@@ -276,6 +298,7 @@ module aro_seq_tb;
                           input logic [7:0] expect_weak, output logic ok);
     logic finished;
     int   expect_windows;
+    int   expect_clocks;
     int   ideal_a, ideal_b;
     logic [2:0] first_pair;
     string expected, seen;
@@ -290,20 +313,21 @@ module aro_seq_tb;
     end
 
     first_pair     = single_mode ? index : 3'd0;
+    expect_clocks  = window_clocks(window_at_start);
     ok = finished && busy_at_start && !done_with_busy && !pair_moved &&
          windows == expect_windows && response === expect_response &&
          invalid === expect_invalid && weak_mask === expect_weak;
     expected = $sformatf("windows %0d", expect_windows);
     seen     = $sformatf("windows %0d", windows);
     for (int i = 0; i < windows && i < 16; i++) begin
-      ideal_a = ideal_edges(period_a[window_pair[i]], stuck_a);
-      ideal_b = ideal_edges(period_b[window_pair[i]], stuck_b);
-      ok = ok && window_pair[i] == first_pair + 3'(i) &&
+      ideal_a = ideal_edges(period_a[window_pair[i]], stuck_a, expect_clocks);
+      ideal_b = ideal_edges(period_b[window_pair[i]], stuck_b, expect_clocks);
+      ok = ok && window_pair[i] == first_pair + 3'(i) && request_clocks[i] == expect_clocks &&
            near(captured_a[i], expect_a[i]) && near(captured_b[i], expect_b[i]);
-      expected = {expected, $sformatf(" pair %0d a %0d b %0d", first_pair + 3'(i),
-                                      expect_a[i] % 65536, expect_b[i] % 65536)};
-      seen = {seen, $sformatf(" pair %0d a %0d b %0d", window_pair[i], captured_a[i],
-                              captured_b[i])};
+      expected = {expected, $sformatf(" pair %0d clocks %0d a %0d b %0d", first_pair + 3'(i),
+                                      expect_clocks, expect_a[i] % 65536, expect_b[i] % 65536)};
+      seen = {seen, $sformatf(" pair %0d clocks %0d a %0d b %0d", window_pair[i],
+                              request_clocks[i], captured_a[i], captured_b[i])};
 
       // check a limited ring's exact count, or the window against an ideal ring
       if (limit_a[window_pair[i]] > 0 || limit_b[window_pair[i]] > 0) begin
@@ -332,9 +356,26 @@ module aro_seq_tb;
     report(name, ok, expected, seen);
   endtask
 
+  // report the request clocks of every window of the last evaluation
+  task automatic report_clocks(input string name, input int expect_clocks);
+    logic  all_equal;
+    string expected, seen;
+    all_equal = windows > 0;
+    expected  = "request clocks";
+    seen      = "request clocks";
+    for (int i = 0; i < windows && i < 16; i++) begin
+      all_equal = all_equal && request_clocks[i] == expect_clocks;
+      expected  = {expected, $sformatf(" %0d", expect_clocks)};
+      seen      = {seen, $sformatf(" %0d", request_clocks[i])};
+    end
+    report(name, all_equal, expected, seen);
+  endtask
+
   logic ok;
   logic [15:0] held_a, held_b;
   int first_a, first_b;
+  int floor_now;
+  logic [7:0] bit_now;
 
   initial begin
     // Drive the reset after time zero, so that the asynchronous resets see an edge.
@@ -518,8 +559,73 @@ module aro_seq_tb;
     free_rings();
     margin = 4'd0;
 
-    report("enables_low_at_en_fall", enable_faults == 0 && en_falls == 45,
-           "faults 0 at 45 EN falls",
+    // Run each window code with free rings, A faster at codes 0 and 2, B at 1 and 3.
+    clk_period = 20.0;
+    for (int code = 0; code < 4; code++) begin
+      window = 2'(code);
+      if (code % 2 == 0) set_all_rings(150.0, 140.0);
+      else set_all_rings(140.0, 150.0);
+      bit_now = 8'h01 << (code + 2);
+      evaluate($sformatf("window_code%0d", code), 1'b1, 3'(code + 2),
+               code % 2 == 0 ? bit_now : 8'h00, ~bit_now, 8'h00, ok);
+      report_clocks($sformatf("window_code%0d_clocks", code), window_clocks(2'(code)));
+    end
+
+    // Pin the smaller count at the code's floor and one count below it, with
+    // either ring the larger one.
+    set_all_rings(150.0, 150.0);
+    for (int code = 0; code < 4; code++) begin
+      window    = 2'(code);
+      floor_now = code_floor(2'(code));
+      bit_now   = 8'h01 << code;
+      set_counts(code, 2 * floor_now, floor_now - 1);
+      evaluate($sformatf("floor_code%0d_a_larger_below", code), 1'b1, 3'(code), bit_now,
+               8'hff, 8'h00, ok);
+      set_counts(code, 2 * floor_now, floor_now);
+      evaluate($sformatf("floor_code%0d_a_larger_at", code), 1'b1, 3'(code), bit_now,
+               ~bit_now, 8'h00, ok);
+      set_counts(code, floor_now - 1, 2 * floor_now);
+      evaluate($sformatf("floor_code%0d_b_larger_below", code), 1'b1, 3'(code), 8'h00,
+               8'hff, 8'h00, ok);
+      set_counts(code, floor_now, 2 * floor_now);
+      evaluate($sformatf("floor_code%0d_b_larger_at", code), 1'b1, 3'(code), 8'h00,
+               ~bit_now, 8'h00, ok);
+    end
+    free_rings();
+
+    // 20 MHz clock with 250 MHz rings, no carry at code 3 nor at the longest code 0
+    clk_period = 50.0;
+    window = 2'd3;
+    set_all_rings(250.0, 249.0);
+    evaluate("ring250_clk20_code3", 1'b1, 3'd7, 8'h80, 8'h7f, 8'h00, ok);
+    report("ring250_clk20_code3_carry", carry_a[0] === 1'b0 && carry_b[0] === 1'b0,
+           "carry a 0 b 0", $sformatf("carry a %b b %b", carry_a[0], carry_b[0]));
+    window = 2'd0;
+    set_all_rings(249.0, 250.0);
+    evaluate("ring250_clk20_code0", 1'b1, 3'd0, 8'h00, 8'hfe, 8'h00, ok);
+    report("ring250_clk20_code0_carry", carry_a[0] === 1'b0 && carry_b[0] === 1'b0,
+           "carry a 0 b 0", $sformatf("carry a %b b %b", carry_a[0], carry_b[0]));
+
+    // Shorten the window from code 0 to code 2 while busy, which must wait for
+    // the next start, across all eight pairs.
+    clk_period = 20.0;
+    set_all_rings(150.0, 140.0);
+    window = 2'd0;
+    fork
+      evaluate("window_change_while_busy", 1'b0, 3'd0, 8'hff, 8'h00, 8'h00, ok);
+      begin
+        @(negedge start);
+        @(negedge clk);
+        window = 2'd2;
+      end
+    join
+    report_clocks("window_change_while_busy_clocks", window_clocks(2'd0));
+    evaluate("window_change_next_start", 1'b1, 3'd4, 8'h10, 8'hef, 8'h00, ok);
+    report_clocks("window_change_next_start_clocks", window_clocks(2'd2));
+    window = 2'd0;
+
+    report("enables_low_at_en_fall", enable_faults == 0 && en_falls == 76,
+           "faults 0 at 76 EN falls",
            $sformatf("faults %0d at %0d EN falls", enable_faults, en_falls));
 
     $display("aro_seq_tb: %0d cases", cases);

@@ -13,6 +13,7 @@ module aro_seq_smoke_tb;
   logic        single = 1'b0;
   logic [2:0]  pair = 3'd0;
   logic [3:0]  margin = 4'd0;
+  logic [1:0]  window = 2'd0;
   logic        CLK_A = 1'b0;
   logic        CLK_B = 1'b0;
   logic        EN;
@@ -167,6 +168,20 @@ module aro_seq_smoke_tb;
     check("full response", response === 8'hff && invalid === 8'h00);
     check("full EN gap", !gap_short);
     check("enables low at every EN fall", !enable_high_at_stop);
+
+    // Halve the window with code 1, so that 8 clocks give about 23 edges of ring A.
+    window = 2'd1;
+    period_a = 7.0;
+    period_b = 7.3;
+    pairs_seen = 0;
+    evaluate(1'b1, 3'd2);
+    window = 2'd0;
+    wait_done("window code 1");
+    check("window code 1 counts", count_a == edges_a && count_b == edges_b &&
+                                  count_a >= 16'd21 && count_a <= 16'd25 &&
+                                  response === 8'h04 && invalid === 8'hfb);
+    $display("  count_a %0d edges_a %0d count_b %0d edges_b %0d", count_a, edges_a,
+             count_b, edges_b);
 
     $display("aro_seq_smoke_tb: %0d checks, %0d failures", checks, failures);
     $finish;

@@ -25,19 +25,24 @@ vmargin2 margin2_v 0 0
 vmargin1 margin1_v 0 {vdd}
 vmargin0 margin0_v 0 {vdd}
 
+* longest window, code 0
+vwindow1 window1_v 0 0
+vwindow0 window0_v 0 0
+
 * ring clocks
 vclka clka_v 0 pulse(0 {vdd} {tdela} {tedge} {tedge} {ta/2-tedge} {ta})
 vclkb clkb_v 0 pulse(0 {vdd} {tdelb} {tedge} {tedge} {tb/2-tedge} {tb})
 
 * bridges into the digital domain
 aadc [clk_v rst_v start_v single_v pair2_v pair1_v pair0_v
-+ margin3_v margin2_v margin1_v margin0_v clka_v clkb_v]
++ margin3_v margin2_v margin1_v margin0_v window1_v window0_v clka_v clkb_v]
 + [clk rst_n start single pair2 pair1 pair0
-+ margin3 margin2 margin1 margin0 clka clkb] adc
++ margin3 margin2 margin1 margin0 window1 window0 clka clkb] adc
 .model adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * sequencer with bits listed most significant first
-aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 clka clkb]
+aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 window1 window0
++ clka clkb]
 + [en p2 p1 p0 busy done
 + r7 r6 r5 r4 r3 r2 r1 r0
 + i7 i6 i5 i4 i3 i2 i1 i0

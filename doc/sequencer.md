@@ -12,6 +12,7 @@ The sequencer `aro_seq` measures the eight disjoint ring pairs of the macro in t
 | `single` | in | 1 | clk | Evaluates only `pair` instead of all eight pairs, latched at `start` |
 | `pair` | in | 3 | clk | Pair for a `single` evaluation, latched at `start` |
 | `margin` | in | 4 | clk | Margin k of the weak mark, latched at `start`, 0 marks no bit weak |
+| `window` | in | 2 | clk | Window code, latched at `start`, 0 for the longest window (see Window mode) |
 | `CLK_A` | in | 1 | ring A | Buffered output of the even ring of the selected pair |
 | `CLK_B` | in | 1 | ring B | Buffered output of the odd ring of the selected pair |
 | `EN` | out | 1 | clk | Enable to the analog controller |
@@ -32,11 +33,26 @@ Because `start` is sampled as a level in idle, a `start` still high when `done` 
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| `WINDOW_LOG2` | 12 | The window request is held for 2^WINDOW_LOG2 clocks |
-| `FLOOR` | 2^(WINDOW_LOG2-2) | Counts below this value mark the pair invalid |
+| `WINDOW_LOG2` | 12 | The longest window request, held for 2^WINDOW_LOG2 clocks at window code 0 |
+| `FLOOR` | 2^(WINDOW_LOG2-2) | Counts below this value mark the pair invalid at window code 0 |
 | `TIMEOUT` | 64 | Clocks allowed for each half of the handshake |
 
-The slowest expected count comes from a 50 MHz ring against a 50 MHz clock, which is 2^WINDOW_LOG2, and `FLOOR` is a quarter of it (1,024 at WINDOW_LOG2 = 12, 4 at WINDOW_LOG2 = 4).
+The slowest expected count comes from a 50 MHz ring against a 50 MHz clock, which is the window length in clocks, and the floor is a quarter of it (1,024 at WINDOW_LOG2 = 12 and code 0, 4 at WINDOW_LOG2 = 4 and code 0).
+
+## Window mode
+
+The `window` code shortens the window by 0, 1 or 2 octaves below 2^WINDOW_LOG2 clocks, and code 3 acts as code 2. The floor of the invalid flag takes the same shift, 2^(WINDOW_LOG2 - 2 - shift). The code is latched at `start` with `margin`, so a change while `busy` takes effect at the next `start` and every pair of one evaluation uses the same window.
+
+| Code | Shift | Window at WINDOW_LOG2 = 12 | Floor | Eight-pair response at 50 MHz | Eight-pair response at 20 MHz |
+|---|---|---|---|---|---|
+| 0 | 0 | 4,096 clocks | 1,024 | 657 us | 1.64 ms |
+| 1 | 1 | 2,048 clocks | 512 | 329 us | 824 us |
+| 2 | 2 | 1,024 clocks | 256 | 166 us | 414 us |
+| 3 | 2 | 1,024 clocks | 256 | 166 us | 414 us |
+
+An eight-pair response takes 8 x (window + 11) clocks from the edge that samples `start` to the edge that raises `done`, that is 32,856, 16,472 and 8,280 clocks, and the times in the table follow from these counts. A ring near 45 MHz against a 50 MHz clock can add one clock of DRAIN to each pair, which is under 0.1% of the time.
+
+No code can overflow the 16-bit counters within the supported clock range. At a 20 MHz clock a 250 MHz ring counts 51,200 edges at code 0 and 12,800 at codes 2 and 3. A short window cuts the time and energy of a response in proportion, but it also leaves fewer counts between the two rings of a pair. The whole-circuit d_cosim benches drive code 0 with their short WINDOW_LOG2 of 4 or 5.
 
 ## Counters
 
@@ -53,16 +69,16 @@ Every pair goes through the states below. The clock counts are those of the RTL.
 | SETUP | 2 | low | high | low | `PAIR` is set on entry, both counters are held cleared |
 | ARM | 1 | low | low | low | The clear is released one clock before EN rises |
 | WAKE_WAIT | 3 | high | low | low | Wake wait of 60 ns at 50 MHz |
-| WINDOW_OPEN | 2^WINDOW_LOG2 or more | high | low | high | Each returned enable is seen high |
+| WINDOW_OPEN | the window of the code, or more | high | low | high | Each returned enable is seen high |
 | DRAIN | until both returned enables read low, at most 64 | high | low | low | EN falls only after both enables are low |
 | CAPTURE | 1 | low | low | low | The static counts and carries are copied into `count_a`, `count_b` |
 | COMPARE | 1 | low | low | low | `response[p]`, `invalid[p]` and `weak_mask[p]` are written |
 
 The clear is a level from the clock domain, combined with `rst_n` into the asynchronous reset of every ring-domain flop. It is asserted in idle and from COMPARE through SETUP, when the ring clocks are stopped, so no pulse has to cross into a ring domain.
 
-The window request is raised after the wake wait and crosses into each ring domain through that domain's two-flop synchroniser. Each count enable returns to the clock domain through another two-flop synchroniser. The rise half of the handshake is complete when both returned enables have been seen high. At WINDOW_LOG2 = 4 the window of 16 clocks is shorter than the timeout, so the request stays high past 2^WINDOW_LOG2 clocks until the rise is complete or 64 clocks have passed. After the request falls, EN stays high until both returned enables read low, so that no ring stops while its counter is enabled. If either half of the handshake takes 64 clocks, the pair is marked invalid and EN is dropped anyway.
+The window request is raised after the wake wait and crosses into each ring domain through that domain's two-flop synchroniser. Each count enable returns to the clock domain through another two-flop synchroniser. The rise half of the handshake is complete when both returned enables have been seen high. At WINDOW_LOG2 = 4 every window is shorter than the timeout, so the request stays high past the window until the rise is complete or 64 clocks have passed. After the request falls, EN stays high until both returned enables read low, so that no ring stops while its counter is enabled. If either half of the handshake takes 64 clocks, the pair is marked invalid and EN is dropped anyway.
 
-With both handshakes complete, EN is high for 2^WINDOW_LOG2 + 6 clocks and low for 5 clocks between pairs. A full evaluation at WINDOW_LOG2 = 12 takes 8 x 4,107 clocks, or 0.66 ms at 50 MHz.
+With both handshakes complete, EN is high for the window plus 6 clocks and low for 5 clocks between pairs. A full evaluation at WINDOW_LOG2 = 12 and code 0 takes 8 x 4,107 clocks, or 0.66 ms at 50 MHz.
 
 A pair is marked invalid on any of these conditions:
 
@@ -70,7 +86,7 @@ A pair is marked invalid on any of these conditions:
 |---|---|
 | count A equals count B | Tie, the bit carries no information |
 | carry-out of either counter | More than 65,535 edges, the count has wrapped |
-| either count below `FLOOR` | Dead or stalled ring |
+| either count below the floor of the window code | Dead or stalled ring |
 | handshake timeout | A ring clock stopped or never started |
 
 ## Margin mode
@@ -118,7 +134,8 @@ The d_cosim top has the ports of `aro_seq` followed by two outputs, `win_a` and 
 The Icarus shim lists the inputs in declaration order in the first port list and the outputs in the second, and maps each vector most significant bit first. These instance lines worked in ngspice 45:
 
 ```
-aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 clka clkb]
+aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 window1 window0
++ clka clkb]
 + [en p2 p1 p0 busy done
 + r7 r6 r5 r4 r3 r2 r1 r0
 + i7 i6 i5 i4 i3 i2 i1 i0
@@ -134,7 +151,7 @@ aseq [clk rst_n start single pair2 pair1 pair0 margin3 margin2 margin1 margin0 c
 .model dac dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
 ```
 
-The d_cosim output delay and the bridge delays default to 1 ns and must be set as above. The shim writes 0 to every input at the start of the simulation, and it reports an output only when it changes.
+The d_cosim output delay and the bridge delays default to 1 ns and must be set as above. The shim writes 0 to every input at the start of the simulation, and it reports an output only when it changes. In benches/macro.inc the sources `window1_source` and `window0_source` are tied to 0, so a deck runs code 0 unless it alters them, as it does the margin sources.
 
 ## Smoke tests
 
@@ -142,11 +159,11 @@ The d_cosim output delay and the bridge delays default to 1 ns and must be set a
 
 | Test | What it runs | Pass condition |
 |---|---|---|
-| `test_icarus_smoke` | `tests/cases/aro_seq_smoke_tb.sv` in Icarus with behavioural rings | All 17 checks pass |
+| `test_icarus_smoke` | `tests/cases/aro_seq_smoke_tb.sv` in Icarus with behavioural rings | All 19 checks pass |
 | `test_cosim_builds` | Both build commands | Both binaries are written |
 | `test_cosim_smoke` | `tests/cases/cosim_smoke.sp` in ngspice with `aro_seq_w4` | Figures below |
 
-The Icarus testbench resets with the ring clocks idle and checks every output and every ring-domain flop for unknown bits. It then runs a `single` evaluation with ring A faster and one with ring B faster, with a `start` while busy that must be ignored, and a full evaluation of eight pairs. It checks the counts against the ring edges inside each window, the `PAIR` order, the EN low gap and that both count enables are low at every EN fall.
+The Icarus testbench resets with the ring clocks idle and checks every output and every ring-domain flop for unknown bits. It then runs a `single` evaluation with ring A faster and one with ring B faster, with a `start` while busy that must be ignored, and a full evaluation of eight pairs. It checks the counts against the ring edges inside each window, the `PAIR` order, the EN low gap and that both count enables are low at every EN fall. A last `single` evaluation at window code 1 must give about half the counts of code 0.
 
 The d_cosim deck feeds a 50 MHz clock and ideal pulse ring clocks of 147 MHz (A) and 140 MHz (B) through adc bridges and evaluates pair 6 once at margin 3. Pair 6 is 110 in binary, so a reversed bit order would show as pair 3. Margin 3 marks the pair weak, since 47 >> 3 is 5 and the counts differ by 2, while the reversed margin 12 would keep it. The deck derives the expected edges from the window edges on `win_a` and `win_b` and the source periods. The pytest requires both counts within 1 of those edges, the edges within 2 of the ideal 47.0 and 44.8, bit 1, invalid 0, weak 1, `PAIR` = 6 while EN is high, and EN, `busy`, `done` and both counts at 0 after reset.
 
@@ -164,10 +181,12 @@ The same deck pointed at `aro_seq_w5` gave 94 and 90 counts against 94 and 90 ed
 
 ## Verification
 
-The self-checking logic bench (benches/logic/aro_seq_tb.sv) runs the sequencer in Icarus with behavioural rings at the production WINDOW_LOG2 = 12. Its 32 cases cover 45 MHz rings starting 50 ns after EN with random phase, clk at 20 and 50 MHz, a second evaluation that must not add to the first count, a runt on CLK_A after EN falls, an 83.3 ns clock with rings at 250 and 249 MHz, a stuck ring on either side, unequal rings in both orders, more than 2^16 edges, `single` with `pair` latched at `start`, and `start` while busy. An assertion checks at every fall of EN that both ring-domain enables are low.
+The self-checking logic bench (benches/logic/aro_seq_tb.sv) runs the sequencer in Icarus with behavioural rings at the production WINDOW_LOG2 = 12. Its 64 cases cover 45 MHz rings starting 50 ns after EN with random phase, clk at 20 and 50 MHz, a second evaluation that must not add to the first count, a runt on CLK_A after EN falls, an 83.3 ns clock with rings at 250 and 249 MHz, a stuck ring on either side, unequal rings in both orders, more than 2^16 edges, `single` with `pair` latched at `start`, and `start` while busy. An assertion checks at every fall of EN that both ring-domain enables are low.
 
 The margin cases pin the counts exactly. A ring with a count limit pauses once its counter holds the limit and resumes when the request falls, so its counter ends at the limit plus 2. At margin 4 the counts 4002 and 3752 differ by the threshold 4002 >> 4 = 250 and keep the bit, and 4002 and 3753 mark it weak, with either ring the faster one. A full evaluation at margin 4 mixes both signs with weak and kept pairs. Margin 0 keeps eight pairs that differ by one count. Margin 15 keeps 40962 against 40961 and marks a tie at 40962 weak. A margin raised from 4 to 8 while busy leaves the mark of margin 4, and the next `start` applies margin 8.
 
-The reset test (benches/logic/aro_seq_reset_tb.sv) holds CLK_A and CLK_B idle and counts unknown output bits in reset and after release. `python3 benches/logic.py --out DIR` runs both, and the sign-off runs them as the bench `logic`.
+Every evaluation also checks the system clocks between the rise and fall of the window request against the window of the code latched at `start`, and the ring-model edges against an ideal ring over that window. The window cases run each code with free rings and report the request clocks (4,096, 2,048, 1,024 and 1,024 for codes 0 to 3). At each code the floor cases pin the smaller count at the floor, which must be valid, and one count below it, which must be invalid, with either ring the larger one. Rings at 250 and 249 MHz against a 20 MHz clock count 12,800 edges at code 3 and 51,200 at code 0 with no carry. A window shortened from code 0 to code 2 while busy leaves all eight pairs of a full evaluation at 4,096 clocks, and the next `start` applies 1,024.
+
+The reset test (benches/logic/aro_seq_reset_tb.sv) holds CLK_A and CLK_B idle, drives `margin` to 0 and `window` to code 3, and counts unknown output bits in reset and after release. `python3 benches/logic.py --out DIR` runs both, and the sign-off runs them as the bench `logic`.
 
 The flow (flow/run.sh, run by benches/flow.py as the bench `flow`) takes the sequencer through the kit's stock OpenROAD flow on sky130hd at its ss_n40C_1v60 and ff_n40C_1v95 libraries, with clk at 20 ns, both ring clocks at 4.0 ns and a 5% derate, and reports the detailed-route violations and the worst setup and hold slack of each corner. It keeps both counters as modules of their own through synthesis, so that ABC maps their toggle logic for the ring clock rather than relaxing it to the depth of the margin compare, which has a whole 20 ns clock.
