@@ -29,6 +29,10 @@ EXTREME_LINE = re.compile(r"^model: (\S+): transistors slope (\S+), residual (\S
                           r"(\S+)%, on 8000 chips residual (\S+)%, sigma (\S+)%, Gaussian share (\S+)%, scale "
                           r"(\S+); drift error (\S+)%; population (\S+)%, (\S+)% of 8000 chips$")
 RECOMMENDED_MARGIN = "9"
+WINDOW_CODES = ["0", "1", "2"]
+# Clocks of one pair besides its window: the clear, the wake-up wait, the handshake, capture and compare
+# (sequencer document, Window mode)
+PAIR_OVERHEAD_CLOCKS = 11
 AGEING_FIGURES = ("flip_pct", "aged_flip_pct", "conventional_flip_pct", "aged_shift_mv", "conventional_shift_mv",
                   "masked_pct", "kept_flip_pct")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -83,6 +87,7 @@ Enrollment is at 1.8 V and 25 C.
 | `single` | in | Evaluates only `pair` |
 | `pair[2:0]` | in | Pair of a single evaluation, latched at `start` |
 | `margin[3:0]` | in | Margin k of the weak mark, latched at `start`; 0 marks no bit weak |
+| `window[1:0]` | in | Window code, latched at `start`: the window and the count floor shortened by 0, 1 or 2 octaves (code 3 acts as code 2) |
 | `busy`, `done` | out | Evaluation running; results ready (a level until the next `start`) |
 | `response[7:0]` | out | Bit p is 1 when ring 2p counted more than ring 2p+1 |
 | `invalid[7:0]` | out | Bit p marks response bit p as unusable |
@@ -424,6 +429,67 @@ def key_table(spec_folder, figures):
     return "\n".join(lines)
 
 
+def windows(spec_folder, corner):
+    path = Path(spec_folder) / "model" / corner / "windows.json"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    found = json.loads(path.read_text())
+    if sorted(found) != WINDOW_CODES:
+        raise SystemExit(f"{path} holds window codes {sorted(found)}, not {WINDOW_CODES}")
+    return found
+
+
+def window_table(spec_folder, values):
+    """Time, energy and flip figures of each window code, worst corner for each figure."""
+    if "tt" not in values.get("active_current", {}):
+        raise SystemExit("the run holds no active current at tt")
+    active_ua = values["active_current"]["tt"][0][0]
+    data = {corner: windows(spec_folder, corner) for corner in CORNERS}
+    lines = ["| Code | Window (clocks) | Response at 50 MHz | Response at 20 MHz | Energy a bit at 50 MHz | "
+             "Energy a bit at 20 MHz | One count | Jitter | Worst flips, fresh | Worst flips, aged | Masked at margin 9 | "
+             "Kept-bit flips at margin 9 | Key error at t = 4, unmasked | Key error at t = 4, masked |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for code in WINDOW_CODES:
+        clocks = data["tt"][code]["clocks"]
+        pair_clocks = clocks + PAIR_OVERHEAD_CLOCKS
+        times = [8 * pair_clocks / hz for hz in (50e6, 20e6)]
+        energies = [active_ua * 1e-6 * 1.8 * pair_clocks / hz for hz in (50e6, 20e6)]
+
+        def worst(name, index=None):
+            pick = (lambda f: f[name]) if index is None else (lambda f: f[name][index])
+            corner = max(CORNERS, key=lambda c: pick(data[c][code]))
+            return pick(data[corner][code]), corner
+        fresh, aged = worst("flip_pct"), worst("aged_flip_pct")
+        masked, kept = worst("masked_pct", RECOMMENDED_MARGIN), worst("kept_flip_pct", RECOMMENDED_MARGIN)
+        count, jitter = worst("count_pct"), worst("jitter_counts")
+        key_plain, key_masked = worst("key_error", 0), worst("key_error", 1)
+        lines.append(f"| {code} | {clocks} | {times[0] * 1e6:.0f} us | {times[1] * 1e6:.0f} us | "
+                     f"{energies[0] * 1e9:.1f} nJ | {energies[1] * 1e9:.1f} nJ | {count[0]:.3f}% ({count[1]}) | "
+                     f"{jitter[0]:.3f} counts ({jitter[1]}) | "
+                     f"{fresh[0]:.2f}% ({fresh[1]}) | {aged[0]:.2f}% ({aged[1]}) | {masked[0]:.1f}% ({masked[1]}) | "
+                     f"{kept[0]:.3f}% ({kept[1]}) | {key_plain[0]:.2e} ({key_plain[1]}) | "
+                     f"{key_masked[0]:.2e} ({key_masked[1]}) |")
+    return "\n".join(lines), active_ua
+
+
+def window_advice(spec_folder):
+    """For each code, the margin that masks fewest bits while the worst kept-bit share over every corner,
+    fresh or aged, stays within the goal of 0.1%."""
+    data = {corner: windows(spec_folder, corner) for corner in CORNERS}
+    advice = []
+    for code in WINDOW_CODES:
+        margins = sorted(data["tt"][code]["kept_flip_pct"], key=int, reverse=True)
+        for k in margins:
+            kept = max(data[corner][code]["kept_flip_pct"][k] for corner in CORNERS)
+            if kept <= 0.1:
+                masked = max(data[corner][code]["masked_pct"][k] for corner in CORNERS)
+                advice.append(f"code {code} at margin {k} ({masked:.1f}% masked, kept bits flip at most {kept:.3f}%)")
+                break
+        else:
+            advice.append(f"code {code} at no margin up to {margins[-1]}")
+    return ", ".join(advice[:-1]) + " and " + advice[-1]
+
+
 def rows_table(rows, values, sources):
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -512,6 +578,14 @@ With `margin` = k > 0, the sequencer marks response bit p weak in `weak_mask` wh
 
 {margins}
 
+## Window mode
+
+With `window` = c the sequencer counts each pair over 2^(12 - c) system clocks (code 3 acts as code 2), and the count floor of `invalid` takes the same shift. A shorter window cuts the time and energy of a response in proportion, and it coarsens the count: the quantisation step, one count, grows against the pair difference, and the jitter in counts falls only as the square root of the window. The model counts the same chips over each window at every grid point, with a fresh counter phase and jitter at each count, so the table below carries both into its flip shares. The response takes eight pairs of the window and 11 clocks of clear, wake-up, handshake and compare each (sequencer document, Window mode). The energy of a bit is the active current of the tt run, {active_ua:.0f} uA, at 1.8 V over one pair's clocks. Each figure other than time and energy is the worst over the five corners, with its corner in parentheses, from `{run}`; the flip shares are the worst of the grid, and the key error is that of a 128-bit key, as in the next section, with more than 4 bits flipped.
+
+{windows}
+
+The margin at which the worst kept-bit share over every corner, fresh or aged, stays within 0.1% with fewest bits masked is: {window_advice}. Use code 0 at margin 9 for the key root, where the enrollment is read once and the key must be reproduced for the product's life. A shorter window suits a response that is read often, for example to identify the die, where the time and energy of a read matter more than a few masked bits.
+
 ## Key error
 
 A 128-bit key is taken from sixteen macros on one die, at one corner, supply and temperature. Each bit flips on its own with the worst mean flip share of the grid, so the number of flipped bits is binomial; masked, a masked bit never flips and a kept bit flips with the worst kept-bit share at margin 9. Each column is the corner that is worst for it, from `{run}`. A fuzzy extractor sized to correct t errors fails with the probability in row t.
@@ -564,6 +638,7 @@ def main():
     text = HEAD.format(run=run)
     figures = read_model_figures(spec)
     size, pitch = array_size()
+    window_text, active_ua = window_table(spec, values)
     text += BODY.format(run=run, array_run=array_run, periphery_run=periphery_run,
                         rows=rows_table(rows, values, bench_sources()),
                         periphery=periphery_table(periphery_spec),
@@ -573,6 +648,7 @@ def main():
                         model=model_table(figures), flips=flips_table(spec),
                         extremes=extremes_table(spec), ageing=ageing_table(figures),
                         margins=margin_table(spec), key=key_table(spec, figures),
+                        windows=window_text, active_ua=active_ua, window_advice=window_advice(spec),
                         margin_summary=margin_summary(spec), ageing_summary=ageing_summary(figures),
                         idle_text=idle_text(spec, figures))
     print(text, end="")
