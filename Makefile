@@ -26,12 +26,18 @@ build/logic/aro_seq_w%: $(LOGIC)
 	@mkdir -p build/logic
 	iverilog -g2012 -s aro_seq_cosim -Paro_seq_cosim.WINDOW_LOG2=$* -o $@ $(LOGIC)
 
-# drawn array and periphery, built and never committed
+# drawn array and periphery, and the core assembled from them with its LEF, built and never committed
 BLOCKS = aro_array aro_mux aro_buffer aro_ctrl
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/aro_core.gds build/layout/aro_core.lef
 
 build/layout/%.gds: layout/%.py layout/aro_array.py | requirements
 	$(PYTHON) layout/$*.py --out $@
+
+build/layout/aro_core.gds: layout/aro_core.py layout/aro_array.py $(BLOCKS:%=build/layout/%.gds) | requirements
+	$(PYTHON) layout/aro_core.py --blocks build/layout --out $@
+
+build/layout/aro_core.lef: build/layout/aro_core.gds layout/write_lef.py
+	$(PYTHON) layout/write_lef.py aro_core $< $@
 
 # typical-corner results in one parallel run, idle current at its own corner, one table
 TYPICAL_BENCHES = powerdown wakeup mismatch active offset swap system response model logic flow
@@ -83,13 +89,16 @@ tables:
 
 # picture of the drawn array, with klayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-layout-plot: doc/aro_array.png doc/aro_periphery.png
+layout-plot: doc/aro_array.png doc/aro_periphery.png doc/aro_core.png
 
 doc/aro_array.png: build/layout/aro_array.gds layout/plot_array.py
 	$(LAYOUT_PYTHON) layout/plot_array.py $< $@
 
 doc/aro_periphery.png: build/layout/aro_buffer.gds build/layout/aro_mux.gds build/layout/aro_ctrl.gds layout/plot_periphery.py
 	$(LAYOUT_PYTHON) layout/plot_periphery.py $(filter %.gds,$^) $@
+
+doc/aro_core.png: build/layout/aro_core.gds layout/plot_core.py
+	$(LAYOUT_PYTHON) layout/plot_core.py $< $@
 
 # datasheet plots and datasheet from a whole sign-off run
 SPEC ?= build/signoff/aro_puf/spec

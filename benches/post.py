@@ -312,7 +312,7 @@ def main(bench):
         figures.update(run_check(read_events(log), "disable", "ran_a", "ran_b"))
     elif bench == "active":
         figures.update(run_check(read_events(log), "end", "start_a", "stop_a", "ran_b"))
-    elif bench not in ("mismatch", "periphery"):
+    elif bench not in ("mismatch", "periphery", "core_wake"):
         raise SystemExit(f"post: unknown bench {bench!r}")
 
     for name, value in figures.items():

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Picture of the assembled analog core"""
+
+# Generates doc/aro_core.png (make layout-plot).
+
+import argparse
+import os
+
+import klayout.db as db
+import klayout.lay as lay
+
+from plot_array import SHOWN
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=1200)
+    arguments = parser.parse_args()
+
+    # load the core with the kit's colours
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(arguments.gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+
+    # show the device and wiring layers only
+    layout = view.active_cellview().layout()
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
+        key = (info.layer, info.datatype) if info else None
+        node.visible = key in SHOWN
+        layers.next()
+
+    # fit the top cell and save
+    box = view.active_cellview().cell.dbbox().enlarged(1, 1)
+    view.zoom_box(box)
+    height = int(arguments.width * box.height() / box.width())
+    view.save_image(arguments.png, arguments.width, height)
+    print(f"wrote {arguments.png} ({arguments.width} x {height} px)")
+
+
+if __name__ == "__main__":
+    main()
