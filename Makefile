@@ -5,9 +5,10 @@ SIGNOFF ?= signoff
 CONFIG = signoff/aro_puf.toml
 ARRAY_CONFIG = signoff/aro_array.toml
 PERIPHERY_CONFIG = signoff/aro_periphery.toml
+CORE_CONFIG = signoff/aro_core.toml
 LOGIC = logic/aro_counter.sv logic/aro_seq.sv logic/aro_seq_cosim.sv
 
-.PHONY: all requirements logic layout layout-plot results signoff test pytest tables plots datasheet flips crossings resistance clean
+.PHONY: all requirements logic layout layout-plot results signoff test pytest tables plots datasheet flips crossings resistance core-wires clean
 
 all: results
 
@@ -55,6 +56,7 @@ results: requirements logic layout
 signoff: logic layout
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(PERIPHERY_CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: requirements logic
@@ -66,6 +68,7 @@ test: pytest layout
 	@cat signoff/pending
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(PERIPHERY_CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # response flips on transistors at tt process, outside CI
@@ -83,6 +86,12 @@ RC_CONFIG = signoff/resistance/aro_puf_rc.toml
 resistance: logic layout
 	$(SIGNOFF) sim $(RC_CONFIG) supply_drop offset --corner tt --out build/resistance/tt
 	$(SIGNOFF) sim $(RC_CONFIG) wakeup powerdown --corner tt,ss_cold,ff_cold --out build/resistance/timing
+
+# wire capacitance between the core's blocks, the core's extraction against its leaves'
+core-wires: layout
+	$(SIGNOFF) extract $(CORE_CONFIG) aro_core
+	$(SIGNOFF) extract $(CONFIG) $(BLOCKS)
+	$(PYTHON) tools/wire_table.py build/extracted/aro_core.spice build/extracted
 
 tables:
 	$(PYTHON) sizing/make_tables.py

@@ -62,7 +62,7 @@ def nets():
     return table
 
 
-def wire_rows(core, leaves):
+def rows_of(core, leaves):
     """Core and leaf capacitance of every net between blocks, in fF."""
     rows = []
     for net, ports in nets().items():
@@ -85,7 +85,7 @@ def main():
 
     print("| Net | Core (fF) | Leaves (fF) | Wire between blocks (fF) |")
     print("|---|---|---|---|")
-    for net, whole, parts, wire in wire_rows(core, leaves):
+    for net, whole, parts, wire in rows_of(core, leaves):
         print(f"| {net} | {whole:.2f} | {parts:.2f} | {wire:.2f} |")
 
 
