@@ -27,9 +27,6 @@ BUFFER_GAP = 1.0          # multiplexer or buffer to the next buffer or bar
 # Shift the controller 4.425 um left of the array's pairs. There no enable drop meets
 # the head stub of a higher enable row, and none lands over a ring's return or footer track.
 CTRL_SHIFT = -4.425
-# Drop buffer B below buffer A by their spacing plus the 1.32 um between the two
-# multiplexer outputs, so that OUT_A and OUT_B run the same length into their buffers.
-OUT_ROWS = 1.32
 
 
 def read_block(library, name, folder):
@@ -102,7 +99,7 @@ class Floorplan:
         array, mux, buffer, ctrl = (size(blocks[name]) for name in BLOCKS)
         array_pins, mux_pins = pins(blocks["aro_array"]), pins(blocks["aro_mux"])
         self.buffer_width, self.buffer_height = buffer[2] - buffer[0], buffer[3] - buffer[1]
-        self.mux_width, mux_height = mux[2] - mux[0], mux[3] - mux[1]
+        mux_height = mux[3] - mux[1]
         ctrl_height = ctrl[3] - ctrl[1]
 
         # set the columns left to right, bars, channel, array
@@ -126,11 +123,13 @@ class Floorplan:
         self.input_rows = [snap(top + MARGIN + index * TRACK) for index in range(len(INPUTS) + 1)]
         self.height = snap(self.input_rows[-1] + MARGIN)
 
-        # place buffer B right of the multiplexer and buffer A right of B, higher by its offset
+        # place buffer B right of the multiplexer and buffer A right of B, just under OUT_B's row
         out_a, out_b = mux_pins["OUT_A"][1], mux_pins["OUT_B"][1]
         self.buffer_b_x = snap(self.mux_x + mux[2] + BUFFER_GAP)
         self.buffer_a_x = snap(self.buffer_b_x + self.buffer_width + BUFFER_GAP)
         self.buffer_a_y = snap(self.mux_y + out_b - 0.4 - self.buffer_height)
+        # Drop buffer B below buffer A by their spacing plus the distance between the two
+        # output rows, so that OUT_A and OUT_B run the same length into their buffers.
         self.buffer_b_y = snap(self.buffer_a_y - (self.buffer_a_x - self.buffer_b_x) - (out_a - out_b))
         right = self.buffer_a_x + self.buffer_width + BUFFER_GAP
         self.bars_right = {"VDD": snap(right), "VSS": snap(right + BAR + BAR_SPACE)}
