@@ -154,9 +154,13 @@ def test_taps_and_enables_run_straight(library):
     mux = placed_pins(top, "aro_mux")
     ctrl = placed_pins(top, "aro_ctrl")
 
-    # every tap leaves the array over its multiplexer pin
+    # every tap leaves the array over its multiplexer pin, on one met2 track
+    # The match cannot see two taps of one pair crossed, since the two rings are alike.
+    tracks = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == MET2]
     for ring in range(RINGS):
         assert array[f"TAP{ring}"][0] == pytest.approx(mux[f"TAP{ring}"][0]), ring
+        assert any(polygon.contain(array[f"TAP{ring}"]) and polygon.contain(mux[f"TAP{ring}"])
+                   for polygon in tracks), ring
 
     # every enable drops from the controller onto its own pair's strap, at one offset for all pairs
     reference = next(reference for reference in top.references if reference.cell.name == "aro_array")

@@ -65,7 +65,7 @@ The selects of pair 7 run furthest, from the controller's right end to the chann
 
 `signoff run signoff/aro_core.toml` runs the kit's KLayout deck and Magic's full rules, the Magic and Netgen match, the capacitance extraction, the LEF check and the core_wake row at every corner. The bench (benches/core_wake.sp) drives EN and PAIR through sky130_fd_sc_hd__buf_2, loads each clock with a sky130_fd_sc_hd__dfrtp_1 clock pin and 50 fF, raises EN once for pair 7 and stops 95 ns later. It prints the later first full-swing counter edge after EN and the faster ring frequency over two periods from the second edge, and prints impossible values when an edge is missing. The planted fault tests/faults/core_taps_crossed.patch crosses the tap tracks of rings 5 and 6 between the array and the multiplexer and is caught by LVS. Rings 5 and 6 belong to different pairs, because a crossing inside a pair gives a circuit that is the same up to the names of its two rings.
 
-A clean clone of this layout gave SIGNOFF PASS, with these figures.
+A clean clone of commit dbf0c7f, whose drawing is the present one, gave SIGNOFF PASS with these figures (its lock check had no shared lock beside the clone to compare with, and a later run in the working tree passed it).
 
 | Corner | First counter edge after EN (limit 50 ns) | Ring frequency (limit 250 MHz) | Bench CPU seconds |
 |---|---|---|---|
