@@ -5,9 +5,10 @@ SIGNOFF ?= signoff
 CONFIG = signoff/aro_puf.toml
 ARRAY_CONFIG = signoff/aro_array.toml
 PERIPHERY_CONFIG = signoff/aro_periphery.toml
+CORE_CONFIG = signoff/aro_core.toml
 LOGIC = logic/aro_counter.sv logic/aro_seq.sv logic/aro_seq_cosim.sv
 
-.PHONY: all requirements logic layout layout-plot results signoff test pytest tables plots datasheet flips crossings resistance clean
+.PHONY: all requirements logic layout layout-plot results signoff test pytest tables plots datasheet flips crossings resistance core-wires clean
 
 all: results
 
@@ -26,12 +27,18 @@ build/logic/aro_seq_w%: $(LOGIC)
 	@mkdir -p build/logic
 	iverilog -g2012 -s aro_seq_cosim -Paro_seq_cosim.WINDOW_LOG2=$* -o $@ $(LOGIC)
 
-# drawn array and periphery, built and never committed
+# drawn array and periphery, and the core assembled from them with its LEF, built and never committed
 BLOCKS = aro_array aro_mux aro_buffer aro_ctrl
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/aro_core.gds build/layout/aro_core.lef
 
 build/layout/%.gds: layout/%.py layout/aro_array.py | requirements
 	$(PYTHON) layout/$*.py --out $@
+
+build/layout/aro_core.gds: layout/aro_core.py layout/aro_array.py $(BLOCKS:%=build/layout/%.gds) | requirements
+	$(PYTHON) layout/aro_core.py --blocks build/layout --out $@
+
+build/layout/aro_core.lef: build/layout/aro_core.gds layout/write_lef.py
+	$(PYTHON) layout/write_lef.py aro_core $< $@
 
 # typical-corner results in one parallel run, idle current at its own corner, one table
 TYPICAL_BENCHES = powerdown wakeup mismatch active offset swap system response model logic flow
@@ -49,6 +56,7 @@ results: requirements logic layout
 signoff: logic layout
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(PERIPHERY_CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 pytest: requirements logic
@@ -60,6 +68,7 @@ test: pytest layout
 	@cat signoff/pending
 	$(SIGNOFF) run $(ARRAY_CONFIG)
 	$(SIGNOFF) run $(PERIPHERY_CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 # response flips on transistors at tt process, outside CI
@@ -78,18 +87,27 @@ resistance: logic layout
 	$(SIGNOFF) sim $(RC_CONFIG) supply_drop offset --corner tt --out build/resistance/tt
 	$(SIGNOFF) sim $(RC_CONFIG) wakeup powerdown --corner tt,ss_cold,ff_cold --out build/resistance/timing
 
+# wire capacitance between the core's blocks, the core's extraction against its leaves'
+core-wires: layout
+	$(SIGNOFF) extract $(CORE_CONFIG) aro_core
+	$(SIGNOFF) extract $(CONFIG) $(BLOCKS)
+	$(PYTHON) tools/wire_table.py build/extracted/aro_core.spice build/extracted
+
 tables:
 	$(PYTHON) sizing/make_tables.py
 
 # picture of the drawn array, with klayout's Python module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-layout-plot: doc/aro_array.png doc/aro_periphery.png
+layout-plot: doc/aro_array.png doc/aro_periphery.png doc/aro_core.png
 
 doc/aro_array.png: build/layout/aro_array.gds layout/plot_array.py
 	$(LAYOUT_PYTHON) layout/plot_array.py $< $@
 
 doc/aro_periphery.png: build/layout/aro_buffer.gds build/layout/aro_mux.gds build/layout/aro_ctrl.gds layout/plot_periphery.py
 	$(LAYOUT_PYTHON) layout/plot_periphery.py $(filter %.gds,$^) $@
+
+doc/aro_core.png: build/layout/aro_core.gds layout/plot_core.py
+	$(LAYOUT_PYTHON) layout/plot_core.py $< $@
 
 # datasheet plots and datasheet from a whole sign-off run
 SPEC ?= build/signoff/aro_puf/spec
