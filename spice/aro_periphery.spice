@@ -33,8 +33,9 @@ xbuffer_a out_a CLK_A VDD VSS aro_buffer
 xbuffer_b out_b CLK_B VDD VSS aro_buffer
 
 * estimated wire loads
-* The drawn array carries the enables' and taps' wiring inside it. Only the runs from the
-* controller to the array head (5 fF) and from the array foot to the multiplexer (14 fF) are left.
+* The drawn array carries the enables' and taps' wiring inside it. Every load below is at least
+* the wire that the assembled core's extraction adds to its net (make core-wires): the selects,
+* PARK, EN and PAIR run past the array's side, pair 7's selects furthest.
 cw_chain_en_0 chain_en_0 VSS 5f
 cw_chain_en_b_0 chain_en_b_0 VSS 5f
 cw_close_en_0 close_en_0 VSS 5f
@@ -67,22 +68,22 @@ cw_chain_en_7 chain_en_7 VSS 5f
 cw_chain_en_b_7 chain_en_b_7 VSS 5f
 cw_close_en_7 close_en_7 VSS 5f
 cw_close_en_b_7 close_en_b_7 VSS 5f
-cw_sel_0 sel_0 VSS 10f
-cw_sel_b_0 sel_b_0 VSS 10f
-cw_sel_1 sel_1 VSS 10f
-cw_sel_b_1 sel_b_1 VSS 10f
-cw_sel_2 sel_2 VSS 10f
-cw_sel_b_2 sel_b_2 VSS 10f
-cw_sel_3 sel_3 VSS 10f
-cw_sel_b_3 sel_b_3 VSS 10f
-cw_sel_4 sel_4 VSS 10f
-cw_sel_b_4 sel_b_4 VSS 10f
-cw_sel_5 sel_5 VSS 10f
-cw_sel_b_5 sel_b_5 VSS 10f
-cw_sel_6 sel_6 VSS 10f
-cw_sel_b_6 sel_b_6 VSS 10f
-cw_sel_7 sel_7 VSS 10f
-cw_sel_b_7 sel_b_7 VSS 10f
+cw_sel_0 sel_0 VSS 33f
+cw_sel_b_0 sel_b_0 VSS 32f
+cw_sel_1 sel_1 VSS 42f
+cw_sel_b_1 sel_b_1 VSS 40f
+cw_sel_2 sel_2 VSS 51f
+cw_sel_b_2 sel_b_2 VSS 48f
+cw_sel_3 sel_3 VSS 59f
+cw_sel_b_3 sel_b_3 VSS 57f
+cw_sel_4 sel_4 VSS 68f
+cw_sel_b_4 sel_b_4 VSS 66f
+cw_sel_5 sel_5 VSS 77f
+cw_sel_b_5 sel_b_5 VSS 75f
+cw_sel_6 sel_6 VSS 86f
+cw_sel_b_6 sel_b_6 VSS 84f
+cw_sel_7 sel_7 VSS 73f
+cw_sel_b_7 sel_b_7 VSS 93f
 cw_tap0 tap0 VSS 14f
 cw_tap1 tap1 VSS 14f
 cw_tap2 tap2 VSS 14f
@@ -99,7 +100,11 @@ cw_tap12 tap12 VSS 14f
 cw_tap13 tap13 VSS 14f
 cw_tap14 tap14 VSS 14f
 cw_tap15 tap15 VSS 14f
-cw_park park VSS 10f
+cw_park park VSS 58f
+cw_en EN VSS 24f
+cw_pair0 PAIR0 VSS 32f
+cw_pair1 PAIR1 VSS 32f
+cw_pair2 PAIR2 VSS 32f
 cw_out_a out_a VSS 10f
 cw_out_b out_b VSS 10f
 
