@@ -38,7 +38,7 @@ build/layout/aro_core.gds: layout/aro_core.py layout/aro_array.py $(BLOCKS:%=bui
 	$(PYTHON) layout/aro_core.py --blocks build/layout --out $@
 
 build/layout/aro_core.lef: build/layout/aro_core.gds layout/write_lef.py
-	$(PYTHON) layout/write_lef.py aro_core $< $@
+	$(PYTHON) layout/write_lef.py aro_core $< $@ --inputs EN PAIR0 PAIR1 PAIR2 --outputs CLK_A CLK_B
 
 # typical-corner results in one parallel run, idle current at its own corner, one table
 TYPICAL_BENCHES = powerdown wakeup mismatch active offset swap system response model logic flow
