@@ -167,3 +167,33 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - medium
      - The wakeup bench's first enable lasts 130 ns, and its post-processing needs at least four periods of each clock in that enable. The timing rows were run on the resistance-extracted array, and the datasheet gives the ring frequency with both extractions. Each stage's pfet source row and output row are strapped on met1. Runs with one group of nets' wire resistance shorted at a time put the largest measured share in the footer nodes (5.1% of the ring frequency at tt), through each slice's 0.26 um met2 footer track; widening that track is not done yet, and the wire resistance still slows the ring by about a tenth.
      - tests/test_post.py (a first enable with three periods must fail). The wakeup and powerdown benches on studies/aro_puf_rc.toml at tt, ss_cold and ff_cold, recorded in the design notes (failure 14), and again on the present layout (failures 18 and 19).
+   * - 26
+     - Nothing simulated the macro's top wiring: a top that joins the sequencer's CLK_B to the core's CLK_A, or reverses the PAIR bus, would pass every check, because the system and response benches join the core to the sequencer in their own deck.
+     - high
+     - The system and response benches take the core's connections from the macro top, with the core replaced in d_cosim by a stub, and a short wiring bench slows one ring of the selected pair.
+     - Not covered yet. The macro top, its wiring bench and the planted clock swap come with the routed macro.
+   * - 27
+     - The macro's grid could not reach the core's supply: the array's VDD and VSS pins were met5 squares at its left edge, over a met4 strip of the other net, and its met5 straps span the whole array.
+     - high
+     - The core brings VDD and VSS out as met4 bars 3.2 um wide over its whole height at both side edges, in columns with no MIM below and no met5 of the core above, and the array's met5 straps land on met4 outside those columns (core document, Supply). The core's LEF obstructs met5 over the array only.
+     - tests/test_layout_aro_core.py (supply bars on met4 at both side edges with no met5 and no MIM over them) and the lef check of signoff/aro_core.toml. The count of via4 cuts on each core supply pin after the macro's PDN step comes with the routed macro.
+   * - 28
+     - The new configurations broke the CPU budget: the core's row with the wake-up deck of the macro would take 10 to 17 CPU minutes at five corners, against a budget of 8.
+     - medium
+     - The core's row has a deck of its own (benches/core_wake.sp): one enable of pair 7, stopped 95 ns after EN, saving four nodes.
+     - The clean-clone CI run in the README, with the core configuration's DRC, LVS, extraction and bench CPU apart. The macro's standby deck comes with the routed macro.
+   * - 29
+     - A fast Liberty view written in one session with both corners loaded would carry the slow clock-to-output delays.
+     - medium
+     - Each view is written in its own session with one corner, from an SDC without a driving cell on clk.
+     - Not covered yet. The views come after the routed macro.
+   * - 30
+     - Window codes read as absolute windows from 2^10 would have stretched the whole-circuit benches past signoff's limit, left every bit invalid at the benches' short window, and overflowed the counters at 2^13.
+     - medium
+     - `window[1:0]` shortens the longest window (WINDOW_LOG2) by 0, 1 or 2 octaves, code 3 acting as code 2, and the count floor takes the same shift. The d_cosim benches drive code 0.
+     - The logic bench (row logic_bench): for every code the clocks between the window request edges and the floor's boundary in both signs, code 3 and code 0 at a 20 MHz clock with 250 and 249 MHz rings and no carry, and a window change while busy that waits for the next start. The reset test with the window driven. The planted fault window_floor_unshifted fails the bench.
+   * - 31
+     - The model's flip row could only test its fit, because the residual factor came from the twenty samples that the row then compared with; on 80 other seeds the model's worst point was about 37% under the transistors.
+     - high
+     - The row holds the model against samples that set none of its parameters, and no stated flip share sits below the transistor runs of its corner.
+     - Not covered yet. The model_flip_share row still compares with the samples that set the factor.

@@ -295,6 +295,45 @@ def periphery_table(periphery_spec):
     return rows_table(rows, values, sources)
 
 
+def core_table(core_spec):
+    """Rows of the assembled core's own configuration."""
+    with open(ROOT / "signoff" / "aro_core.toml", "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    values = read_values(Path(core_spec) / "values.csv")
+    return rows_table(rows, values, {"core_wake": "extracted core"})
+
+
+def core_pins(lef_path=ROOT / "build" / "layout" / "aro_core.lef"):
+    """The core's size and each pin's use, direction, metal and place, from its LEF."""
+    if not lef_path.is_file():
+        raise SystemExit(f"{lef_path} is missing; run make layout")
+    text = lef_path.read_text()
+    size = re.search(r"^  SIZE (\S+) BY (\S+) ;$", text, re.M)
+    if size is None:
+        raise SystemExit(f"{lef_path} gives no size")
+    width, height = float(size.group(1)), float(size.group(2))
+    lines = ["| Pin | Use | Metal | Place |", "|---|---|---|---|"]
+    for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S):
+        use = re.search(r"USE (\w+) ;", body)
+        direction = re.search(r"DIRECTION (\w+) ;", body)
+        kind = use.group(1).lower() if use else direction.group(1).lower() if direction else "signal"
+        shapes = re.findall(r"LAYER (\w+) ;\s+RECT (\S+) (\S+) (\S+) (\S+) ;", body)
+        if not shapes:
+            raise SystemExit(f"{lef_path}: pin {name} has no shape")
+        places = []
+        for layer, x0, y0, x1, y1 in shapes:
+            x0, y0, x1, y1 = map(float, (x0, y0, x1, y1))
+            if y0 <= 0 and y1 >= height:
+                places.append(f"bar {x1 - x0:.1f} um wide over the whole height, x = {x0:.2f} to {x1:.2f} um")
+            elif y0 <= 0:
+                places.append(f"bottom edge, x = {(x0 + x1) / 2:.3f} um")
+            else:
+                places.append(f"x = {(x0 + x1) / 2:.3f}, y = {(y0 + y1) / 2:.3f} um")
+        metals = sorted({layer for layer, *_ in shapes})
+        lines.append(f"| {name} | {kind} | {', '.join(metals)} | {'; '.join(places)} |")
+    return f"{width:.3f} by {height:.3f}", "\n".join(lines)
+
+
 FLIPS_LINE = re.compile(r"^model: make flips at (\S+) V (\S+) C recorded (\d+ of \d+), Gaussian (\S+)%; population (\S+)%$")
 
 
@@ -526,7 +565,7 @@ def model_table(figures):
 
 BODY = """## Electrical characteristics
 
-Every figure below comes from `{run}`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the estimated wire loads between blocks. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
+Every figure below comes from `{run}`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the wires between blocks as estimated loads, each no lower than the assembled core's extraction gives for its net. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
 
 The pair sigma of the mismatch row and every flip figure rest on the kit's own mismatch model as ngspice simulates it: a threshold shift only, drawn per device with the kit's coefficients (about 56 mV at 0.42/0.15 um for an nfet_01v8). The kit varies no current factor, so neither does the model.
 
@@ -598,6 +637,18 @@ The multiplexer, the buffer and the controller are signed off on their own in `{
 
 {periphery}
 
+## Analog core
+
+The array, the multiplexer, the two buffers and the controller are assembled into one drawn block, `aro_core`, of {core_size} um, with one supply. It passes DRC, LVS against spice/aro_core.spice and signoff's LEF check in `{core_run}`. Its LEF is written by Magic from the layout (`make layout`, build/layout/aro_core.lef), with VDD and VSS as power and ground pins and the met5 over the array as obstruction. You land a met5 stripe on each met4 supply bar with via4 cuts; no met5 of the core lies over the bars, and none may cross the array. The signal pins face the sequencer on the bottom edge.
+
+{core_pins}
+
+The core's own row wakes pair 7, whose selects run furthest, once through the core extracted whole, with EN and PAIR driven by kit buffers and each clock into a sky130_fd_sc_hd__dfrtp_1 clock pin and 50 fF.
+
+{core_rows}
+
+![Assembled core](aro_core.png)
+
 ## Other figures
 
 These come from the benches' own printed figures in `{run}` and `{array_run}`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
@@ -626,15 +677,19 @@ def main():
     parser.add_argument("run_name", help="how the datasheet names the run")
     parser.add_argument("--array-spec", help="spec folder of the array's run (default: beside the macro's)")
     parser.add_argument("--periphery-spec", help="spec folder of the periphery's run (default: beside the macro's)")
+    parser.add_argument("--core-spec", help="spec folder of the core's run (default: beside the macro's)")
     args = parser.parse_args()
     spec = Path(args.spec_folder)
     array_spec = Path(args.array_spec or spec.parent.parent / "aro_array" / "spec")
     periphery_spec = Path(args.periphery_spec or spec.parent.parent / "aro_periphery" / "spec")
+    core_spec = Path(args.core_spec or spec.parent.parent / "aro_core" / "spec")
     values = read_values(spec / "values.csv")
     rows = read_rows(ROOT / "signoff" / "aro_puf.limits.toml")
     run = args.run_name
     array_run = run.replace("aro_puf", "aro_array")
     periphery_run = run.replace("aro_puf", "aro_periphery")
+    core_run = run.replace("aro_puf", "aro_core")
+    core_size, pins = core_pins()
     text = HEAD.format(run=run)
     figures = read_model_figures(spec)
     size, pitch = array_size()
@@ -642,6 +697,7 @@ def main():
     text += BODY.format(run=run, array_run=array_run, periphery_run=periphery_run,
                         rows=rows_table(rows, values, bench_sources()),
                         periphery=periphery_table(periphery_spec),
+                        core_size=core_size, core_pins=pins, core_rows=core_table(core_spec), core_run=core_run,
                         other=other_figures(spec, array_spec),
                         resistance=resistance_table(spec),
                         array_size=size, slice_pitch=pitch,

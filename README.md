@@ -102,16 +102,17 @@ You need ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD-flow-scripts with 
 
 | Command | What it runs |
 |---|---|
-| `make` | Installs the Python packages, builds the sequencer and the four layouts, runs every bench at the typical corner in one parallel `signoff sim` call and the idle bench at ff_hot, and prints one results table |
-| `make test` | The CI job: the project's own tests, then `signoff run` on signoff/aro_array.toml, signoff/aro_periphery.toml and signoff/aro_puf.toml, each whole, at every corner and mismatch sample |
+| `make` | Installs the Python packages, builds the sequencer, the four block layouts and the assembled core, runs every bench at the typical corner in one parallel `signoff sim` call and the idle bench at ff_hot, and prints one results table |
+| `make test` | The CI job: the project's own tests, then `signoff run` on signoff/aro_array.toml, signoff/aro_periphery.toml, signoff/aro_core.toml and signoff/aro_puf.toml, each whole, at every corner and mismatch sample |
 | `make signoff` | The whole sign-off alone |
 | `make tables` | Regenerates the device sizing tables |
 | `make plots` | Redraws the datasheet's wake-up and model plots from the last sign-off run |
 | `make datasheet` | Writes doc/datasheet.md from the last sign-off run (`SPEC` and `RUN_NAME` name another run) |
-| `make layout` | Draws the ring array, the multiplexer, the buffer and the controller into build/layout/ |
-| `make layout-plot` | Redraws doc/aro_array.png and doc/aro_periphery.png from the GDS files (needs klayout's Python module, found through `PYTHON_EXE`) |
+| `make layout` | Draws the ring array, the multiplexer, the buffer and the controller, assembles them into the analog core, and writes the core's LEF with Magic, all into build/layout/ |
+| `make layout-plot` | Redraws doc/aro_array.png, doc/aro_periphery.png and doc/aro_core.png from the GDS files (needs klayout's Python module, found through `PYTHON_EXE`) |
 | `make flips` | Measures response flips on transistors at tt process, 60 fixed-seed samples at enrollment and the four supply and temperature extremes (outside CI) |
-| `make crossings` | Runs the wakeup, powerdown and mismatch benches at corners that cross the devices' and the passives' corners (outside CI) |
+| `make crossings` | Runs the wakeup, powerdown, idle and mismatch benches at corners that cross the devices' and the passives' corners at both supply ends (studies/crossings.toml, outside CI) |
+| `make core-wires` | Extracts the core and its four blocks and prints the wire capacitance between the blocks, net by net (tools/wire_table.py) |
 | `make resistance` | Runs the supply drop, offset, wakeup and powerdown benches with the array's wire resistance extracted (studies/aro_puf_rc.toml, outside CI; the offset bench alone takes about two hours of one core) |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -120,14 +121,15 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a file: aro_ring, aro_array, aro_mux, aro_buffer, aro_ctrl and aro_periphery, which holds the controller, multiplexer and buffers that the testbenches place beside the array |
+| spice/ | One subcircuit a file: aro_ring, aro_array, aro_mux, aro_buffer, aro_ctrl, aro_core (the four blocks joined as drawn, with no estimated wire) and aro_periphery, which holds the controller, multiplexer and buffers that the macro's testbenches place beside the array, with the wires between blocks as estimated loads |
 | logic/ | aro_seq, aro_counter and the d_cosim top |
 | model/ | The response model (aro_puf.py), its NBTI law (nbti.py) and its bench, which fits it to the extracted array at each corner |
 | flow/ | The OpenROAD flow settings, constraints and script for the sequencer |
 | benches/ | Plain ngspice decks, one for each row, their post-processing in Python, the supply drop bench, the logic testbenches and the flow bench |
 | sizing/ | The gm/ID and delay table deck and its generator |
-| tools/ | The results table, the datasheet and its plots, `make flips`, the CPU count of a sign-off run by bench (ci_cpu.py) and the netlist copy with chosen nets' wire resistance shorted (short_resistors.py) |
-| layout/ | The gdstk scripts that draw the ring array, the multiplexer, the buffer and the controller, and their plot scripts |
-| signoff/ | The sign-off configurations of the macro, the drawn array and the drawn periphery, the copied locked limits and the pending list; signoff/resistance/ holds the configuration with the array's wire resistance, which CI does not run |
-| doc/ | Datasheet, design notes, design review, sizing tables, the array and periphery documents and their layout pictures |
+| tools/ | The results table, the datasheet and its plots, the core's wire table, `make flips`, the CPU count of a sign-off run by bench (ci_cpu.py) and the netlist copy with chosen nets' wire resistance shorted (short_resistors.py) |
+| layout/ | The gdstk scripts that draw the ring array, the multiplexer, the buffer and the controller, the script that assembles them into the core, the LEF script that runs Magic, and the plot scripts |
+| signoff/ | The sign-off configurations that CI runs whole: the macro (aro_puf), the drawn array, the drawn periphery and the assembled core; the copied locked limits and the pending list |
+| studies/ | Configurations that CI does not run, each run by a make target whose runs are recorded: the crossings of the corners (`make crossings`) and the array with its wire resistance (`make resistance`) |
+| doc/ | Datasheet, design notes, design review, sizing tables, the array, periphery, core and sequencer documents and their layout pictures |
 | tests/ | pytest tests of the measurements, the layouts, the model, the MOSFET budget and the logic, the planted faults (tests/faults) and the test inputs (tests/cases) |
