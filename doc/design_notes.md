@@ -375,6 +375,18 @@ The ageing follows the static law of the cited reaction-diffusion model with its
 
 With the margin compare added, the stock flow missed setup at the slow corner by 0.07 ns on counter A's enable-to-count path, against 0.387 ns of slack before, in `signoff sim signoff/aro_puf.toml flow --corner tt` on the working tree. The compare itself has 6.8 ns of slack on the 20 ns clk. Keeping each counter as its own module through synthesis (`SYNTH_KEEP_MODULES` in flow/config.mk) closed it, with 0.529 ns of setup slack at the slow corner and no route violation. The margin input has the same input delay as the other clk inputs.
 
+### 23. Assembled core
+
+The first drawing of the core ended the met3 crossing of the VSS strap at the centre of its via3 column beside the array, and the KLayout deck reported via3.4_a (4 places) while Magic reported met3.2 (4) and via3.5 (16). The met3 now runs 0.4 um past the landing, and both decks are clean.
+
+A copy of the core with the tap tracks of rings 6 and 7 crossed, both in pair 3, matched its schematic in LVS. The two rings share every enable of their pair, so the crossed circuit is the same circuit with the names of its two rings exchanged, and only the response bit's sign would show it. The planted fault core_taps_crossed therefore crosses rings 5 and 6, which belong to two pairs, and LVS fails on it with the nets of both pairs reported. The case that LVS cannot see is covered by tests/test_layout_aro_core.py, which requires each tap to run on one straight met2 track from the array's pin to the multiplexer's and fails on the 6 and 7 copy. The first draft of the fault patch took the pin datatype (16) for a length, so its jog landed inside the array and shorted ring nets to VSS, and LVS failed for another reason than the crossing. The patch now measures from the multiplexer's top edge, and LVS reports only the nets of the crossing.
+
+The selects, their complements and PARK run from the controller along the array's left side and back under the multiplexer, so `make core-wires` gives 32 to 92 fF on them against the 10 fF that the decks estimated, and 24 to 32 fF on EN and PAIR, which had no estimate. The decks now carry loads no lower than the extraction (periphery document). The selects switch only between pairs, so the active current did not move (378.6 uA at tt), and at ss_cold the heaviest select, SEL7, is fully on about 6 ns before tap 14 first moves, in one probe run of the core's own deck.
+
+### 24. Window mode
+
+The window code is latched at `start` and decoded into the last timer count of the window and the count floor, so a code change while busy waits for the next `start`. The logic bench checks the request clocks of every evaluation against the latched code. In scratch copies of the sequencer, a code read live failed 2 cases, a floor shifted one octave too far failed 2 and code 3 read as a third octave failed 7. The planted unshifted floor (window_floor_unshifted) fails the six cases at codes 1 to 3 whose counts sit exactly on their own floor. With the new cases the inverted compare fails 47 cases and the margin shifted off by one fails 5. The flow closes with 0.688 ns of setup slack at the slow corner, and the new logic on clk has 6.3 ns.
+
 ## Crossings of the ranges
 
 The shortest whole-core benches were run once outside CI at corners that cross the ranges. The supply crossings below were run on the first cut, with the schematic array, by `signoff sim signoff/aro_puf.toml BENCH --corner CORNER --at vdd=V`, and every row held.
