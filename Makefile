@@ -70,7 +70,7 @@ flips:
 
 # corners crossed with the passives' own corners, outside CI
 crossings: logic
-	$(SIGNOFF) sim benches/crossings.toml wakeup powerdown mismatch $(PERIPHERY_BENCHES) --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml wakeup powerdown idle mismatch $(PERIPHERY_BENCHES) --out build/crossings
 
 # timing, supply drop and offset with the array's wire resistance, outside CI
 RC_CONFIG = signoff/resistance/aro_puf_rc.toml

@@ -1,8 +1,10 @@
 * Idle supply current
 .include $ROOT/benches/core.inc
 
-* one enable of pair 4, then 10 us idle
-venable en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 45n {vdd} 45.1n 0)
+* one enable of pair 4, as long as the powerdown bench's, then 10 us idle
+* The slowest ring, ss_cold with the array's wire resistance, made its third rising edge
+* 67.6 ns after EN, so the 90 ns enable leaves it 22.6 ns before the disable.
+venable en_drive 0 pwl(0 0 5n 0 5.1n {vdd} 95n {vdd} 95.1n 0)
 vpair0 pair0_drive 0 0
 vpair1 pair1_drive 0 0
 vpair2 pair2_drive 0 {vdd}
@@ -12,7 +14,7 @@ set num_threads=1
 save v(en) v(vdd) v(clk_a) v(clk_b) i(vsupply) i(vsupply_ctrl)
 * Steps of up to 20 ns in the idle state: at ff_hot the supply current stayed
 * at 1.8526 uA and the run fell from 241 to 39 CPU seconds.
-tran 1n 10.2u 0 20n
+tran 1n 10.25u 0 20n
 
 * check that the pair ran before the disable, then average 100 ns from 10 us after it
 let half = v(vdd)[0] / 2
