@@ -81,8 +81,8 @@ xout_b out_b 0 0 vdd vdd out_b_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* Run 155 ns past the disable, because CHAIN_EN_B rises through a 0.42/2 um pfet on purpose
-* and reaches 90% only about 60 ns after EN falls at the slow corners.
+* Run 155 ns past the disable, because CHAIN_EN_B rises through two 0.42/2 um pfets in series
+* on purpose, and its 10 to 90% rise takes 105 ns at ss_cold.
 tran 10p 200n 0 20p
 
 * set every figure missing, since a failed meas keeps its old value

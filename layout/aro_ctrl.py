@@ -60,6 +60,8 @@ SLICE_START = 1.0
 STRAPS = {"VSS": 15.2, "VDD": 17.2}
 BUSES = ("close_b", "en_i", "pair_b0", "pair_t0", "pair_b1", "pair_t1", "pair_b2", "pair_t2")
 TIMED = ("close_b", "en_i")
+# met1 tracks above the p strip bottom for CHAIN_EN and the node of the series pull-up
+SERIES_TRACKS = (0.8, 1.4)
 DROPPED = ("en_i", "EN") + tuple(f"PAIR{bit}" for bit in range(BITS))
 
 
@@ -248,13 +250,50 @@ def pair_gates():
         "decoder": Gate("chain_b", literals + ["en_i"], ["VDD", "chain_b", "VDD", "chain_b", "VDD"],
                         ["VSS", None, None, None, "chain_b"], DECODER),
         "chain": inverter("CHAIN_EN", "chain_b", CHAIN),
-        "chain_b": inverter("CHAIN_EN_B", "CHAIN_EN", CHAIN_B, p_length=CHAIN_B_P_L),
+        "chain_b": Gate("CHAIN_EN_B", ["CHAIN_EN"], [None, "CHAIN_EN_B"], ["VSS", "CHAIN_EN_B"], CHAIN_B,
+                        [CHAIN_B_P_L], [LENGTH]),
         "close": Gate("CLOSE_EN", ["chain_b", "close_b"], ["VDD", None, "CLOSE_EN"],
                       ["VSS", "CLOSE_EN", "VSS"], CLOSE_NOR),
         "close_b": inverter("CLOSE_EN_B", "CLOSE_EN", CLOSE_B, p_length=CLOSE_B_P_L),
         "select_b": inverter("SEL_B", "CLOSE_EN", SELECT),
         "select": inverter("SEL", "SEL_B", SELECT),
     }
+
+
+def draw_series_pullup(paint, row, chain_b, x):
+    """Second CHAIN_EN_B pull-up pfet, between VDD and the first one's source, past the selects."""
+    top = row.p_bottom + CHAIN_B[0]
+    source = x + DIFF_END
+    gate = source + reach(CHAIN_B_P_L)
+    drain = gate + reach(CHAIN_B_P_L)
+    rows = contact_columns(row.p_bottom, top)
+    paint.box("diff", source - DIFF_END, row.p_bottom, drain + DIFF_END, top)
+    for column in (source, drain):
+        for y in rows:
+            paint.licon(column, y)
+    paint.box("li1", source - CUT / 2, min(rows) - 0.18, source + CUT / 2, row.vdd)
+    paint.box("li1", drain - CUT / 2, min(rows) - 0.18, drain + CUT / 2, max(rows) + 0.18)
+
+    # contact the gate below its strip, as in every other gate
+    paint.box("poly", gate - CHAIN_B_P_L / 2, row.p_bottom - ENDCAP, gate + CHAIN_B_P_L / 2, top + ENDCAP)
+    paint.box("poly", gate - CONTACT_POLY / 2, row.input, gate + CONTACT_POLY / 2, row.p_bottom - ENDCAP)
+    paint.poly_contact(gate, row.input)
+
+    # contact the first pull-up's source, left off its VDD rail
+    first = chain_b.columns["p"][0]
+    for y in rows:
+        paint.licon(first, y)
+    paint.box("li1", first - CUT / 2, min(rows) - 0.18, first + CUT / 2, max(rows) + 0.18)
+
+    # run CHAIN_EN and the node between the two on met1 tracks over the p strips
+    gate_track, node_track = (row.p_bottom + offset for offset in SERIES_TRACKS)
+    for (left, low), (right, high), track in (((chain_b.gates[0], row.input), (gate, row.input), gate_track),
+                                               ((first, rows[0]), (drain, rows[0]), node_track)):
+        paint.mcon(left, low)
+        paint.mcon(right, high)
+        paint.box("met1", left - LINE, low, left + LINE, track + LINE)
+        paint.box("met1", left - LINE, track - LINE, right + LINE, track + LINE)
+        paint.box("met1", right - LINE, high, right + LINE, track + LINE)
 
 
 def draw_pair(library, row, buses):
@@ -275,6 +314,7 @@ def draw_pair(library, row, buses):
     link(paint, row, gates["select_b"], gates["select"])
     jumper(paint, row, decoder, close, 0)
     jumper(paint, row, close, gates["select_b"], 0)
+    draw_series_pullup(paint, row, gates["chain_b"], gates["select"].right + BREAK)
 
     # Run each literal over both of its buses, so that one via in the top cell
     # picks the true or the complement line for the pair's code.

@@ -87,9 +87,11 @@ xndec0_3 dec0_s2 pair_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 xpce0 CHAIN_EN0 chain_b0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce0 CHAIN_EN0 chain_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
-* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
-* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
-xpceb0 CHAIN_EN_B0 CHAIN_EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Two 0.42/2 um pfets in series raise CHAIN_EN_B slowly at disable, because the gate pfets
+* that open leave held inputs above VDD (0.18 V at tt with a fast rise, and 0.111 V with one
+* 0.42/2 um pfet at ss with low R and C, 1.98 V and -40 C, worst of eight stop phases).
+xpceb0_0 CHAIN_EN_B0 CHAIN_EN0 ceb0_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpceb0_1 ceb0_m CHAIN_EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb0 CHAIN_EN_B0 CHAIN_EN0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -123,9 +125,11 @@ xndec1_3 dec1_s2 pair_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 xpce1 CHAIN_EN1 chain_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce1 CHAIN_EN1 chain_b1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
-* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
-* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
-xpceb1 CHAIN_EN_B1 CHAIN_EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Two 0.42/2 um pfets in series raise CHAIN_EN_B slowly at disable, because the gate pfets
+* that open leave held inputs above VDD (0.18 V at tt with a fast rise, and 0.111 V with one
+* 0.42/2 um pfet at ss with low R and C, 1.98 V and -40 C, worst of eight stop phases).
+xpceb1_0 CHAIN_EN_B1 CHAIN_EN1 ceb1_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpceb1_1 ceb1_m CHAIN_EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb1 CHAIN_EN_B1 CHAIN_EN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -158,9 +162,11 @@ xndec2_3 dec2_s2 pair_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 xpce2 CHAIN_EN2 chain_b2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce2 CHAIN_EN2 chain_b2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
-* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
-* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
-xpceb2 CHAIN_EN_B2 CHAIN_EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Two 0.42/2 um pfets in series raise CHAIN_EN_B slowly at disable, because the gate pfets
+* that open leave held inputs above VDD (0.18 V at tt with a fast rise, and 0.111 V with one
+* 0.42/2 um pfet at ss with low R and C, 1.98 V and -40 C, worst of eight stop phases).
+xpceb2_0 CHAIN_EN_B2 CHAIN_EN2 ceb2_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpceb2_1 ceb2_m CHAIN_EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb2 CHAIN_EN_B2 CHAIN_EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -193,9 +199,11 @@ xndec3_3 dec3_s2 pair_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 xpce3 CHAIN_EN3 chain_b3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce3 CHAIN_EN3 chain_b3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
-* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
-* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
-xpceb3 CHAIN_EN_B3 CHAIN_EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Two 0.42/2 um pfets in series raise CHAIN_EN_B slowly at disable, because the gate pfets
+* that open leave held inputs above VDD (0.18 V at tt with a fast rise, and 0.111 V with one
+* 0.42/2 um pfet at ss with low R and C, 1.98 V and -40 C, worst of eight stop phases).
+xpceb3_0 CHAIN_EN_B3 CHAIN_EN3 ceb3_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpceb3_1 ceb3_m CHAIN_EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb3 CHAIN_EN_B3 CHAIN_EN3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -228,9 +236,11 @@ xndec4_3 dec4_s2 pair_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 xpce4 CHAIN_EN4 chain_b4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce4 CHAIN_EN4 chain_b4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
-* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
-* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
-xpceb4 CHAIN_EN_B4 CHAIN_EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Two 0.42/2 um pfets in series raise CHAIN_EN_B slowly at disable, because the gate pfets
+* that open leave held inputs above VDD (0.18 V at tt with a fast rise, and 0.111 V with one
+* 0.42/2 um pfet at ss with low R and C, 1.98 V and -40 C, worst of eight stop phases).
+xpceb4_0 CHAIN_EN_B4 CHAIN_EN4 ceb4_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpceb4_1 ceb4_m CHAIN_EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb4 CHAIN_EN_B4 CHAIN_EN4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -263,9 +273,11 @@ xndec5_3 dec5_s2 pair_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 xpce5 CHAIN_EN5 chain_b5 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce5 CHAIN_EN5 chain_b5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
-* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
-* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
-xpceb5 CHAIN_EN_B5 CHAIN_EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Two 0.42/2 um pfets in series raise CHAIN_EN_B slowly at disable, because the gate pfets
+* that open leave held inputs above VDD (0.18 V at tt with a fast rise, and 0.111 V with one
+* 0.42/2 um pfet at ss with low R and C, 1.98 V and -40 C, worst of eight stop phases).
+xpceb5_0 CHAIN_EN_B5 CHAIN_EN5 ceb5_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpceb5_1 ceb5_m CHAIN_EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb5 CHAIN_EN_B5 CHAIN_EN5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -298,9 +310,11 @@ xndec6_3 dec6_s2 pair_b0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 xpce6 CHAIN_EN6 chain_b6 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce6 CHAIN_EN6 chain_b6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
-* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
-* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
-xpceb6 CHAIN_EN_B6 CHAIN_EN6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Two 0.42/2 um pfets in series raise CHAIN_EN_B slowly at disable, because the gate pfets
+* that open leave held inputs above VDD (0.18 V at tt with a fast rise, and 0.111 V with one
+* 0.42/2 um pfet at ss with low R and C, 1.98 V and -40 C, worst of eight stop phases).
+xpceb6_0 CHAIN_EN_B6 CHAIN_EN6 ceb6_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpceb6_1 ceb6_m CHAIN_EN6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb6 CHAIN_EN_B6 CHAIN_EN6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN
@@ -333,9 +347,11 @@ xndec7_3 dec7_s2 pair_t0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 a
 xpce7 CHAIN_EN7 chain_b7 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnce7 CHAIN_EN7 chain_b7 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 1.5 um nfet for the wake edge into 24 gate pfets, 24 pull-ups and wire
-* The 0.42/2 um pfet raises CHAIN_EN_B slowly at disable. With a fast rise the gate pfets
-* that open left held inputs up to 0.18 V above VDD at tt, and this edge alone set it.
-xpceb7 CHAIN_EN_B7 CHAIN_EN7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Two 0.42/2 um pfets in series raise CHAIN_EN_B slowly at disable, because the gate pfets
+* that open leave held inputs above VDD (0.18 V at tt with a fast rise, and 0.111 V with one
+* 0.42/2 um pfet at ss with low R and C, 1.98 V and -40 C, worst of eight stop phases).
+xpceb7_0 CHAIN_EN_B7 CHAIN_EN7 ceb7_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpceb7_1 ceb7_m CHAIN_EN7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnceb7 CHAIN_EN_B7 CHAIN_EN7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 * close enables
 * The NOR2 takes the decoder output, so CLOSE_EN falls with CHAIN_EN when EN

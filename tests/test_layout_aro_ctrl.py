@@ -100,6 +100,6 @@ def test_wake_delay_in_one_row(library):
     assert lengths == schematic_long_gates(("xndly", "xpdly"))
     assert len({round(y0, 3) for (_, y0), _ in common}) == 2
 
-    # one long gate in a pair slice, the slow CHAIN_EN_B pull-up
+    # two long gates in a pair slice, the slow CHAIN_EN_B pull-up in series
     pair = long_gates(cells(library)["aro_ctrl_pair"])
     assert [round(x1 - x0, 3) for (x0, _), (x1, _) in pair] == schematic_long_gates(("xpceb0",))
