@@ -82,7 +82,7 @@ xout_b out_b 0 0 vdd vdd out_b_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 * Run 155 ns past the disable, because CHAIN_EN_B rises through two 0.42/2 um pfets in series
-* on purpose, and its 10 to 90% rise takes 105 ns at ss_cold.
+* on purpose and reaches 90% about 132 ns after EN falls at ss_hot.
 tran 10p 200n 0 20p
 
 * set every figure missing, since a failed meas keeps its old value
