@@ -17,14 +17,14 @@ EN and the three PAIR bits enter through small inverters, so each pin loads the 
 |---|---|---|---|
 | `chain_b<p>` | NAND4 of `en_i` and the three literals | 1.5 / 0.84 | chain driver and close gate |
 | `CHAIN_EN<p>` | inverter of `chain_b<p>` | 2 / 4 | 24 gate nfets, 2 footers, wire (about 40 fF) |
-| `CHAIN_EN_B<p>` | inverter of `CHAIN_EN<p>` | 1.5 / 0.42 with L = 2 | 24 gate pfets, 24 lvt pull-ups, wire (about 112 fF drawn) |
+| `CHAIN_EN_B<p>` | inverter of `CHAIN_EN<p>` | 1.5 / two 0.42 with L = 2 in series | 24 gate pfets, 24 lvt pull-ups, wire (about 112 fF drawn) |
 | `CLOSE_EN<p>` | NOR2 of `chain_b<p>` and `close_b` | 1 / 4 (series) | 2 gate nfets, wire, two inverters |
 | `CLOSE_EN_B<p>` | inverter of `CLOSE_EN<p>` | 1 / 0.42 with L = 0.3 | 2 gate pfets, 2 pull-ups, 2 tap gates, wire |
 | `SEL_B<p>`, `SEL<p>` | two inverters after `CLOSE_EN<p>` | 0.64 / 1.26 | 2 multiplexer gates, wire |
 
 The close gate takes the decoder output rather than the delayed enable, so when EN falls `CLOSE_EN` drops together with `CHAIN_EN` (it falls 12 to 20 ps earlier at every corner). `PARK` is the buffered `close_b`, because exactly one pair is decoded at any time and so no pair is in its close phase exactly when `close_b` is high.
 
-The pfets of the `CHAIN_EN_B` and `CLOSE_EN_B` inverters are long and narrow, so both signals rise slowly when EN falls (22 to 58 ns for `CHAIN_EN_B` from 10 to 90%), while their falling, wake-up edges keep their nfets. With fast rises the stage inputs that were high were left up to 0.21 V above VDD after a disable (design notes, failure 13).
+The pfets of the `CHAIN_EN_B` and `CLOSE_EN_B` inverters are long and narrow, so both signals rise slowly when EN falls, while their falling, wake-up edges keep their nfets. `CHAIN_EN_B` rises through two 0.42/2 um pfets in series and takes 47 to 118 ns from 10 to 90% (ff_cold to ss_hot). The second pfet is drawn at the right end of the slice, past the selects, and meets the first on met1 over the p strips, so the slice's outputs stay where they were. With fast rises the stage inputs that were high were left up to 0.21 V above VDD after a disable (design notes, failure 13), and with one 0.42/2 um pfet up to 0.111 V at ss with low resistors and capacitors, 1.98 V and -40 C.
 
 ### Wake delay
 
