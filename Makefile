@@ -79,7 +79,7 @@ flips:
 
 # corners crossed with the passives' own corners, outside CI
 crossings: logic
-	$(SIGNOFF) sim benches/crossings.toml wakeup powerdown idle mismatch $(PERIPHERY_BENCHES) --out build/crossings
+	$(SIGNOFF) sim studies/crossings.toml wakeup powerdown idle mismatch $(PERIPHERY_BENCHES) --out build/crossings
 
 # timing, supply drop and offset with the array's wire resistance, outside CI
 RC_CONFIG = studies/aro_puf_rc.toml

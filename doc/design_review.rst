@@ -167,6 +167,21 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - medium
      - The wakeup bench's first enable lasts 130 ns, and its post-processing needs at least four periods of each clock in that enable. The timing rows were run on the resistance-extracted array, and the datasheet gives the ring frequency with both extractions. Each stage's pfet source row and output row are strapped on met1. Runs with one group of nets' wire resistance shorted at a time put the largest measured share in the footer nodes (5.1% of the ring frequency at tt), through each slice's 0.26 um met2 footer track; widening that track is not done yet, and the wire resistance still slows the ring by about a tenth.
      - tests/test_post.py (a first enable with three periods must fail). The wakeup and powerdown benches on studies/aro_puf_rc.toml at tt, ss_cold and ff_cold, recorded in the design notes (failure 14), and again on the present layout (failures 18 and 19).
+
+Review of the views plan and of the drawn core
+----------------------------------------------
+
+The plan for the assembled core, the window mode, the routed macro, the views and the 128-bit root was read with the sign-off manual and the stock flow, and the macro with every block drawn was checked by a clean-clone run and by runs on seeds and crossings that the project had not used. Findings 26, 29, 31 and 35 to 39 and the macro's and root's parts of 27, 28 and 34 belong to the routed macro, the model's repair, the views and the root, which are not built yet, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
    * - 26
      - Nothing simulated the macro's top wiring: a top that joins the sequencer's CLK_B to the core's CLK_A, or reverses the PAIR bus, would pass every check, because the system and response benches join the core to the sequencer in their own deck.
      - high
@@ -197,3 +212,43 @@ The first whole-circuit cut was read as netlists, benches and waveforms, and che
      - high
      - The row holds the model against samples that set none of its parameters, and no stated flip share sits below the transistor runs of its corner.
      - Not covered yet. The model_flip_share row still compares with the samples that set the factor.
+   * - 32
+     - At ss with low resistors and capacitors, 1.98 V and -40 C, the highest stage input stood 0.105 V above VDD 200 ns after a disable, over the project's 0.1 V; the crossings took that corner at 1.62 V only.
+     - medium
+     - CHAIN_EN_B now rises through two 0.42/2 um pfets in series, drawn in every controller slice with the outline and pins unchanged, and the crossings take each process and passive corner at both supply ends (design notes, failure 25). At the bench's stop phase the highest input is 0.087 V at that crossing; over eight stop phases stage 0 still reaches 0.1016 V, through its 2.52 um pull-up, and that stands in the pending list (overshoot_stop_phase).
+     - The powerdown_overshoot row of studies/crossings.toml at ss_lowrc_cold_high (`make crossings`, recorded in the design notes) and the powerdown_overshoot row of signoff/aro_puf.toml at every corner in CI. The stop-phase sweep is a recorded run outside CI.
+   * - 33
+     - The idle bench's 40 ns enable ended before the ring's third rising clock edge at ff with high resistors and capacitors, 1.62 V and 125 C, so its run check failed and the idle row there was not measured.
+     - medium
+     - The idle bench's enable lasts 90 ns, as the powerdown bench's does, which leaves 22.6 ns from the third rising edge to the disable at ss_cold with wire resistance, the slowest ring.
+     - The idle_current row of studies/crossings.toml at both hot ff crossings (1.272 and 2.347 uA), recorded in the design notes, and the idle bench's run check in benches/post.py (tests/test_post.py).
+   * - 34
+     - No grid above the macro could join it: the flow's abstract obstructs met4 and met5 over the whole face, and Magic wrote VDD and VSS as signal pins, because the kit's start-up names only VPWR and VGND as supplies.
+     - high
+     - The core's LEF is written by Magic with VDD and VSS marked as power and ground and with each inner shape as its own obstruction, so met5 is obstructed over the array only and the met4 supply bars stay free (core document, LEF). The macro's abstract, written without bloat, and the root's PDN script come with the routed macro and the root.
+     - layout/write_lef.py fails unless VDD and VSS come out as USE POWER and USE GROUND and each signal pin with its direction; tests/test_write_lef.py (both directions in both orders, a pin that is not drawn must fail). The lef check of signoff/aro_core.toml. The via4 count on each supply pin and the root's LVS match come with the macro and the root.
+   * - 35
+     - A planted clock swap aimed at the response bench would add 32 to 46 CPU minutes to CI.
+     - high
+     - A short wiring bench of its own at tt, through the macro top, takes the fault.
+     - Not covered yet. The wiring bench comes with the routed macro.
+   * - 36
+     - A configuration under signoff/ runs in CI whole, so one that is too long for CI cannot sit there.
+     - medium
+     - Configurations that CI does not run sit in studies/, each run by a make target whose runs are recorded: the array with its wire resistance (studies/aro_puf_rc.toml, `make resistance`) and the crossings (studies/crossings.toml, `make crossings`). The root's configuration goes there too unless a timed run fits it into CI.
+     - The README's list of what CI runs and what the studies are. The root's timed run comes with the root.
+   * - 37
+     - Nothing would hold the behavioural view to the model that signs off.
+     - medium
+     - The view's table is an export of the model that the model bench reads back, held by a project row.
+     - Not covered yet. The views come after the routed macro.
+   * - 38
+     - A root enrollment test that requires two reads to be equal would fail for a view that flips as the model says.
+     - medium
+     - The view draws a per-read counter phase, and the test requires only the bits kept at margin 9 to be equal.
+     - Not covered yet. The views and the root come after the routed macro.
+   * - 39
+     - The two rings of a pair interact: on the extracted core, 0.2 fF on one stage of ring 6 slowed it by 0.014% and sped ring 7 by 0.011%, which a model of independent rings cannot carry.
+     - medium
+     - The interaction is measured by isolating runs and carried in the model or shown negligible at every extreme.
+     - Not covered yet. No run here has isolated its path.

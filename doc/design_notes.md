@@ -387,6 +387,27 @@ The selects, their complements and PARK run from the controller along the array'
 
 The window code is latched at `start` and decoded into the last timer count of the window and the count floor, so a code change while busy waits for the next `start`. The logic bench checks the request clocks of every evaluation against the latched code. In scratch copies of the sequencer, a code read live failed 2 cases, a floor shifted one octave too far failed 2 and code 3 read as a third octave failed 7. The planted unshifted floor (window_floor_unshifted) fails the six cases at codes 1 to 3 whose counts sit exactly on their own floor. With the new cases the inverted compare fails 47 cases and the margin shifted off by one fails 5. The flow closes with 0.688 ns of setup slack at the slow corner, and the new logic on clk has 6.3 ns.
 
+### 25. Held inputs above VDD at the crossings
+
+With each process and passive corner taken at both supply ends, ss with low resistors and capacitors at 1.98 V and -40 C left the highest stage input 0.105 V above VDD 200 ns after the disable (`signoff sim studies/crossings.toml powerdown --corner ss_lowrc_cold_high`), against the project's 0.1 V. Every input that was high when the ring stopped sat 0.099 to 0.105 V above VDD, stage 0 as well as the others. Unless stated otherwise, the runs below are ngspice runs of copies of the sign-off decks and extracted netlists, with signoff's own .spiceinit, and the unchanged copy gave 0.1053 V again.
+
+After the disable the pair's footer node floats up from about 0.05 V to 0.59 V within 200 ns, and the held-high inputs follow it. In a copy that switches 100 pF onto the footer nodes of rings 6 and 7 at the disable, the footer nodes stay under 0.02 V, stage 0's input stands 0.046 V above VDD and every other input less than 0.03 V. The figure also depends on where the ring stopped: moving the disable by 1 to 7 ns in 1 ns steps gave 0.075 to 0.111 V. The rise goes on after 200 ns. With EN held low on the controller before the change below, the highest input stood 0.115 V above VDD about 1 us after the disable and 0.125 V after 5 us at this crossing, and 0.081, 0.092 and 0.101 V at ff_cold. The same long runs were not made on the kept design.
+
+Each attempt below changed the extracted netlist of the drawn controller in all eight pairs, except the last row, which is the drawn design under `signoff sim`. Each figure is the highest input above VDD 200 ns after the disable, at the bench's own stop phase unless the column says otherwise.
+
+| Attempt | Change | Crossing | Worst of 8 stop phases | ff_cold | ss_cold | Deficit, ss_cold | Settle ratio, ss_cold | T_settle, ss_cold |
+|---|---|---|---|---|---|---|---|---|
+| none | CHAIN_EN_B pull-up 0.42/2 um, CLOSE_EN_B pull-up 0.42/0.3 um | 0.1053 V | 0.111 V | 0.0808 V | 0.0748 V | 0.632 V | 2.384 | 23.68 ns |
+| 1 | a second 0.42/2 um pfet in series with the CHAIN_EN_B pull-up | 0.0987 V | 0.0987 V | 0.0672 V | 0.0627 V | 0.662 V | 2.378 | 23.68 ns |
+| 2 | the series pfet 0.42/4 um | 0.1004 V | 0.1004 V | 0.0604 V | 0.0556 V | 0.764 V | 2.378 | 23.68 ns |
+| 3 | the series pfet 0.42/3 um | 0.0816 V | not run | 0.0634 V | 0.0622 V | 0.698 V | 2.378 | 23.68 ns |
+| 4 | attempt 2 and the CLOSE_EN_B pull-up 0.42/0.35 um | 0.0950 V | not run | 0.0603 V | 0.0597 V | 0.762 V | 2.323 | 23.68 ns |
+| 1, drawn and kept | as attempt 1 | 0.0870 V | 0.1016 V (stage 0) | 0.0662 V | 0.0611 V | 0.662 V | 2.378 | 23.68 ns |
+
+Other single changes, made on pair 3 only, gave 0.0947 V with one 0.42/6 um CHAIN_EN_B pull-up and 0.1044 V with a 0.42/0.6 um CLOSE_EN_B pull-up. Slowing CHAIN_EN's fall with a 0.42/2 um nfet made it worse (0.125 V), and 1 pF on the footer nodes gave 0.083 V. A longer series pfet raises the deficit at ss_cold, because every stage's pull-up except stage 0's shares the CHAIN_EN_B gate, so attempt 1 is kept, drawn at the right end of each controller slice past the selects with the outline and every pin unchanged. Over the eight stop phases its inputs other than stage 0 stay at or below 0.093 V, against 0.111 V before. Stage 0 still reaches 0.1016 V at one stop phase at this crossing, and 0.1015 V at one stop phase of ff with high resistors and capacitors, 1.98 V and -40 C. With stage 0's pull-up at 0.42 um in rings 6 and 7, in place of its 2.52 um (failure 19), stage 0 stays under 0.03 V at the worst stop phase and the highest input is 0.081 V, so the rest is stage 0's wide pull-up. That pull-up sets the wake-up margin with wire resistance, so it was left, and the stop phase and the rise after 200 ns stand in the pending list (overshoot_stop_phase). The series pfet loads CHAIN_EN slightly more, and ctrl_edge at ss_hot went from 0.478 to 0.488 ns (limit 0.5 ns). CHAIN_EN_B's disable rise now takes 47 to 118 ns from 10 to 90%, against 22 to 58 ns. The planted controller fault (chain_b_from_decoder) now moves both series pfets to the decoder output, and still fails the power-down row (0.989 V at tt on a patched copy).
+
+The idle bench's 40 ns enable ended before the ring's third rising clock edge at ff with high resistors and capacitors, 1.62 V and 125 C, so its run check failed there. The enable now lasts 90 ns, as the powerdown bench's does (failure 15). The third rising edge then comes 22.6 ns before the disable at ss_cold with wire resistance (`signoff sim studies/aro_puf_rc.toml idle --corner ss_cold`), 27.0 ns before it at ss_cold with capacitance only, and 46.6 ns before it at that crossing. The idle row at ff_hot gave 2.347 uA (limit 20 uA).
+
 ## Crossings of the ranges
 
 The shortest whole-core benches were run once outside CI at corners that cross the ranges. The supply crossings below were run on the first cut, with the schematic array, by `signoff sim signoff/aro_puf.toml BENCH --corner CORNER --at vdd=V`, and every row held.
@@ -398,12 +419,15 @@ The shortest whole-core benches were run once outside CI at corners that cross t
 | powerdown | ff at 125 C and 1.62 V | deficit 0.180 V |
 | powerdown | ss at -40 C and 1.98 V | deficit 0.599 V |
 
-The passives were crossed against the transistors with the present ring, footer and extracted array, by `make crossings` (benches/crossings.toml, commit 072aff5). Slow devices with low resistors and capacitors give a slow controller beside a fast ring load, and fast devices with high resistors and capacitors give a short wake delay beside a heavy ring load. Every row held.
+The passives were crossed against the transistors by `make crossings` (studies/crossings.toml), each process and passive corner at both supply ends. Slow devices with low resistors and capacitors give a slow controller beside a fast ring load, and fast devices with high resistors and capacitors give a short wake delay beside a heavy ring load. On the present controller (failure 25), `signoff sim studies/crossings.toml powerdown wakeup idle` gave these figures, and every row held. Before the series pfet, the only miss was the highest input at ss with low R and C, 1.98 V and -40 C (0.1053 V).
 
-| Corner | Powerdown deficit | First edge | Edges | Settle ratio | Ring |
-|---|---|---|---|---|---|
-| ss, low R and C, 1.62 V, -40 C | 0.655 V | 30.9 ns | 1 | 6.61 | 84.1 MHz |
-| ff, high R and C, 1.98 V, -40 C | 0.529 V | 13.0 ns | 1 | 4.37 | 163.3 MHz |
-| ff, high R and C, 1.62 V, 125 C | 0.256 V | 23.9 ns | 1 | 3.68 | 115.6 MHz |
+| Corner | Powerdown deficit | Highest input above VDD | First edge | Edges | Settle ratio | T_settle | Ring | Footer peak | Idle current |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, low R and C, 1.62 V, -40 C | 0.664 V | 0.056 V | 34.42 ns | 1 | 7.18 | 23.68 ns | 81.9 MHz | 31.2 mV | not run |
+| ss, low R and C, 1.98 V, -40 C | 0.651 V | 0.087 V | 18.36 ns | 1 | 6.03 | 11.80 ns | 125.3 MHz | 43.0 mV | not run |
+| ff, high R and C, 1.98 V, -40 C | 0.508 V | 0.090 V | 13.88 ns | 1 | 2.84 | 9.05 ns | 159.9 MHz | 46.1 mV | not run |
+| ff, high R and C, 1.62 V, -40 C | 0.513 V | 0.048 V | 24.70 ns | 1 | 4.43 | 17.42 ns | 111.4 MHz | 34.4 mV | not run |
+| ff, high R and C, 1.62 V, 125 C | 0.316 V | 0.003 V | 24.85 ns | 1 | 7.93 | 18.02 ns | 113.2 MHz | 46.5 mV | 1.272 uA |
+| ff, high R and C, 1.98 V, 125 C | 0.302 V | 0.007 V | 17.26 ns | 1 | 7.40 | 12.13 ns | 148.2 MHz | 62.2 mV | 2.347 uA |
 
-The mismatch bench ran its three samples at the first of these corners only, where the pair sigma was 0.90%, so it says no more than that the pair still differs there.
+The mismatch bench runs its three samples at the first of these corners only, where the pair sigma was 0.881%, so it says no more than that the pair still differs there. These runs were made before the wire loads between blocks were raised to the core's extraction (periphery document), and were not repeated after it.
