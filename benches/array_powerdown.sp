@@ -166,6 +166,8 @@ meas tran ran_b when v(tap7)=$&half rise=3 to=$&disable
 let worst = -1
 let highest = -1
 let highest_late = -1
+* A stopped ring's input can sit a little below VSS, so only the impossible preset
+* marks a probe as missing.
 let missing = 0
 foreach probe v(xarray.xring0.in0) v(xarray.xring0.in1) v(xarray.xring0.in2) v(xarray.xring0.in3) v(xarray.xring0.in4) v(xarray.xring0.in5) v(xarray.xring0.in6) v(xarray.xring0.in7) v(xarray.xring0.in8) v(xarray.xring0.in9) v(xarray.xring0.in10) v(xarray.xring0.in11) v(xarray.xring0.in12)
 + v(xarray.xring1.in0) v(xarray.xring1.in1) v(xarray.xring1.in2) v(xarray.xring1.in3) v(xarray.xring1.in4) v(xarray.xring1.in5) v(xarray.xring1.in6) v(xarray.xring1.in7) v(xarray.xring1.in8) v(xarray.xring1.in9) v(xarray.xring1.in10) v(xarray.xring1.in11) v(xarray.xring1.in12)
@@ -183,11 +185,11 @@ foreach probe v(xarray.xring0.in0) v(xarray.xring0.in1) v(xarray.xring0.in2) v(x
 + v(xarray.xring13.in0) v(xarray.xring13.in1) v(xarray.xring13.in2) v(xarray.xring13.in3) v(xarray.xring13.in4) v(xarray.xring13.in5) v(xarray.xring13.in6) v(xarray.xring13.in7) v(xarray.xring13.in8) v(xarray.xring13.in9) v(xarray.xring13.in10) v(xarray.xring13.in11) v(xarray.xring13.in12)
 + v(xarray.xring14.in0) v(xarray.xring14.in1) v(xarray.xring14.in2) v(xarray.xring14.in3) v(xarray.xring14.in4) v(xarray.xring14.in5) v(xarray.xring14.in6) v(xarray.xring14.in7) v(xarray.xring14.in8) v(xarray.xring14.in9) v(xarray.xring14.in10) v(xarray.xring14.in11) v(xarray.xring14.in12)
 + v(xarray.xring15.in0) v(xarray.xring15.in1) v(xarray.xring15.in2) v(xarray.xring15.in3) v(xarray.xring15.in4) v(xarray.xring15.in5) v(xarray.xring15.in6) v(xarray.xring15.in7) v(xarray.xring15.in8) v(xarray.xring15.in9) v(xarray.xring15.in10) v(xarray.xring15.in11) v(xarray.xring15.in12)
-  let level = -1
-  let peak = -1
+  let level = -1000
+  let peak = -1000
   meas tran level find $probe at=$&probe_time
   meas tran peak max $probe from=$&disable to=$&probe_time
-  if level < 0 | peak < 0
+  if level < -100 | peak < -100
     let missing = missing + 1
   end
   let deficit = v(vdd)[0] - level

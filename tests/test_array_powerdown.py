@@ -95,3 +95,10 @@ def test_run_check_after_disable(tmp_path):
     output = run(tmp_path, {}, taps="pulse(0 1.8 90n 100p 100p 4.9n 10n 5)")
     events = dict(re.findall(r"^event (\w+) (\S+)$", output, re.M))
     assert float(events["ran_a"]) < 0 and float(events["ran_b"]) < 0
+
+
+def test_input_below_vss_is_measured(tmp_path):
+    # a stopped ring's input 45 mV under VSS is a level, not a missing probe
+    output = run(tmp_path, {(3, 4): "dc -0.045"})
+    assert "stage inputs were not measured" not in output
+    assert figure(output, "deficit_v") == pytest.approx(VDD + 0.045, abs=1e-3)
