@@ -21,7 +21,7 @@ The two buffers are one cell in one orientation, placed right of the multiplexer
 | Controller origin | (27.17, 97.89) um |
 | Multiplexer origin | (31.52, 8.56) um |
 | Track pitch of the select channel and rows | 0.46 um |
-| Devices in the LVS match | 1,382 MOSFETs and 208 MIM capacitors |
+| Devices in the LVS match | 1,390 MOSFETs and 208 MIM capacitors |
 
 ## Ports
 
@@ -65,14 +65,14 @@ The selects of pair 7 run furthest, from the controller's right end to the chann
 
 `signoff run signoff/aro_core.toml` runs the kit's KLayout deck and Magic's full rules, the Magic and Netgen match, the capacitance extraction, the LEF check and the core_wake row at every corner. The bench (benches/core_wake.sp) drives EN and PAIR through sky130_fd_sc_hd__buf_2, loads each clock with a sky130_fd_sc_hd__dfrtp_1 clock pin and 50 fF, raises EN once for pair 7 and stops 95 ns later. It prints the later first full-swing counter edge after EN and the faster ring frequency over two periods from the second edge, and prints impossible values when an edge is missing. The planted fault tests/faults/core_taps_crossed.patch crosses the tap tracks of rings 5 and 6 between the array and the multiplexer and is caught by LVS. Rings 5 and 6 belong to different pairs, because a crossing inside a pair gives a circuit that is the same up to the names of its two rings.
 
-A clean clone of commit dbf0c7f, whose drawing is the present one, gave SIGNOFF PASS with these figures (its lock check had no shared lock beside the clone to compare with, and a later run in the working tree passed it).
+The figures below come from `signoff run signoff/aro_core.toml` in the clean clone of commit 8b61a67, once inside its CI run and once alone after it, with the same verdict (SIGNOFF PASS) and the planted fault caught.
 
 | Corner | First counter edge after EN (limit 50 ns) | Ring frequency (limit 250 MHz) | Bench CPU seconds |
 |---|---|---|---|
-| tt | 21.19 ns | 117.4 MHz | 50.2 |
-| ss_cold | 34.95 ns | 68.39 MHz | 58.0 |
-| ss_hot | 34.56 ns | 68.34 MHz | 60.2 |
-| ff_cold | 13.13 ns | 190.8 MHz | 88.6 |
-| ff_hot | 16.51 ns | 175.9 MHz | 58.5 |
+| tt | 21.19 ns | 117.4 MHz | 68.1 |
+| ss_cold | 34.95 ns | 68.39 MHz | 68.0 |
+| ss_hot | 34.56 ns | 68.34 MHz | 67.0 |
+| ff_cold | 13.14 ns | 190.8 MHz | 84.0 |
+| ff_hot | 16.51 ns | 175.9 MHz | 88.1 |
 
-The whole run took 5.7 CPU minutes (user and system time) in 2 minutes 36 seconds on 3 cores. Run apart, the checks took 12.4 CPU seconds for DRC, 6.7 for LVS, 6.1 for the extraction, 2.1 for the LEF check and 14.1 for the planted fault with its rebuild; the five bench runs took 315.5 CPU seconds. `make layout` of all five layouts took 6.4 CPU seconds.
+The run alone took 6.7 CPU minutes (user and system time) in 1 minute 44 seconds on 8 cores, inside the budget of 8. Run apart with `--only`, DRC took 12.2 CPU seconds, LVS 7.2, the extraction 6.6 and the LEF check 2.3, and the five bench runs took 376 CPU seconds.

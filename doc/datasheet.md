@@ -22,6 +22,7 @@ Enrollment is at 1.8 V and 25 C.
 | `single` | in | Evaluates only `pair` |
 | `pair[2:0]` | in | Pair of a single evaluation, latched at `start` |
 | `margin[3:0]` | in | Margin k of the weak mark, latched at `start`; 0 marks no bit weak |
+| `window[1:0]` | in | Window code, latched at `start`: the window and the count floor shortened by 0, 1 or 2 octaves (code 3 acts as code 2) |
 | `busy`, `done` | out | Evaluation running; results ready (a level until the next `start`) |
 | `response[7:0]` | out | Bit p is 1 when ring 2p counted more than ring 2p+1 |
 | `invalid[7:0]` | out | Bit p marks response bit p as unusable |
@@ -35,11 +36,11 @@ The sequencer's full register and state description is in the sequencer document
 
 ![Wake-up of pair 6 at tt](wakeup_tt.png)
 
-The plot shows the wakeup bench at tt, with the extracted core (array, multiplexer, buffers and controller), from clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
+The plot shows the wakeup bench at tt, with the extracted core (array, multiplexer, buffers and controller), from signoff run signoff/aro_puf.toml in the clean clone of commit 8b61a67. EN rises at 5 ns, and the chain phase drives the stage outputs of ring 12 to alternating levels. The close phase follows T_settle later, and one edge travels, so both counter clocks start together about 20 ns after EN. EN is low from 135 to 145 ns, and the second wake-up is the same as the first because the wake delay resets at once. The two rings have no mismatch in this run, so their clocks overlap. The plot is made by `make plots` from the bench's waveform file.
 
 ## Electrical characteristics
 
-Every figure below comes from `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the estimated wire loads between blocks. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
+Every figure below comes from `signoff run signoff/aro_puf.toml in the clean clone of commit 8b61a67`, at the corners of the specification: tt (1.8 V, 25 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors), ff_cold and ff_hot (ff, 1.98 V, -40 and 125 C, low resistors and capacitors). Every block of the analog core is drawn, and every bench of the core simulates the extracted netlists of the array, the multiplexer, the buffers and the controller (capacitance only), with the wires between blocks as estimated loads, each no lower than the assembled core's extraction gives for its net. The mismatch row simulates two schematic rings, as the specification states. The sign-off labels every figure of this configuration "schematic" because it is of kind models, so the Source column gives where each figure really comes from.
 
 The pair sigma of the mismatch row and every flip figure rest on the kit's own mismatch model as ngspice simulates it: a threshold shift only, drawn per device with the kit's coefficients (about 56 mV at 0.42/0.15 um for an nfet_01v8). The kit varies no current factor, so neither does the model.
 
@@ -47,11 +48,11 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|
-| powerdown | at most 0.85 | V | 0.4847 | 0.6323 | 0.4598 | 0.4989 | 0.2806 | extracted core |
-| wakeup_time | at most 50 | ns | 21.53 | 35.53 | 34.98 | 13.36 | 16.71 | extracted core |
+| powerdown | at most 0.85 | V | 0.5023 | 0.6629 | 0.5173 | 0.5073 | 0.3006 | extracted core |
+| wakeup_time | at most 50 | ns | 21.59 | 35.66 | 35.06 | 13.39 | 16.74 | extracted core |
 | wakeup_edges | at least 1, at most 1 | edges | 1 | 1 | 1 | 1 | 1 | extracted core |
 | mismatch | at least 0.5 | % | 2.058 (sigma of 30 samples) |  |  |  |  | schematic |
-| active_current | at most 400 | uA | 378.7 |  |  |  |  | extracted core |
+| active_current | at most 400 | uA | 378.4 |  |  |  |  | extracted core |
 | idle_current | at most 20 | uA |  |  |  |  | 2.347 | extracted core |
 | stability | at most 6 | % | 0.75 | 0.9625 | 1 | 0.825 | 0.7875 | model, fitted to the extracted array |
 | uniqueness | at least 45, at most 55 | % | 50 | 49.99 | 50 | 50.01 | 50 | model, fitted to the extracted array |
@@ -64,15 +65,15 @@ The pair sigma of the mismatch row and every flip figure rest on the kit's own m
 | logic_bench | at most 0 | failures | 0 |  |  |  |  | logic in Icarus |
 | logic_reset | at most 0 | bits | 0 |  |  |  |  | logic in Icarus |
 | flow_routing | at most 0 | violations | 0 |  |  |  |  | OpenROAD flow, routed sequencer |
-| flow_setup_slow | at least 0 | ns | 0.5289 |  |  |  |  | OpenROAD flow, routed sequencer |
-| flow_hold_slow | at least 0 | ns | 0.691 |  |  |  |  | OpenROAD flow, routed sequencer |
-| flow_setup_fast | at least 0 | ns | 3.029 |  |  |  |  | OpenROAD flow, routed sequencer |
-| flow_hold_fast | at least 0 | ns | 0.207 |  |  |  |  | OpenROAD flow, routed sequencer |
-| powerdown_overshoot | at most 0.1 | V | 0.07374 | 0.07479 | 0.0632 | 0.0808 | 0.002779 | extracted core |
-| pair_offset | at most 0.02 | % | 0.006338 |  |  |  |  | extracted core |
+| flow_setup_slow | at least 0 | ns | 0.688 |  |  |  |  | OpenROAD flow, routed sequencer |
+| flow_hold_slow | at least 0 | ns | 0.6926 |  |  |  |  | OpenROAD flow, routed sequencer |
+| flow_setup_fast | at least 0 | ns | 3.06 |  |  |  |  | OpenROAD flow, routed sequencer |
+| flow_hold_fast | at least 0 | ns | 0.2076 |  |  |  |  | OpenROAD flow, routed sequencer |
+| powerdown_overshoot | at most 0.1 | V | 0.07085 | 0.05921 | 0.06271 | 0.06692 | 0.002916 | extracted core |
+| pair_offset | at most 0.02 | % | 0.005633 |  |  |  |  | extracted core |
 | routing | at most 1 | edges | 0 | 0 | 0 | 0 | 0 | extracted core, sequencer in d_cosim |
 | pair_swap | at most 1 | edges | 0 |  |  |  |  | extracted core |
-| wakeup_margin | at least 2 | ratio | 4.867 | 2.384 | 2.973 | 3.384 | 8.733 | extracted core |
+| wakeup_margin | at least 2 | ratio | 5.178 | 2.379 | 2.966 | 3.347 | 8.686 | extracted core |
 | wakeup_edges_mismatch | at least 1, at most 1 | edges |  | 1 (worst of 3 samples) |  |  |  | extracted core |
 | model_drift | at most 0.05 | % | 0.04453 | 0.0466 | 0.04809 | 0.04638 | 0.04785 | model, fitted to the extracted array |
 | model_flip_share | at most 1 | ratio | 0.3096 | 0.1839 | 0.1371 | 0.0648 | 0.2422 | model, fitted to the extracted array |
@@ -92,20 +93,20 @@ Jitter is an estimate from .noise, because ngspice's devices are silent in a tra
 | Period jitter, estimate from .noise | ps | 3.981 | 6.446 | 10.66 | 1.573 | 2.102 |
 | RMS error of the predicted pair-difference drift, 20 samples (model_drift row) | % | 0.04453 | 0.0466 | 0.04809 | 0.04638 | 0.04785 |
 | Flip share against the transistor samples, worst extreme (model_flip_share row) | ratio | 0.3096 | 0.1839 | 0.1371 | 0.0648 | 0.2422 |
-| Largest idle PMOS gate-source voltage, end of a 2 us idle at 1.98 V and 125 C | V | 0.2435 | 0.3464 | 0.3464 | 0.0068 | 0.0068 |
-| Largest idle deficit 200 ns after disable, 1.98 V and 125 C | V | 0.3721 | 0.4675 | 0.4675 | 0.2806 | 0.2806 |
+| Largest idle PMOS gate-source voltage, end of a 2 us idle at 1.98 V and 125 C | V | 0.2463 | 0.3425 | 0.3425 | 0.0068 | 0.0068 |
+| Largest idle deficit 200 ns after disable, 1.98 V and 125 C | V | 0.3952 | 0.4885 | 0.4885 | 0.301 | 0.301 |
 | Ring 7 in the grid run against its pair's own run | % | 0 | 0 | 0 | 0 | 0 |
-| CPU seconds of the model bench, ngspice included | s | 282.9 | 346 | 344.9 | 261.8 | 248.2 |
+| CPU seconds of the model bench, ngspice included | s | 265.9 | 312.7 | 318.8 | 232.7 | 229.7 |
 
 ![Nominal ring frequency against temperature at tt](model_frequency_tt.png)
 
 ![Flip share over supply and temperature at tt](model_flips_tt.png)
 
-The plots come from the tt model run of `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`, made by `make plots`.
+The plots come from the tt model run of `signoff run signoff/aro_puf.toml in the clean clone of commit 8b61a67`, made by `make plots`.
 
 ### The model against the transistor samples
 
-Each line is one corner's model bench in `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`: the twenty samples on transistors and in the model at each extreme, in the project's form (slope through the origin against the enrolled pair difference, residual drift, and the Gaussian flip share that the residual gives against the samples' pair sigma), the model on the same samples and, before the factor, on 8,000 chips of its own, the factor that the model takes from them, the RMS error of the predicted drift, and the model's flip share with 1,000 chips (the stability rows) and with 8,000 (the model_flip_share row). The two ff corners and the two ss corners share their process, so their samples are the same.
+Each line is one corner's model bench in `signoff run signoff/aro_puf.toml in the clean clone of commit 8b61a67`: the twenty samples on transistors and in the model at each extreme, in the project's form (slope through the origin against the enrolled pair difference, residual drift, and the Gaussian flip share that the residual gives against the samples' pair sigma), the model on the same samples and, before the factor, on 8,000 chips of its own, the factor that the model takes from them, the RMS error of the predicted drift, and the model's flip share with 1,000 chips (the stability rows) and with 8,000 (the model_flip_share row). The two ff corners and the two ss corners share their process, so their samples are the same.
 
 | Corner | VDD, temperature | Transistors: slope, residual, sigma, Gaussian share | Model on the same samples: slope, residual | Model alone, 8000 chips: residual, sigma, Gaussian share | Residual factor | Drift error | Model, 1000 chips | Model, 8000 chips |
 |---|---|---|---|---|---|---|---|---|
@@ -143,7 +144,7 @@ At tt the model also gives its flip share at the four extremes beside the record
 
 Every corner's population is aged by one mission profile: ten years at 1.98 V and 125 C, with the macro evaluating 23% of its life, one pair at a time, as in Section IV of "ARO-PUF: An Aging-Resistant Ring Oscillator PUF Design", and idling the rest of the time in the state that the model's own power-down run finds at 1.98 V and 125 C. The aged population is then evaluated at every supply and temperature of the grid against its fresh enrollment.
 
-The NBTI shift of each ring PMOS follows the static-stress law of the reaction-diffusion model of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006): the shift grows as the sixth root of stress time and as the cube root of the overdrive and of the field factor exp(2 Eox/E0), with an activation term exp(-Ea/6kT) (Ea = 0.49 eV, E0 = 0.335 V/nm). Stress segments add as equivalent stress time, and the recovery between them is not applied, which can only overstate the shift. The magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of the same ARO-PUF paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. While a ring runs, its stage and transmission-gate pfets see AC stress at half duty. While it idles in the aging-resistant state every stage input is held near VDD less a threshold, so the stage pfets see at most 0.35 V of gate voltage, under their threshold at 1.98 V and 125 C (0.50 to 0.63 V), and the transmission-gate pfets are off.
+The NBTI shift of each ring PMOS follows the static-stress law of the reaction-diffusion model of "Predictive Modeling of the NBTI Effect for Reliable Design" (Bhardwaj, Wang, Vattikonda, Cao and Vrudhula, IEEE Custom Integrated Circuits Conference, 2006): the shift grows as the sixth root of stress time and as the cube root of the overdrive and of the field factor exp(2 Eox/E0), with an activation term exp(-Ea/6kT) (Ea = 0.49 eV, E0 = 0.335 V/nm). Stress segments add as equivalent stress time, and the recovery between them is not applied, which can only overstate the shift. The magnitude is set so that a DC stress at 1.8 V and 125 C shifts the threshold by 10% in one year, the low end of the first-year figure that Section I of the same ARO-PUF paper cites, and each device carries a random part whose variance is twice its mean shift times an assumed defect step of 0.5 mV at 0.1 um2. While a ring runs, its stage and transmission-gate pfets see AC stress at half duty. While it idles in the aging-resistant state every stage input is held near VDD less a threshold, so the stage pfets see at most 0.34 V of gate voltage, under their threshold at 1.98 V and 125 C (0.50 to 0.63 V), and the transmission-gate pfets are off.
 
 The same rings are also aged as if they idled as a conventional ring oscillator, stopped by a gate in their first stage: the stage inputs then rest at alternating levels, six of the thirteen stage pfets sit with their gates at 0 V through the idle time, and seven transmission-gate pfets conduct a high level. The table gives the worst flip share over the grid of each population and the mean ten-year shift of the stage pfets. On this design the aging-resistant idle state keeps the mean stage pfet shift at 41 to 52 mV, against 61 to 76 mV in the conventional idle state, and the worst aged flip share at 1.12 to 1.46%, against 1.29 to 1.75%. Fresh, the worst flip share is 0.75 to 1.00%.
 
@@ -194,9 +195,21 @@ With `margin` = k > 0, the sequencer marks response bit p weak in `weak_mask` wh
 | ff_hot | 10 | 3.21% | 0.013% | 0.168% |
 | ff_hot | 11 | 1.59% | 0.254% | 0.483% |
 
+## Window mode
+
+With `window` = c the sequencer counts each pair over 2^(12 - c) system clocks (code 3 acts as code 2), and the count floor of `invalid` takes the same shift. A shorter window cuts the time and energy of a response in proportion, and it coarsens the count: the quantisation step, one count, grows against the pair difference, and the jitter in counts falls only as the square root of the window. The model counts the same chips over each window at every grid point, with a fresh counter phase and jitter at each count, so the table below carries both into its flip shares. The response takes eight pairs of the window and 11 clocks of clear, wake-up, handshake and compare each (sequencer document, Window mode). The energy of a bit is the active current of the tt run, 378 uA, at 1.8 V over one pair's clocks. Each figure other than time and energy is the worst over the five corners, with its corner in parentheses, from `signoff run signoff/aro_puf.toml in the clean clone of commit 8b61a67`; the flip shares are the worst of the grid, and the key error is that of a 128-bit key, as in the next section, with more than 4 bits flipped.
+
+| Code | Window (clocks) | Response at 50 MHz | Response at 20 MHz | Energy a bit at 50 MHz | Energy a bit at 20 MHz | One count | Jitter | Worst flips, fresh | Worst flips, aged | Masked at margin 9 | Kept-bit flips at margin 9 | Key error at t = 4, unmasked | Key error at t = 4, masked |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 4096 | 657 us | 1643 us | 55.9 nJ | 139.9 nJ | 0.018% (ss_hot) | 0.055 counts (ss_hot) | 1.00% (ss_hot) | 1.46% (ss_hot) | 7.4% (ff_cold) | 0.093% (ss_cold) | 4.06e-02 (ss_hot) | 1.24e-07 (ss_cold) |
+| 1 | 2048 | 329 us | 824 us | 28.0 nJ | 70.1 nJ | 0.036% (ss_hot) | 0.039 counts (ss_hot) | 1.03% (ss_hot) | 1.49% (ss_hot) | 6.9% (ff_cold) | 0.197% (ss_hot) | 4.31e-02 (ss_hot) | 5.06e-06 (ss_hot) |
+| 2 | 1024 | 166 us | 414 us | 14.1 nJ | 35.2 nJ | 0.071% (ss_hot) | 0.027 counts (ss_hot) | 1.06% (ss_hot) | 1.56% (ss_hot) | 6.7% (ff_cold) | 0.353% (ss_hot) | 5.12e-02 (ss_hot) | 8.21e-05 (ss_hot) |
+
+The margin at which the worst kept-bit share over every corner, fresh or aged, stays within 0.1% with fewest bits masked is: code 0 at margin 9 (7.4% masked, kept bits flip at most 0.093%), code 1 at margin 8 (14.8% masked, kept bits flip at most 0.014%) and code 2 at margin 8 (13.8% masked, kept bits flip at most 0.028%). Use code 0 at margin 9 for the key root, where the enrollment is read once and the key must be reproduced for the product's life. A shorter window suits a response that is read often, for example to identify the die, where the time and energy of a read matter more than a few masked bits.
+
 ## Key error
 
-A 128-bit key is taken from sixteen macros on one die, at one corner, supply and temperature. Each bit flips on its own with the worst mean flip share of the grid, so the number of flipped bits is binomial; masked, a masked bit never flips and a kept bit flips with the worst kept-bit share at margin 9. Each column is the corner that is worst for it, from `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`. A fuzzy extractor sized to correct t errors fails with the probability in row t.
+A 128-bit key is taken from sixteen macros on one die, at one corner, supply and temperature. Each bit flips on its own with the worst mean flip share of the grid, so the number of flipped bits is binomial; masked, a masked bit never flips and a kept bit flips with the worst kept-bit share at margin 9. Each column is the corner that is worst for it, from `signoff run signoff/aro_puf.toml in the clean clone of commit 8b61a67`. A fuzzy extractor sized to correct t errors fails with the probability in row t.
 
 | More than t bits flipped | fresh (ss_hot) | aged (ss_hot) | masked fresh (ss_hot) | masked aged (ss_cold) |
 |---|---|---|---|---|
@@ -220,7 +233,7 @@ A 128-bit key is taken from sixteen macros on one die, at one corner, supply and
 
 ## Drawn periphery
 
-The multiplexer, the buffer and the controller are signed off on their own in `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_periphery.toml`, with one row on each block's extracted netlist (DRC and LVS clean). The periphery document describes their floorplans.
+The multiplexer, the buffer and the controller are signed off on their own in `signoff run signoff/aro_periphery.toml in the clean clone of commit 8b61a67`, with one row on each block's extracted netlist (DRC and LVS clean). The periphery document describes their floorplans.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -229,47 +242,71 @@ The multiplexer, the buffer and the controller are signed off on their own in `c
 | buffer_edge | at most 300 | ps | 170 | 229.4 | 237.2 | 137.2 | 147.6 | extracted block |
 | buffer_high | at most 10 | % | 1.234e-14 | 6.173e-05 | 0 | 1.121e-14 | 1.121e-14 | extracted block |
 | buffer_low | at most 10 | % | 2.556e-05 | 1.915e-07 | 0.0008947 | 2.506e-06 | 0.02087 | extracted block |
-| ctrl_edge | at most 0.5 | ns | 0.3311 | 0.4787 | 0.4783 | 0.2623 | 0.3139 | extracted block |
-| ctrl_t_settle_low | at least 20 | ns |  | 23.68 |  |  |  | extracted block |
-| ctrl_t_settle_high | at most 25 | ns |  | 23.68 |  |  |  | extracted block |
+| ctrl_edge | at most 0.5 | ns | 0.336 | 0.4802 | 0.4881 | 0.2774 | 0.3198 | extracted block |
+| ctrl_t_settle_low | at least 20 | ns |  | 23.67 |  |  |  | extracted block |
+| ctrl_t_settle_high | at most 25 | ns |  | 23.67 |  |  |  | extracted block |
+
+## Analog core
+
+The array, the multiplexer, the two buffers and the controller are assembled into one drawn block, `aro_core`, of 242.520 by 123.625 um, with one supply. It passes DRC, LVS against spice/aro_core.spice and signoff's LEF check in `signoff run signoff/aro_core.toml in the clean clone of commit 8b61a67`. Its LEF is written by Magic from the layout (`make layout`, build/layout/aro_core.lef), with VDD and VSS as power and ground pins and the met5 over the array as obstruction. You land a met5 stripe on each met4 supply bar with via4 cuts; no met5 of the core lies over the bars, and none may cross the array. The signal pins face the sequencer on the bottom edge.
+
+| Pin | Use | Metal | Place |
+|---|---|---|---|
+| VSS | ground | met4 | bar 3.2 um wide over the whole height, x = 0.00 to 3.20 um; bar 3.2 um wide over the whole height, x = 239.32 to 242.52 um |
+| VDD | power | met4 | bar 3.2 um wide over the whole height, x = 4.80 to 8.00 um; bar 3.2 um wide over the whole height, x = 234.52 to 237.72 um |
+| EN | input | met2 | bottom edge, x = 9.175 um |
+| PAIR0 | input | met2 | bottom edge, x = 9.635 um |
+| PAIR1 | input | met2 | bottom edge, x = 10.095 um |
+| PAIR2 | input | met2 | bottom edge, x = 10.555 um |
+| CLK_A | output | met2 | bottom edge, x = 232.275 um |
+| CLK_B | output | met2 | bottom edge, x = 227.755 um |
+
+The core's own row wakes pair 7, whose selects run furthest, once through the core extracted whole, with EN and PAIR driven by kit buffers and each clock into a sky130_fd_sc_hd__dfrtp_1 clock pin and 50 fF.
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|---|
+| core_wakeup_time | at most 50 | ns | 21.19 | 34.95 | 34.56 | 13.14 | 16.51 | extracted core |
+| core_ring_frequency | at most 250 | MHz | 117.4 | 68.39 | 68.34 | 190.8 | 175.9 | extracted core |
+
+![Assembled core](aro_core.png)
 
 ## Other figures
 
-These come from the benches' own printed figures in `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml` and `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_array.toml`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
+These come from the benches' own printed figures in `signoff run signoff/aro_puf.toml in the clean clone of commit 8b61a67` and `signoff run signoff/aro_array.toml in the clean clone of commit 8b61a67`, and are not rows of the specification, except the array's own power-down row, which the drawn array's configuration holds.
 
 | Figure | Value | Corner | Source |
 |---|---|---|---|
 | Power-down deficit of the array alone (array_powerdown row, at most 0.85 V) | 0.468, 0.620, 0.431, 0.493, 0.261 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
 | Highest stage input above VDD 200 ns after disable, array alone with kit drivers | 0.172, 0.128, 0.086, 0.203, 0.007 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | array_powerdown bench, extracted array |
-| Highest stage input above VDD within 200 ns of disable, whole core | 0.074, 0.075, 0.073, 0.081, 0.070 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | powerdown bench, extracted core |
+| Highest stage input above VDD within 200 ns of disable, whole core | 0.071, 0.059, 0.070, 0.067, 0.069 V | tt, ss_cold, ss_hot, ff_cold, ff_hot | powerdown bench, extracted core |
 | Mean pair frequency difference (design review, finding 5) | -0.061% over 30 samples | tt | mismatch bench, schematic rings |
-| T_settle over chain settling, both enables, in the mismatch samples | 2.38 to 2.80 in 3 samples | ss_cold | wakeup bench, extracted core |
-| Footer bounce while a ring runs, peak and mean | 43.6 and 17.4 mV; 60.5 and 30.1 mV | tt; ff_hot | wakeup bench, extracted core |
+| T_settle over chain settling, both enables, in the mismatch samples | 2.41 to 2.64 in 3 samples | ss_cold | wakeup bench, extracted core |
+| Footer bounce while a ring runs, peak and mean | 44.0 and 17.4 mV; 60.5 and 30.1 mV | tt; ff_hot | wakeup bench, extracted core |
 | Controller current while idle (own supply, outside the idle row) | 9.01 uA | ff_hot | idle bench, extracted core |
-| Controller current while a pair runs | 0.043 uA | tt | active bench, extracted core |
+| Controller current while a pair runs | 0.048 uA | tt | active bench, extracted core |
 | Counts of a pair in the system bench (WINDOW_LOG2 = 4, 50 MHz clock) | 22 to 62 | every corner | system bench, extracted core |
 | Residual drift of the pair difference and its Gaussian flip share, worst extreme | 0.083% and 1.23% (1.62 V, -40 C) | tt process | `make flips`, 60 samples, schematic rings, commit 072aff5 |
 
 ## Wire resistance
 
-CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, studies/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner), the figures below were measured on the first layout of the array (commit 552bc97, on the trees of commits 7d7a178 to 8e39eef), on the 9.46 um slice with its supply grid and met1 straps (same trees), and on the present layout (tree of commit f892699, whose drawing and benches are those of this run). The capacitance-only column is `clean-clone CI run of commit 35a84ff, signoff run signoff/aro_puf.toml`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failures 14, 18 and 19) give each run; the wire resistance slows the ring of the present layout by 9 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up, power-down and offset rows hold on the present layout; one of the three mismatch samples at ss_cold gives T_settle over chain settling of 1.988, below the plan's 2, and stands in the pending list.
+CI extracts capacitance only. With the array's wire resistance extracted as well (`make resistance`, studies/aro_puf_rc.toml, outside CI, each figure from `signoff sim` of its bench at its corner), the figures below were measured on the first layout of the array (commit 552bc97, on the trees of commits 7d7a178 to 8e39eef), on the 9.46 um slice with its supply grid and met1 straps (same trees), and on the present layout (tree of commit f892699, whose drawing and benches are those of this run). The capacitance-only column is `signoff run signoff/aro_puf.toml in the clean clone of commit 8b61a67`. In every column the multiplexer, buffers and controller are extracted with capacitance only. The design notes (failures 14, 18 and 19) give each run; the wire resistance slows the ring of the present layout by 9 to 12%, so the timing figures of the capacitance-only run are optimistic by that much. With wire resistance the wake-up, power-down and offset rows hold on the present layout; one of the three mismatch samples at ss_cold gives T_settle over chain settling of 1.988, below the plan's 2, and stands in the pending list.
 
 | Figure | Corner | Capacitance only | Wire resistance, first layout | Wire resistance, supply grid and straps, 9.46 um slice | Wire resistance, present layout |
 |---|---|---|---|---|---|
 | Ring frequency, faster ring of pair 6 (MHz) | tt | 117.37 | 106.08 | 107.07 | 106.24 |
 | Ring frequency, faster ring of pair 6 (MHz) | ss_cold | 68.39 | 62.15 | 62.84 | 62.36 |
-| Ring frequency, faster ring of pair 6 (MHz) | ff_cold | 190.85 | 166.79 | 169.17 | 167.79 |
-| Wake-up time to the later first counter edge (ns) | tt | 21.53 | 21.95 | 21.85 | 22.06 |
-| Wake-up time to the later first counter edge (ns) | ss_cold | 35.53 | 36.37 | 36.16 | 36.56 |
-| T_settle over chain settling | tt | 4.87 | 2.92 | 2.91 | 2.96 |
+| Ring frequency, faster ring of pair 6 (MHz) | ff_cold | 190.83 | 166.79 | 169.17 | 167.79 |
+| Wake-up time to the later first counter edge (ns) | tt | 21.59 | 21.95 | 21.85 | 22.06 |
+| Wake-up time to the later first counter edge (ns) | ss_cold | 35.66 | 36.37 | 36.16 | 36.56 |
+| T_settle over chain settling | tt | 5.18 | 2.92 | 2.91 | 2.96 |
 | T_settle over chain settling | ss_cold | 2.38 | 4.52 | 5.22 | 4.55 |
-| Systematic pair offset, all eight pairs (%) | tt | 0.0063 | 0.0320 | 0.0242 | 0.0132 |
-| Power-down deficit, 200 ns after disable (V) | tt | 0.485 | not run | 0.485 | 0.481 |
-| Power-down deficit, 200 ns after disable (V) | ss_cold | 0.632 | not run | 0.632 | 0.632 |
-| Power-down deficit, 200 ns after disable (V) | ff_cold | 0.499 | not run | 0.501 | 0.498 |
-| Highest stage input above VDD 200 ns after disable (V) | tt | 0.074 | not run | 0.057 | 0.079 |
-| Highest stage input above VDD 200 ns after disable (V) | ss_cold | 0.075 | not run | 0.063 | 0.066 |
-| Highest stage input above VDD 200 ns after disable (V) | ff_cold | 0.081 | not run | 0.092 | 0.086 |
+| Systematic pair offset, all eight pairs (%) | tt | 0.0056 | 0.0320 | 0.0242 | 0.0132 |
+| Power-down deficit, 200 ns after disable (V) | tt | 0.502 | not run | 0.485 | 0.481 |
+| Power-down deficit, 200 ns after disable (V) | ss_cold | 0.663 | not run | 0.632 | 0.632 |
+| Power-down deficit, 200 ns after disable (V) | ff_cold | 0.507 | not run | 0.501 | 0.498 |
+| Highest stage input above VDD 200 ns after disable (V) | tt | 0.071 | not run | 0.057 | 0.079 |
+| Highest stage input above VDD 200 ns after disable (V) | ss_cold | 0.059 | not run | 0.063 | 0.066 |
+| Highest stage input above VDD 200 ns after disable (V) | ff_cold | 0.067 | not run | 0.092 | 0.086 |
 | Largest static supply drop at a stage of pair 7 (mV) | tt | not measured | 21.4 | 1.18 | 1.25 |
 | Largest switching supply drop at a stage of pair 7 (goal 5 mV, pending) (mV) | tt | not measured | 107.4 | 31.0 | 30.7 |
 

@@ -408,6 +408,10 @@ Other single changes, made on pair 3 only, gave 0.0947 V with one 0.42/6 um CHAI
 
 The idle bench's 40 ns enable ended before the ring's third rising clock edge at ff with high resistors and capacitors, 1.62 V and 125 C, so its run check failed there. The enable now lasts 90 ns, as the powerdown bench's does (failure 15). The third rising edge then comes 22.6 ns before the disable at ss_cold with wire resistance (`signoff sim studies/aro_puf_rc.toml idle --corner ss_cold`), 27.0 ns before it at ss_cold with capacitance only, and 46.6 ns before it at that crossing. The idle row at ff_hot gave 2.347 uA (limit 20 uA).
 
+### 26. A power-down probe below VSS read as missing
+
+The clean-clone CI run of commit 521c412 failed on the planted controller fault chain_b_from_decoder, whose rerun of the powerdown bench gave a deficit of 1.104 V at ff_cold but no figure at ss_cold, so the fault counted as not caught. Its log shows nine stage inputs of the faulty pair at -8 to -49 mV 200 ns after the disable, and the bench counted an input as missing whenever its level read below 0 V, because the level was preset to -1 V for a failed measure. Both power-down benches now preset -1000 V and count a probe as missing only below -100 V. tests/test_powerdown.py runs the whole-core bench's measurement on sources, as tests/test_array_powerdown.py does for the array's, and both now hold an input at -45 mV to its level.
+
 ## Crossings of the ranges
 
 The shortest whole-core benches were run once outside CI at corners that cross the ranges. The supply crossings below were run on the first cut, with the schematic array, by `signoff sim signoff/aro_puf.toml BENCH --corner CORNER --at vdd=V`, and every row held.

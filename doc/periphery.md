@@ -4,10 +4,10 @@ These notes cover `aro_ctrl`, `aro_mux` and `aro_buffer`. All three are static C
 
 | Cell | MOSFETs |
 |---|---|
-| `aro_ctrl` | 220 (limit 250) |
+| `aro_ctrl` | 228 (limit 250) |
 | `aro_mux` | 34 |
 | `aro_buffer` | 4 (8 for the two buffers) |
-| analog core with `aro_array` (1,120) | 1,382 (limit 1,450) |
+| analog core with `aro_array` (1,120) | 1,390 (limit 1,450) |
 
 ## Controller
 
