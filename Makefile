@@ -106,8 +106,8 @@ doc/aro_array.png: build/layout/aro_array.gds layout/plot_array.py
 doc/aro_periphery.png: build/layout/aro_buffer.gds build/layout/aro_mux.gds build/layout/aro_ctrl.gds layout/plot_periphery.py
 	$(LAYOUT_PYTHON) layout/plot_periphery.py $(filter %.gds,$^) $@
 
-doc/aro_core.png: build/layout/aro_core.gds layout/plot_core.py
-	$(LAYOUT_PYTHON) layout/plot_core.py $< $@
+doc/aro_core.png: build/layout/aro_core.gds layout/plot_array.py
+	$(LAYOUT_PYTHON) layout/plot_array.py $< $@ --width 1200
 
 # datasheet plots and datasheet from a whole sign-off run
 SPEC ?= build/signoff/aro_puf/spec

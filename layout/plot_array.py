@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn ARO array"""
+"""Picture of a drawn block: the ring array, or the assembled core"""
 
 import argparse
 import os

@@ -1,22 +1,16 @@
 """Power-down measurement of the array bench"""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import deck_check
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "array_powerdown.sp"
 RINGS, STAGES = 16, 13
 VDD = 1.8
-
-
-def control_section():
-    text = DECK.read_text()
-    match = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    assert match, "no control section in the bench"
-    return match.group(0)
 
 
 def run(tmp_path, levels, skip=(), taps=f"pulse(0 {VDD} 30n 100p 100p 4.9n 10n 5)"):
@@ -25,26 +19,12 @@ def run(tmp_path, levels, skip=(), taps=f"pulse(0 {VDD} 30n 100p 100p 4.9n 10n 5
     levels maps (ring, stage) to a PWL string; other inputs sit at 1.5 V.
     CHAIN_EN3 falls at 85 ns, so the probe time is 285 ns.
     """
-    lines = ["* measurement check", f"vsupply vdd 0 {VDD}",
-             f"vchain chain_en3 0 pwl(0 {VDD} 85n {VDD} 85.2n 0)"]
-    for tap in ("tap6", "tap7"):
-        lines.append(f"v{tap} {tap} 0 {taps}")
-    for ring in range(RINGS):
-        for stage in range(STAGES):
-            if (ring, stage) in skip:
-                continue
-            source = levels.get((ring, stage), "dc 1.5")
-            lines.append(f"vin_{ring}_{stage} xarray.xring{ring}.in{stage} 0 {source}")
-    deck = tmp_path / "check.sp"
-    deck.write_text("\n".join(lines) + "\n" + control_section() + "\n.end\n")
-    print(f"running ngspice on {deck}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    return result.stdout + result.stderr
+    sources = [f"vsupply vdd 0 {VDD}", f"vchain chain_en3 0 pwl(0 {VDD} 85n {VDD} 85.2n 0)"]
+    sources += [f"v{tap} {tap} 0 {taps}" for tap in ("tap6", "tap7")]
+    return deck_check.run(tmp_path, DECK, sources + deck_check.stage_sources(levels, skip, RINGS, STAGES))
 
 
-def figure(output, name):
-    values = re.findall(rf"^{name} = (\S+)$", output, re.M)
-    return float(values[-1]) if values else None
+figure = deck_check.figure
 
 
 def test_worst_input_at_probe_time(tmp_path):

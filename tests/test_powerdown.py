@@ -1,22 +1,16 @@
 """Power-down measurement of the whole-core bench"""
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import deck_check
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "powerdown.sp"
 RINGS, STAGES = 16, 13
 VDD = 1.8
-
-
-def control_section():
-    text = DECK.read_text()
-    match = re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)
-    assert match, "no control section in the bench"
-    return match.group(0)
 
 
 def run(tmp_path, levels, skip=()):
@@ -25,23 +19,12 @@ def run(tmp_path, levels, skip=()):
     levels maps (ring, stage) to a source; other inputs sit at 1.5 V. EN falls at 95 ns, so
     the probe time is 295 ns, and both clocks make five rising edges from 20 ns.
     """
-    lines = ["* measurement check", f"vsupply vdd 0 {VDD}", f"venable en 0 pwl(0 {VDD} 95n {VDD} 95.2n 0)"]
-    for clock in ("clk_a", "clk_b"):
-        lines.append(f"v{clock} {clock} 0 pulse(0 {VDD} 20n 100p 100p 4.9n 10n 5)")
-    for ring in range(RINGS):
-        for stage in range(STAGES):
-            if (ring, stage) not in skip:
-                lines.append(f"vin_{ring}_{stage} xarray.xring{ring}.in{stage} 0 {levels.get((ring, stage), 'dc 1.5')}")
-    deck = tmp_path / "check.sp"
-    deck.write_text("\n".join(lines) + "\n" + control_section() + "\n.end\n")
-    print(f"running ngspice on {deck}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    return result.stdout + result.stderr
+    sources = [f"vsupply vdd 0 {VDD}", f"venable en 0 pwl(0 {VDD} 95n {VDD} 95.2n 0)"]
+    sources += [f"v{clock} {clock} 0 pulse(0 {VDD} 20n 100p 100p 4.9n 10n 5)" for clock in ("clk_a", "clk_b")]
+    return deck_check.run(tmp_path, DECK, sources + deck_check.stage_sources(levels, skip, RINGS, STAGES))
 
 
-def figure(output, name):
-    values = re.findall(rf"^{name} = (\S+)$", output, re.M)
-    return float(values[-1]) if values else None
+figure = deck_check.figure
 
 
 def test_worst_input_at_probe_time(tmp_path):
